@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+REFERENCE_TEMP = 27.0
+OTHER_TEMPS = (-40.0, 105.0)
+TRIM_BITS = 6
+SELECTED = 5
+CHANNELS = 8
+COMMON_MODE = 0.4
+SOURCE_OHMS = 10e3
+NAND_THRESHOLD = 0.9      # the comparator bridge's threshold in the whole-circuit decks
+
+RESULT_NAMES = ("code", "offset_reference", "offset_cold", "offset_hot")
+
+
+def offset_drift_uv_per_c(offsets):
+    """Worse of the two slopes from the reference temperature, in uV/C."""
+    reference = offsets[REFERENCE_TEMP]
+    slopes = []
+    for temp in OTHER_TEMPS:
+        slopes.append(abs(offsets[temp] - reference) / abs(temp - REFERENCE_TEMP))
+    return max(slopes) * 1e6
+
+
+def parse_results(text, names=RESULT_NAMES):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ValueError(f"{match.group(1)} is not a number: {match.group(2)}")
+            values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError("missing from the simulator's output: " + ", ".join(missing))
+    return values
+
+
+def deck(header, netlist, top):
+    lines = [
+        "bamchanmux offset drift with the trim code held",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        ".csparam supply={vdd}",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vvref vref 0 {COMMON_MODE}",
+        f"vsource source 0 {COMMON_MODE}",
+    ]
+    for channel in range(CHANNELS):
+        lines.append(f"rin{channel} source in{channel} {SOURCE_OHMS:g}")
+
+    # static logic levels, as the logic's output cells would hold them
+    lines += [
+        "von d_on 0 0",
+        "voff d_off 0 0",
+        "vsp d_sp 0 {vdd}",
+        "vcal d_cal 0 {vdd}",
+        "veq d_eq 0 0",
+    ]
+    for bit in range(TRIM_BITS):
+        lines.append(f"vt{bit} d_t{bit} 0 0")
+    enables = " ".join("d_on" if channel == SELECTED else "d_off" for channel in range(CHANNELS))
+    trims = " ".join(f"d_t{bit}" for bit in range(TRIM_BITS))
+    inputs = " ".join(f"in{channel}" for channel in range(CHANNELS))
+    lines += [
+        f"xcore vdd vss {inputs} vref out",
+        f"+ {enables} d_sp d_cal d_eq",
+        f"+ {trims} cmp bamchanmux_core",
+        "cload out 0 2p",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"option temp={REFERENCE_TEMP:g}",
+        "let code = 0",
+    ]
+
+    # SEARCH
+    # The same keep-or-clear decisions as the logic, each from an operating
+    # point of the open-loop comparator, so the code is the one the circuit
+    # would reach at this draw.
+    for bit in reversed(range(TRIM_BITS)):
+        lines += [
+            f"alter vt{bit} dc=$&supply",
+            "op",
+            f"if v(cmp) < {NAND_THRESHOLD}",
+            f"  let code = code + {2 ** bit}",
+            "else",
+            f"  alter vt{bit} dc=0",
+            "end",
+        ]
+
+    # FOLLOWER WITH THE CODE HELD
+    lines += [
+        "alter vcal dc=0",
+        "alter vsp dc=0",
+        "alter von dc=$&supply",
+        "op",
+        "let offset_reference = v(out) - v(xcore.mx)",
+    ]
+    for temp, name in zip(OTHER_TEMPS, ("offset_cold", "offset_hot")):
+        lines += [f"option temp={temp:g}", "op", f"let {name} = v(out) - v(xcore.mx)"]
+    lines += [
+        "print " + " ".join(RESULT_NAMES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"drift: {missing} is not set")
+    top = Path.cwd() / "cells" / "bamchanmux.spice"
+    if not top.is_file():
+        sys.exit(f"drift: {top} not found")
+
+    deck_path = run_dir / "drift.sp"
+    log_path = run_dir / "drift.log"
+    deck_path.write_text(deck(header, netlist, top))
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir,
+                            capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"drift: ngspice failed with code {result.returncode}, see {log_path}")
+    for line in result.stdout.splitlines() + result.stderr.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+            sys.exit(f"drift: ngspice reported an error, see {log_path}: {line.strip()}")
+
+    try:
+        values = parse_results(result.stdout)
+    except ValueError as problem:
+        sys.exit(f"drift: {problem}, see {log_path}")
+    offsets = {
+        REFERENCE_TEMP: values["offset_reference"],
+        OTHER_TEMPS[0]: values["offset_cold"],
+        OTHER_TEMPS[1]: values["offset_hot"],
+    }
+    print(f"uv_per_c = {offset_drift_uv_per_c(offsets):.3f}")
+
+
+if __name__ == "__main__":
+    main()
