@@ -33,7 +33,12 @@ class DriftFigure(unittest.TestCase):
 class SimulatorOutput(unittest.TestCase):
     GOOD = "\n".join([
         "Circuit: bamchanmux offset drift",
-        "code = 3.300000e+01",
+        "decision5 = 1.780000e-02",
+        "decision4 = 1.800000e+00",
+        "decision3 = 1.799000e+00",
+        "decision2 = 1.800000e+00",
+        "decision1 = 1.750000e+00",
+        "decision0 = 2.000000e-02",
         "offset_reference = 1.000000e-04",
         "offset_cold = -3.400000e-05",
         "offset_hot = 2.560000e-04",
@@ -41,8 +46,11 @@ class SimulatorOutput(unittest.TestCase):
 
     def test_reads_every_value(self):
         values = drift.parse_results(self.GOOD)
-        self.assertEqual(values["code"], 33.0)
+        self.assertEqual(values["decision1"], 1.75)
         self.assertAlmostEqual(values["offset_cold"], -3.4e-5)
+
+    def test_code_from_decisions(self):
+        self.assertEqual(drift.trim_code(drift.parse_results(self.GOOD)), 33)
 
     def test_missing_value_fails(self):
         text = "\n".join(line for line in self.GOOD.splitlines() if "offset_hot" not in line)

@@ -15,7 +15,9 @@ COMMON_MODE = 0.4
 SOURCE_OHMS = 10e3
 NAND_THRESHOLD = 0.9      # the comparator bridge's threshold in the whole-circuit decks
 
-RESULT_NAMES = ("code", "offset_reference", "offset_cold", "offset_hot")
+DECISION_NAMES = tuple(f"decision{bit}" for bit in reversed(range(TRIM_BITS)))
+RESULT_NAMES = DECISION_NAMES + ("offset_reference", "offset_cold", "offset_hot")
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def offset_drift_uv_per_c(offsets):
@@ -25,6 +27,15 @@ def offset_drift_uv_per_c(offsets):
     for temp in OTHER_TEMPS:
         slopes.append(abs(offsets[temp] - reference) / abs(temp - REFERENCE_TEMP))
     return max(slopes) * 1e6
+
+
+def trim_code(values):
+    """Code kept by the search: a decision below the threshold keeps its bit."""
+    code = 0
+    for bit in range(TRIM_BITS):
+        if values[f"decision{bit}"] < NAND_THRESHOLD:
+            code += 2 ** bit
+    return code
 
 
 def parse_results(text, names=RESULT_NAMES):
@@ -42,11 +53,26 @@ def parse_results(text, names=RESULT_NAMES):
     return values
 
 
-def deck(header, netlist, top):
+def standard_cells(library_text, used_text):
+    """The kit's subcircuits that the netlists name, as transistors."""
+    names = set(re.findall(r"\bsky130_fd_sc_hd__\w+", used_text, re.IGNORECASE))
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", library_text,
+                             re.IGNORECASE | re.MULTILINE | re.DOTALL):
+        if match.group(1) in names:
+            found[match.group(1)] = match.group(0)
+    missing = sorted(names - set(found))
+    if missing:
+        raise ValueError("standard cells not in the kit's netlist: " + ", ".join(missing))
+    return "\n".join(found[name] for name in sorted(found)) + "\n"
+
+
+def deck(header, netlist, top, cells):
     lines = [
         "bamchanmux offset drift with the trim code held",
         f".include {header}",
         f".include {netlist}",
+        f".include {cells}",
         f".include {top}",
         ".csparam supply={vdd}",
         "",
@@ -80,20 +106,20 @@ def deck(header, netlist, top):
         ".control",
         "set num_threads=1",
         f"option temp={REFERENCE_TEMP:g}",
-        "let code = 0",
     ]
 
     # SEARCH
     # The same keep-or-clear decisions as the logic, each from an operating
     # point of the open-loop comparator, so the code is the one the circuit
-    # would reach at this draw.
+    # would reach at this draw. Each op opens a new plot, so every value is
+    # printed where it is made.
     for bit in reversed(range(TRIM_BITS)):
         lines += [
             f"alter vt{bit} dc=$&supply",
             "op",
-            f"if v(cmp) < {NAND_THRESHOLD}",
-            f"  let code = code + {2 ** bit}",
-            "else",
+            f"let decision{bit} = v(cmp)",
+            f"print decision{bit}",
+            f"if v(cmp) >= {NAND_THRESHOLD}",
             f"  alter vt{bit} dc=0",
             "end",
         ]
@@ -105,11 +131,11 @@ def deck(header, netlist, top):
         "alter von dc=$&supply",
         "op",
         "let offset_reference = v(out) - v(xcore.mx)",
+        "print offset_reference",
     ]
     for temp, name in zip(OTHER_TEMPS, ("offset_cold", "offset_hot")):
-        lines += [f"option temp={temp:g}", "op", f"let {name} = v(out) - v(xcore.mx)"]
+        lines += [f"option temp={temp:g}", "op", f"let {name} = v(out) - v(xcore.mx)", f"print {name}"]
     lines += [
-        "print " + " ".join(RESULT_NAMES),
         ".endc",
         ".end",
         "",
@@ -128,9 +154,17 @@ def main():
     if not top.is_file():
         sys.exit(f"drift: {top} not found")
 
+    try:
+        library = Path(os.environ["PDK_ROOT"], STANDARD_CELLS).read_text()
+        cells_text = standard_cells(library, top.read_text() + Path(netlist).read_text())
+    except (KeyError, OSError, ValueError) as problem:
+        sys.exit(f"drift: standard cells: {problem}")
+    cells_path = run_dir / "standard_cells.spice"
+    cells_path.write_text(cells_text)
+
     deck_path = run_dir / "drift.sp"
     log_path = run_dir / "drift.log"
-    deck_path.write_text(deck(header, netlist, top))
+    deck_path.write_text(deck(header, netlist, top, cells_path))
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir,
                             capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
@@ -149,6 +183,7 @@ def main():
         OTHER_TEMPS[0]: values["offset_cold"],
         OTHER_TEMPS[1]: values["offset_hot"],
     }
+    (run_dir / "trim_code.txt").write_text(f"{trim_code(values)}\n")
     print(f"uv_per_c = {offset_drift_uv_per_c(offsets):.3f}")
 
 
