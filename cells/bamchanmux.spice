@@ -69,10 +69,10 @@ xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 cmp bamchanmux_core
 
 * BRIDGES
-* Thresholds sit at half of the typical supply. The comparator bridge has
+* Thresholds sit at half the supply. The comparator bridge has
 * in_low equal to in_high, so a balanced decision still reads as 0 or 1.
-.model ctrl_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
-.model ctrl_cmp adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
+.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model ctrl_cmp adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=0.5n t_fall=0.5n)
 .ends bamchanmux

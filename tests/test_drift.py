@@ -33,12 +33,12 @@ class DriftFigure(unittest.TestCase):
 class SimulatorOutput(unittest.TestCase):
     GOOD = "\n".join([
         "Circuit: bamchanmux offset drift",
-        "decision5 = 1.780000e-02",
-        "decision4 = 1.800000e+00",
-        "decision3 = 1.799000e+00",
-        "decision2 = 1.800000e+00",
-        "decision1 = 1.750000e+00",
-        "decision0 = 2.000000e-02",
+        "keep5 = 1.000000e+00",
+        "keep4 = 0.000000e+00",
+        "keep3 = 0.000000e+00",
+        "keep2 = 0.000000e+00",
+        "keep1 = 0.000000e+00",
+        "keep0 = 1.000000e+00",
         "offset_reference = 1.000000e-04",
         "offset_cold = -3.400000e-05",
         "offset_hot = 2.560000e-04",
@@ -46,7 +46,7 @@ class SimulatorOutput(unittest.TestCase):
 
     def test_reads_every_value(self):
         values = drift.parse_results(self.GOOD)
-        self.assertEqual(values["decision1"], 1.75)
+        self.assertEqual(values["keep5"], 1.0)
         self.assertAlmostEqual(values["offset_cold"], -3.4e-5)
 
     def test_code_from_decisions(self):

@@ -13,9 +13,8 @@ SELECTED = 5
 CHANNELS = 8
 COMMON_MODE = 0.4
 SOURCE_OHMS = 10e3
-NAND_THRESHOLD = 0.9      # the comparator bridge's threshold in the whole-circuit decks
 
-DECISION_NAMES = tuple(f"decision{bit}" for bit in reversed(range(TRIM_BITS)))
+DECISION_NAMES = tuple(f"keep{bit}" for bit in reversed(range(TRIM_BITS)))
 RESULT_NAMES = DECISION_NAMES + ("offset_reference", "offset_cold", "offset_hot")
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -30,10 +29,9 @@ def offset_drift_uv_per_c(offsets):
 
 
 def trim_code(values):
-    """Code kept by the search: a decision below the threshold keeps its bit."""
     code = 0
     for bit in range(TRIM_BITS):
-        if values[f"decision{bit}"] < NAND_THRESHOLD:
+        if values[f"keep{bit}"] > 0.5:
             code += 2 ** bit
     return code
 
@@ -117,9 +115,9 @@ def deck(header, netlist, top, cells):
         lines += [
             f"alter vt{bit} dc=$&supply",
             "op",
-            f"let decision{bit} = v(cmp)",
-            f"print decision{bit}",
-            f"if v(cmp) >= {NAND_THRESHOLD}",
+            f"let keep{bit} = v(cmp) lt supply / 2",
+            f"print keep{bit}",
+            "if v(cmp) ge supply / 2",
             f"  alter vt{bit} dc=0",
             "end",
         ]

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold and 1.62 V a standard PMOS pair stops following near 0.5 V. An lvt pair on a plain NMOS mirror load loses the bottom of the range at its fast corner and 105 C.
+     - Serious
+     - lvt PMOS pair with its well on the common source, folded into NMOS cascodes whose sources sit near 0.2 V.
+     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner.
+   * - R2
+     - A keep-or-clear search leaves up to a full step of residual, and the step grows to 0.31 mV at 105 C. With a 74 dB comparator the offset reaches 0.68 mV at ff_hot.
+     - Serious
+     - A half-unit DAC cell that is on only in calibration, more than 90 dB of open-loop gain, and DAC units matched to 1.5 %.
+     - offset_cal over 20 draws at each corner, and offset_untrimmed for the trim range.
+   * - R3
+     - At the ends of the range the gain error and common-mode error add to the offset, giving 0.79 mV against 0.67 mV at ff_hot.
+     - Serious
+     - A budget per level, with a CMRR target of 76 dB and a static error target of 50 uV at 0.1 and 0.7 V.
+     - function_typical and function_corners, whose scan visits eight levels.
+   * - R4
+     - 0.1 fF from an aggressor to mx gives -77 dB at 0.4 V, and the 0.7 V case was never run.
+     - Serious
+     - S1 and S2 sized for 10 kohm at 0.7 V and ss_cold, and at most 0.03 fF from each input to mx carried in the array's wire loads.
+     - The xtalk rows, run with the selected channel at 0.1, 0.4 and 0.7 V.
+   * - R5
+     - With the output at 0.1 V and 105 C the second stage gives about 24 dB, so 74 dB of overall gain is out of reach there.
+     - Moderate
+     - The gain target became a static-error target, and the folded-cascode first stage carries the gain.
+     - The scan rows, and the stability row at 0.1, 0.4 and 0.7 V.
+   * - R6
+     - A weak-inversion pair slews at 4 pi n UT GBW, about 1 V/us at 3 MHz, so the settling margin was overstated.
+     - Moderate
+     - GBW of 4 MHz at ss_cold and a slew rate of at least 1.2 V/us.
+     - The settle row.
+   * - R7
+     - At ss_cold, 1.62 V and 0.7 V a unit-size SF puts a pole near 21 MHz and costs 23 degrees.
+     - Moderate
+     - SF and the Cc switches are lvt transmission gates with their pole above ten times GBW.
+     - The phase_margin row at 0.7 V output.
+   * - R8
+     - After the last bit the output sits at a rail, and cal_done rose before the buffer had recovered and settled to the first channel.
+     - Moderate
+     - Cc held at its follower charge in calibration, SP held one cycle after cal falls, and cal_done raised three cycles after the first channel closes.
+     - cal_time, and the first dwell after calibration, which counts in scan.error_mv.
+   * - R9
+     - A balanced comparator decision between the bridge thresholds became an unknown bit in the logic and voided the run.
+     - Moderate
+     - The comparator bridge has in_low equal to in_high.
+     - The cal rows over 60 draws.
+   * - R10
+     - CI counted 60 calibration-length runs where about 100 are needed, at a run time that passes 30 minutes.
+     - Moderate
+     - Search transients at reltol 1e-4, microvolt figures from operating points or windows, drift by operating points with the code held, and a scan of 16 dwells.
+     - The time of the CI run, recorded in the design notes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The stability bench drove the buffer from an ideal source. In use mx sees the source and two gates, and the input pair couples the inverting input to mx, which adds a pole-zero pair near crossover and costs about 25 degrees.
+     - Serious
+     - The stability bench also runs with the selected channel and its 10 kohm source on mx, and prints the worse of both.
+     - The phase_margin row.
+   * - S2
+     - A controller that takes sel and en only after cal_done closes its reset channel at the end of calibration, so the first conversion reads the wrong channel, and a channel closes even with en low.
+     - Moderate
+     - sel and en are taken on the edge that opens SP and on every edge after, and every channel stays off while en is low. The cal and scan benches select a nonzero channel from reset, with the other channels at other levels.
+     - The cal rows and the scan's first dwell.
+   * - S3
+     - With only its output plate moved, Cc still loads the first stage in calibration, so a trial after one of the opposite sign cannot recover within a bit, and a draw far from mid-code ends well outside 0.6 mV.
+     - Serious
+     - Both plates of Cc are switched out in calibration, and the first-stage output is reset to balance at the start of each trial by a one-cycle pulse (eq) from the logic.
+     - offset_cal over 20 draws at each corner.
