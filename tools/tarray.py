@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Types out cells/tarray.spice, the T-channel switch array with its drivers."""
+import sys
+from pathlib import Path
+
+CHANNELS = 8
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+DIFFUSION_EXTENSION = 0.29  # um beyond the gate on each side of a single finger
+
+# SWITCHES (W, L in um)
+SERIES_NMOS = (3.0, 0.5)
+SERIES_PMOS = (1.0, 0.5)
+SHUNT_NMOS = (1.0, 0.5)
+
+# DRIVER LOGIC
+LOGIC_NMOS = (0.42, 0.15)
+LOGIC_PMOS = (0.84, 0.15)
+DELAY_NMOS = (0.42, 7.0)
+DELAY_PMOS = (0.42, 3.5)
+
+# WIRE LOADS
+# Every net is taken as minimum-width metal between grounded lines with
+# grounded metal below, about 0.2 fF per um of route.
+WIRE_FF_PER_UM = 0.2
+SLICE_WIDTH_UM = 12.0
+WIRE_LENGTHS_UM = {
+    "mx": CHANNELS * SLICE_WIDTH_UM + CHANNELS * 5.0,  # top rail and one drop per slice
+    "in": 15.0,
+    "mid": 6.0,
+    "gate": 10.0,
+    "logic": 3.0,
+}
+INPUT_TO_MX_FF = 0.03  # allowance for the drawn array, from every input to mx
+
+
+def mos(name, drain, gate, source, body, model, size, reason):
+    width, length = size
+    area = width * DIFFUSION_EXTENSION
+    perimeter = 2 * (width + DIFFUSION_EXTENSION)
+    return (f"x{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
+            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+            f"  ; {reason}")
+
+
+def inverter(name, output, inp, nmos, pmos, reason):
+    return [
+        mos(f"{name}n", output, inp, "vss", "vss", NFET, nmos, reason),
+        mos(f"{name}p", output, inp, "vdd", "vdd", PFET, pmos, reason),
+    ]
+
+
+def nor2(name, output, first, second, reason):
+    stack = f"{name}_s"
+    return [
+        mos(f"{name}n1", output, first, "vss", "vss", NFET, LOGIC_NMOS, reason),
+        mos(f"{name}n2", output, second, "vss", "vss", NFET, LOGIC_NMOS, reason),
+        mos(f"{name}p1", stack, first, "vdd", "vdd", PFET, LOGIC_PMOS, reason),
+        mos(f"{name}p2", output, second, stack, "vdd", PFET, LOGIC_PMOS, reason),
+    ]
+
+
+def wire(net, kind):
+    return f"cw_{net} {net} vss {WIRE_LENGTHS_UM[kind] * WIRE_FF_PER_UM:.3g}f"
+
+
+def channel(k):
+    on, inp, mid = f"on{k}", f"in{k}", f"mid{k}"
+    onb, series_enable, shunt_enable = f"onb{k}", f"sen{k}", f"hen{k}"
+    gate_n, gate_p, gate_shunt = f"gn{k}", f"gp{k}", f"gs{k}"
+    shunt_bar, series_late, shunt_late = f"hb{k}", f"gnlate{k}", f"gslate{k}"
+    series_slow, shunt_slow = f"gnx{k}", f"gsx{k}"
+    lines = [f"* CHANNEL {k}"]
+
+    lines.append("* series gates")
+    lines += inverter(f"inv_on{k}", onb, on, LOGIC_NMOS, LOGIC_PMOS, "minimum logic")
+    lines += nor2(f"nor_s{k}", series_enable, onb, shunt_late, "waits for the shunt gate to fall")
+    lines += inverter(f"drv_p{k}", gate_p, series_enable, LOGIC_NMOS, LOGIC_PMOS, "PMOS gates are a few fF")
+    lines += inverter(f"drv_n{k}", gate_n, gate_p, LOGIC_NMOS, LOGIC_PMOS, "NMOS gates are a few fF, follow the PMOS")
+
+    lines.append("* shunt gate")
+    lines += nor2(f"nor_h{k}", shunt_enable, on, series_late, "waits for the series gates to fall")
+    lines += inverter(f"drv_h{k}", shunt_bar, shunt_enable, LOGIC_NMOS, LOGIC_PMOS, "minimum logic")
+    lines += inverter(f"drv_s{k}", gate_shunt, shunt_bar, LOGIC_NMOS, LOGIC_PMOS, "shunt gate is a few fF")
+
+    lines.append("* dead-time delays")
+    lines += inverter(f"dly_n{k}a", series_slow, gate_n, DELAY_NMOS, DELAY_PMOS, "long channel sets the dead time")
+    lines += inverter(f"dly_n{k}b", series_late, series_slow, DELAY_NMOS, DELAY_PMOS, "long channel sets the dead time")
+    lines += inverter(f"dly_h{k}a", shunt_slow, gate_shunt, DELAY_NMOS, DELAY_PMOS, "long channel sets the dead time")
+    lines += inverter(f"dly_h{k}b", shunt_late, shunt_slow, DELAY_NMOS, DELAY_PMOS, "long channel sets the dead time")
+
+    lines.append("* switches")
+    lines.append(mos(f"s1n{k}", inp, gate_n, mid, "vss", NFET, SERIES_NMOS, "10 kohm at 0.7 V, ss, -40 C, 1.62 V"))
+    lines.append(mos(f"s1p{k}", inp, gate_p, mid, "vdd", PFET, SERIES_PMOS, "helps only near the top of the range"))
+    lines.append(mos(f"sh{k}", mid, gate_shunt, "vss", "vss", NFET, SHUNT_NMOS, "leaks little with the input across it"))
+    lines.append(mos(f"s2n{k}", mid, gate_n, "mx", "vss", NFET, SERIES_NMOS, "as S1"))
+    lines.append(mos(f"s2p{k}", mid, gate_p, "mx", "vdd", PFET, SERIES_PMOS, "as S1"))
+
+    lines.append("* wire loads")
+    lines.append(wire(inp, "in"))
+    lines.append(wire(mid, "mid"))
+    for net in (gate_n, gate_p, gate_shunt):
+        lines.append(wire(net, "gate"))
+    for net in (onb, series_enable, shunt_enable, shunt_bar, series_late, shunt_late,
+                series_slow, shunt_slow):
+        lines.append(wire(net, "logic"))
+    lines.append(f"cx_{inp} {inp} mx {INPUT_TO_MX_FF:g}f")
+    return lines
+
+
+def netlist():
+    inputs = " ".join(f"in{k}" for k in range(CHANNELS))
+    selects = " ".join(f"on{k}" for k in range(CHANNELS))
+    lines = [
+        "* Generated by tools/tarray.py: edit the script, not this file.",
+        "",
+        f".subckt tarray vdd vss mx {inputs} {selects}",
+        "",
+    ]
+    for k in range(CHANNELS):
+        lines += channel(k)
+        lines.append("")
+    lines.append("* SHARED NODE")
+    lines.append(wire("mx", "mx"))
+    lines.append(".ends tarray")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "cells" / "tarray.spice"
+    target.write_text(netlist())
+
+
+if __name__ == "__main__":
+    main()
