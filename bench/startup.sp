@@ -9,12 +9,15 @@ vss vss 0 0
 xbias vdd vss ibop ibdac bias
 
 * LOADS
-* The trim DAC's diode is W=8 L=30, written as two L=15 halves because the
-* kit's models stop at L=20.
+* The next stage is the buffer, as a follower of vref, and the trim DAC at
+* code 32.
 vsense ibop_load ibop 0
-xopamp_diode ibop_load ibop_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_diode_a trim_mid ibdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrim_diode_b ibdac ibdac trim_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vvref vref_source 0 0.4
+rvref vref_source vref 1k
+cvref vref 0 10p
+xbuffer vdd vss vref out out fp fn ibop_load vss vss vref opamp
+xtrim vdd vss ibdac fp fn vss vss vss vss vss vdd vss trimdac
+cload out 0 2p
 
 .control
 set num_threads=1
