@@ -19,6 +19,14 @@ UNIT_STACK = 2
 REFERENCE_UNITS = 32  # 0.296 uA from the bias sets a 9.25 nA unit
 HALF_STACK = 4  # twice the unit's length gives half its current
 
+# GATE BUFFER
+# The unit gates hold about 30 pF, which the 0.3 uA reference alone would
+# slew for over 100 us at ss_cold. A source follower drives them instead,
+# with a resistor as its pull-down.
+HELPER = (16.0, 0.5)
+PULL_DOWN = (0.69, 84.0)  # about 40 kohm of res_high_po
+REFERENCE_CAP = (32.0, 32.0)  # 2 pF MIM on the reference drain
+
 # STEERING AND LOGIC
 SWITCH = (0.5, 0.15)
 LOGIC_NMOS = (0.42, 0.15)
@@ -65,8 +73,23 @@ def netlist():
         "* REFERENCE",
     ]
     for unit in range(REFERENCE_UNITS):
-        lines += stack(f"ref{unit}_", "vdd", "ibias", "ibias", UNIT_STACK, UNIT,
+        lines += stack(f"ref{unit}_", "vdd", "ibias", "gate", UNIT_STACK, UNIT,
                        "one of 32 reference units" if unit == 0 else None)
+    helper = HELPER
+    area = helper[0] * DIFFUSION_EXTENSION
+    perimeter = 2 * (helper[0] + DIFFUSION_EXTENSION)
+    lines += [
+        "",
+        "* GATE BUFFER",
+        "* The unit gates hold about 30 pF, too much for the reference current to",
+        "* slew within the bias wait at ss_cold, so a follower drives them.",
+        f"xhelper vdd ibias gate vss sky130_fd_pr__nfet_01v8_lvt w={helper[0]:g} l={helper[1]:g} "
+        f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ wide, low threshold, so the reference units keep 0.4 V",
+        f"xpull gate vss vss sky130_fd_pr__res_high_po w={PULL_DOWN[0]:g} l={PULL_DOWN[1]:g} $ about 40 kohm, sets the follower's gm",
+        "* The reference drain integrates the units' error current. Its capacitor",
+        "* keeps that integrator well below the follower's pole on the gates.",
+        f"xcomp ibias vss sky130_fd_pr__cap_mim_m3_1 w={REFERENCE_CAP[0]:g} l={REFERENCE_CAP[1]:g} $ 2 pF",
+    ]
 
     lines += ["", "* BIT SWITCH DRIVERS"]
     for k in range(BITS):
@@ -76,14 +99,14 @@ def netlist():
     for k in range(BITS):
         lines += ["", f"* BIT {k}, {2 ** k} UNITS"]
         for unit in range(2 ** k):
-            lines += stack(f"u{k}_{unit}_", "vdd", f"d{k}", "ibias", UNIT_STACK, UNIT,
+            lines += stack(f"u{k}_{unit}_", "vdd", f"d{k}", "gate", UNIT_STACK, UNIT,
                            "unit, 9.25 nA" if unit == 0 else None)
         lines += steer(f"sw{k}", f"d{k}", f"tb{k}", f"t{k}")
 
     lines += ["", "* HALF UNIT",
               "* It sits on fn while cal is high and moves to fp when cal falls, so the",
               "* keep-or-clear search ends within half a step of zero."]
-    lines += stack("half", "vdd", "dhalf", "ibias", HALF_STACK, UNIT, "twice the unit's length")
+    lines += stack("half", "vdd", "dhalf", "gate", HALF_STACK, UNIT, "twice the unit's length")
     lines += steer("swhalf", "dhalf", "cal", "calb")
 
     lines.append(".ends trimdac")
