@@ -1,0 +1,26 @@
+# Design notes
+
+These notes keep each design failure met while building bamchanmux, with its cause and the fix. Figures name the run that made them. All figures here come from the schematic (kit device models, estimated wire loads), never from an extracted layout.
+
+## Logic interface in ngspice
+
+- **d_cosim vector order.** The first runs of the calibration deck selected the wrong channel. d_cosim maps each vector port of the Verilog module MSB first, so the top's port lists for on[7:0] and trim[5:0] run from bit 7 and bit 5 down.
+- **Lost values after an operating point.** The drift command read empty vectors at first. Each `op` opens a new plot in ngspice, so a `let` made before it is gone afterwards. The command now prints each value right after its own operating point and reads the printed lines.
+- **`<` in a `let`.** A comparison written with `<` was taken as input redirection. The decks use `lt`, `gt`, `ge` and `le`.
+
+## Buffer amplifier
+
+- **GBW of 1 MHz where 4 MHz was planned.** The first input pair (W=50, L=5, lvt) carried 5 uA in moderate inversion, not weak inversion, and gave gm1 of about 50 uS, so 7 pF of Miller capacitance put the loop crossing at 1 MHz (stability deck, tt). The pair is now W=200, L=1.25 (the same 250 um2 of gate) with gm1 of 83 uS at tt, and Cc is 4 pF. The loop crosses at 2.4 to 2.8 MHz at the three corners.
+- **Input pair in triode at the bottom of the range.** With the cascode gate taken from a plain diode, the fold nodes sat at 0.35 V at ff_hot, above the 0.36 V tail at a 0.1 V input. The follower was 31 mV low there (operating point, ff_hot). The cascode gate now comes from a wide-swing bias (a diode at a fifth of the cascode's density on top of a device in triode at the sink's density), and the fold sinks are twice as wide. The fold nodes sit at 0.11 V (ss_cold), 0.13 V (tt) and 0.14 V (ff_hot), and the static error at 0.1 V relative to 0.4 V is 33 uV at tt and 0.25 mV at ff_hot.
+- **Bias pin near the rail at ss_cold.** A standard PMOS diode at the opamp's bias pin needs about 1.3 V of source-gate voltage at ss_cold and 1.62 V, which would leave the bias cell's output device at 0.3 V. The opamp's PMOS current sources are lvt, and the pin sits at 0.8 V at ss_cold.
+- **Mirror pole near the crossing.** An lvt load mirror of W=16, L=8 put about 2.3 pF on the mirror node and a pole-zero pair near 3.5 MHz. The phase margin was 57 degrees at ff_hot. A standard PMOS mirror of W=16, L=4 matches twice as well for its area, and the margin is now at least 67 degrees at every corner (stability deck, stand-in bias).
+- **Loop gain reading above unity near 1 GHz.** The voltage-injection reading rises again far above the crossing, where the input gate's capacitance loads SF and the injection assumption fails. The stability deck takes the margin at the first unity crossing.
+
+## Trim DAC and calibration
+
+- **Trim step four times too large.** The first reference diode was one W=16 device against W=1 unit devices of the same length, and the narrow units carried 39 nA instead of 18.5 nA. The step was 0.95 mV, and a calibrated draw at tt ended 0.48 mV off (cal deck, tt, seed 4). The reference is now 32 whole unit stacks, so each unit carries exactly its share, 9.25 nA at tt. The step is 0.22 mV at tt, and four draws at tt end within 0.11 mV.
+
+## Planted fault
+
+- **SF of minimum width does not cost phase margin here.** SF drawn as standard-threshold devices of minimum width was tried as the planted circuit fault, and the phase margin did not move (72 to 77 degrees at the three corners). The pair runs in weak inversion with its well on the common source, so the inverting input carries little gate capacitance and SF's pole stays far above the crossing. The planted fault is a Miller capacitor of a quarter of its area, which drops the margin to 22 to 39 degrees.
+- **Trim DAC still moving during calibration at ss_cold.** With the real bias, all 20 draws at ss_cold ended 1.5 to 5.0 mV off (cal deck, ss_cold, 20 samples). The 32-unit reference was diode-connected, and its 0.22 uA had to pull about 30 pF of unit gates down by 1.1 V from the supply. The gate node was still falling at the last bit. The unit gates are now driven by an lvt source follower from the reference drain, with a 40 kohm pull-down and 2 pF on the reference drain to keep that local loop stable. The gates settle within 10 us of the supply ramp at all three corners, and three draws at ss_cold end within 0.09 mV.
