@@ -49,7 +49,7 @@ First review
      - At ss_cold, 1.62 V and 0.7 V a unit-size SF puts a pole near 21 MHz and costs 23 degrees.
      - Moderate
      - SF and the Cc switches are lvt transmission gates with their pole above ten times GBW.
-     - The phase_margin row at 0.7 V output.
+     - The phase_margin row at 0.7 V output. In the built buffer a minimum standard-threshold SF was also tried and cost no margin, because the weak-inversion pair puts little capacitance on the inverting input (design notes).
    * - R8
      - After the last bit the output sits at a rail, and cal_done rose before the buffer had recovered and settled to the first channel.
      - Moderate
@@ -81,8 +81,8 @@ Second review
    * - S1
      - The stability bench drove the buffer from an ideal source. In use mx sees the source and two gates, and the input pair couples the inverting input to mx, which adds a pole-zero pair near crossover and costs about 25 degrees.
      - Serious
-     - The stability bench also runs with the selected channel and its 10 kohm source on mx, and prints the worse of both.
-     - The phase_margin row.
+     - The stability bench also runs with the selected channel and its 10 kohm source on mx, and prints the worse of both. The pair runs in weak inversion with its well on the common source, so its coupling is far below the 1 pF assumed, and the source costs about 3 degrees.
+     - The phase_margin row at 0.1, 0.4 and 0.7 V with both sources.
    * - S2
      - A controller that takes sel and en only after cal_done closes its reset channel at the end of calibration, so the first conversion reads the wrong channel, and a channel closes even with en low.
      - Moderate
@@ -91,5 +91,5 @@ Second review
    * - S3
      - With only its output plate moved, Cc still loads the first stage in calibration, so a trial after one of the opposite sign cannot recover within a bit, and a draw far from mid-code ends well outside 0.6 mV.
      - Serious
-     - Both plates of Cc are switched out in calibration, and the first-stage output is reset to balance at the start of each trial by a one-cycle pulse (eq) from the logic.
+     - Both plates of Cc are switched out in calibration and held at their follower voltages (vref and a replica of the second stage's gate bias), and the first-stage output is reset to that replica at the start of each trial by a one-cycle pulse (eq) from the logic.
      - offset_cal over 20 draws at each corner.

@@ -24,3 +24,22 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 - **SF of minimum width does not cost phase margin here.** SF drawn as standard-threshold devices of minimum width was tried as the planted circuit fault, and the phase margin did not move (72 to 77 degrees at the three corners). The pair runs in weak inversion with its well on the common source, so the inverting input carries little gate capacitance and SF's pole stays far above the crossing. The planted fault is a Miller capacitor of a quarter of its area, which drops the margin to 22 to 39 degrees.
 - **Trim DAC still moving during calibration at ss_cold.** With the real bias, all 20 draws at ss_cold ended 1.5 to 5.0 mV off (cal deck, ss_cold, 20 samples). The 32-unit reference was diode-connected, and its 0.22 uA had to pull about 30 pF of unit gates down by 1.1 V from the supply. The gate node was still falling at the last bit. The unit gates are now driven by an lvt source follower from the reference drain, with a 40 kohm pull-down and 2 pF on the reference drain to keep that local loop stable. The gates settle within 10 us of the supply ramp at all three corners, and three draws at ss_cold end within 0.09 mV.
+
+## Bias
+
+- **Reference moving with the supply.** A plain beta multiplier moved 2.6 % from 1.62 to 1.98 V at tt, because the drains of its mirror and of the resistor-side NMOS follow vdd. Wide-swing cascodes on both mirrors bring the reference to 0.03 % over the supply range (dc sweep, tt).
+- **PMOS cascode in triode at ff_hot.** An lvt mirror left too little room between its gate and vdd at 105 C. The mirror is standard-threshold (W=24, L=4), and only the cascodes are lvt.
+- **Slow start at ss_cold.** The first start-up device pulled the PMOS gate into the NMOS gate and never reached the cascode biases, so the loop crawled up for about 5 us and the start-up bench gave 14.4 us at ss_cold. The start-up now pulls both PMOS gate lines low, and the bench gives 9.5 us at ss_cold.
+- **Models that stop the simulator.** W=0.42, L=20 (nfet and pfet) at ss, and W=0.55 pfet and lvt pfet at ff, fail with a non-positive Pclm. Those sizes are not used.
+- **False drift with trapezoidal integration.** After a fast edge, kit MOS currents read several per cent off for tens of microseconds with their terminal voltages held. With gear integration they match the operating point. The start-up deck uses gear.
+
+## Benches
+
+- **Failed operating points are silent.** When Newton, gmin and source stepping all fail, ngspice 45 takes the end of a short transient as the operating point and reports success. The leak, crosstalk and settling decks carry a check RC (1 V through 1 Mohm into 1 F) that reads 1 V only in a true DC solution, and they print no figure when it reads otherwise, so the row fails as not measured.
+- **Values across plots.** Each `op` and `ac` opens a new plot. Results are read back as `{$plotname}.vector`, which works in `let` but not in an `if` condition, so the decks copy the value into a vector first. An AC plot holds no DC values, so each AC run follows an `op` on the same circuit.
+- **Reruns from a plain shell.** signoff runs its decks with ngspice's compatibility mode set to `hs a`. The same run.sp started by hand runs without it and gives slightly different figures (0.013 mV against 0.041 mV for one calibrated draw at tt). Figures are taken from signoff runs only.
+
+## Run times
+
+- One calibration run (cal deck at tt, one draw) takes 35 s on one core.
+- `.ci/run` on a clean clone with an empty HOME took 12 min 50 s on 8 cores (96 min of CPU), on 2026-12-24.

@@ -1,0 +1,84 @@
+# bamchanmux
+
+bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for the housekeeping ADC of an optical-transceiver chip. It is built in SKY130 on the 1.8 V devices and works from 1.62 to 1.98 V and from -40 to 105 C. Each channel is a T switch (two series transmission gates with a grounded shunt between them), so an off channel has a grounded node between its input and the shared node. The buffer is a two-stage Miller op-amp with an lvt PMOS input pair folded into NMOS cascodes, which follows inputs from 0.1 to 0.7 V into the 2 pF sampler of the ADC. After reset the buffer calibrates its own offset: a six-bit current DAC at the fold is set by a successive-approximation search in SystemVerilog, with the op-amp used as a comparator.
+
+```
+ in0 ---[S1]--+--[S2]---+
+              |         |
+             [SH]       |                 vref
+              |         |                  |
+             vss        |        +--[SP]---+---[SN]--+
+  ...  eight channels   +-- mx --+                   |
+ in7 ---[S1]--+--[S2]---+        |   +---------+     |
+                                 +---| +       |     |
+                                     |  opamp  |-----+---[SF]---+-- out --> ADC sampler
+                           trim ---->| -       |                |
+                           (fold)    +---------+ <--------------+
+                                          ^
+                                     bias (beta multiplier with start-up)
+
+ clk, rst_n, sel[2:0], en --> control logic (SAR) --> on[7:0], sp, cal, eq, trim[5:0], cal_done
+                         <-- cmp (NAND2 of out and cal)
+```
+
+## Results
+
+All figures are from the schematic (kit device models, junction areas and estimated wire loads, no extracted layout). They were made by the `signoff run` inside `.ci/run` on a clean clone of commit 6d7c16e, on 2026-12-24, and were printed by it. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, scan error (mV) | at most 0.67 | 0.078 | | | met |
+| function_corners, scan error (mV) | at most 0.67 | 0.078 | 0.070 | 0.135 | met |
+| offset_cal, offset after calibration (mV) | at most 0.6 | 0.173 | 0.154 | 0.166 | met |
+| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.74 | 3.35 | 2.55 | reported |
+| cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | met |
+| leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.74 | 1.34 | 2.35 | met |
+| settle, 0.6 V channel change (us) | at most 2 | 0.53 | 0.86 | 0.39 | met |
+| xtalk, 10 MHz (dB) | at most -80 | -104.1 | -103.3 | -101.0 | met |
+| xtalk_stretch (dB) | stretch, at most -90 | -104.1 | -103.3 | -101.0 | met |
+| psrr, 100 kHz (dB) | at least 36 | 54.6 | 51.0 | 56.7 | met |
+| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 71.9 | 76.6 | 67.3 | met |
+| bias_startup (us) | at most 20 | 10.0 | 9.5 | 7.0 | met |
+| supply_current while scanning (uA) | at most 360 | 106.7 | | | met |
+| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | missed, pending |
+| model_agreement | at most 0.1 mV | | | | pending, model not built |
+| logic_bench, logic_reset | 0 | | | | pending, benches not built |
+| flow_* (slack and violations) | 0 ns, 0 | | | | pending, flow not built |
+
+The verdict of that run is SIGNOFF OPEN: every row that has its bench is met, and the rows and parts still to be built are in signoff/pending, which CI prints. The layout of the switch array, the real-number model, the logic benches, the OpenROAD flow, the datasheet and three of the four planted faults are not built yet.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in0 to in7 | analog input | channel inputs, 0.1 to 0.7 V, source up to 10 kohm |
+| vref | analog input | 0.4 V calibration reference |
+| out | analog output | buffer output into the ADC sampler (2 pF) |
+| clk | input | 1 MHz |
+| rst_n | input | asynchronous reset, active low; calibration starts when it is released |
+| sel0 to sel2, en | input | channel address and enable, taken on every rising clock edge from the end of calibration |
+| cal_done | output | high once the trim code is set and the buffer follows the selected channel |
+
+## Use
+
+The tools are ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+
+Two commands do the whole set-up on a fresh machine:
+
+    make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
+    .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
+
+`make test` runs the unit tests of the project's scripts and then `signoff run signoff/bamchanmux.toml`. The whole run takes about 13 minutes on 8 cores.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
+| rtl/ | the control logic in SystemVerilog |
+| bench/ | one ngspice deck a row of the specification |
+| tools/ | the drift command bench and the scripts that type out the regular netlists (tarray, trimdac) |
+| tests/ | unit tests of the scripts, and the planted faults |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| doc/ | the design review table and the design notes |
