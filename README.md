@@ -23,7 +23,7 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-All figures are from the schematic (kit device models, junction areas and estimated wire loads, no extracted layout). They were made by the `signoff run` inside `.ci/run` on a clean clone of commit 6d7c16e, on 2026-12-24, and were printed by it. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
+All figures are from the schematic (kit device models, junction areas and estimated wire loads, no extracted layout). They were printed by the `signoff run` inside `.ci/run` on a clean clone of this revision with an empty HOME, on 2026-12-24, and two earlier CI runs of the same circuits on that day printed the same figures. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from the schematic (kit device models, junction areas and estima
 | offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.74 | 3.35 | 2.55 | reported |
 | cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | met |
 | leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.74 | 1.34 | 2.35 | met |
-| settle, 0.6 V channel change (us) | at most 2 | 0.53 | 0.86 | 0.39 | met |
+| settle, 0.6 V channel change (us) | at most 2 | 0.525 | 0.86 | 0.39 | met |
 | xtalk, 10 MHz (dB) | at most -80 | -104.1 | -103.3 | -101.0 | met |
 | xtalk_stretch (dB) | stretch, at most -90 | -104.1 | -103.3 | -101.0 | met |
 | psrr, 100 kHz (dB) | at least 36 | 54.6 | 51.0 | 56.7 | met |

@@ -42,4 +42,4 @@ These notes keep each design failure met while building bamchanmux, with its cau
 ## Run times
 
 - One calibration run (cal deck at tt, one draw) takes 35 s on one core.
-- `.ci/run` on a clean clone with an empty HOME took 12 min 50 s on 8 cores (96 min of CPU), on 2026-12-24.
+- `.ci/run` on a clean clone with an empty HOME took 12 min 50 s and 13 min 35 s on 8 cores (96 and 104 min of CPU) in two runs on 2026-12-24, the second on commit 18738dc.
