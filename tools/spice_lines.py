@@ -1,5 +1,8 @@
 """Lines shared by the scripts that type out regular netlists."""
 
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
 DIFFUSION_EXTENSION = 0.29  # um of diffusion beyond the gate on each side of a single finger
 
 
@@ -10,6 +13,13 @@ def mos(name, drain, gate, source, body, model, size, reason=None):
     line = (f"x{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
     return line + (f" $ {reason}" if reason else "")
+
+
+def inverter(name, output, inp, nmos, pmos, reason=None):
+    return [
+        mos(f"{name}n", output, inp, "vss", "vss", NFET, nmos, reason),
+        mos(f"{name}p", output, inp, "vdd", "vdd", PFET, pmos, reason),
+    ]
 
 
 def header(script, cell, pins):

@@ -3,12 +3,9 @@
 import sys
 from pathlib import Path
 
-from spice_lines import header, mos
+from spice_lines import NFET, PFET, header, inverter, mos
 
 CHANNELS = 8
-
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
 
 # SWITCHES (W, L in um)
 SERIES_NMOS = (3.0, 0.5)
@@ -34,14 +31,6 @@ WIRE_LENGTHS_UM = {
     "logic": 3.0,
 }
 INPUT_TO_MX_FF = 0.03  # allowance for the drawn array, from every input to mx
-
-
-
-def inverter(name, output, inp, nmos, pmos, reason):
-    return [
-        mos(f"{name}n", output, inp, "vss", "vss", NFET, nmos, reason),
-        mos(f"{name}p", output, inp, "vdd", "vdd", PFET, pmos, reason),
-    ]
 
 
 def nor2(name, output, first, second, reason):

@@ -3,13 +3,11 @@
 import sys
 from pathlib import Path
 
-from spice_lines import header, mos
+from spice_lines import PFET, header, inverter, mos
 
 BITS = 6
 
-NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8"
 
 # UNIT CURRENT SOURCE
 # Two long devices in series, 40 um2 of gate, hold the units to about 1.5 %
@@ -32,19 +30,11 @@ LOGIC_NMOS = (0.42, 0.15)
 LOGIC_PMOS = (0.84, 0.15)
 
 
-
 def stack(name, top, bottom, gate, count, size, reason=None):
     nodes = [top] + [f"{name}_{k}" for k in range(1, count)] + [bottom]
     return [mos(f"{name}{chr(ord('a') + k)}", nodes[k + 1], gate, nodes[k], "vdd", PFET, size,
                 reason if k == 0 else None)
             for k in range(count)]
-
-
-def inverter(name, output, inp):
-    return [
-        mos(f"{name}n", output, inp, "vss", "vss", NFET, LOGIC_NMOS),
-        mos(f"{name}p", output, inp, "vdd", "vdd", PFET, LOGIC_PMOS),
-    ]
 
 
 def steer(name, source, to_fp_gate, to_fn_gate):
@@ -59,7 +49,7 @@ def netlist():
     lines = header("trimdac.py", "trimdac", f"vdd vss ibias fp fn {bits} cal") + ["* REFERENCE"]
     for unit in range(REFERENCE_UNITS):
         lines += stack(f"ref{unit}_", "vdd", "ibias", "gate", UNIT_STACK, UNIT,
-                       "one of 32 reference units" if unit == 0 else None)
+                       f"one of {REFERENCE_UNITS} reference units" if unit == 0 else None)
     lines += [
         "",
         "* GATE BUFFER",
@@ -75,8 +65,8 @@ def netlist():
 
     lines += ["", "* BIT SWITCH DRIVERS"]
     for k in range(BITS):
-        lines += inverter(f"inv_t{k}", f"tb{k}", f"t{k}")
-    lines += inverter("inv_cal", "calb", "cal")
+        lines += inverter(f"inv_t{k}", f"tb{k}", f"t{k}", LOGIC_NMOS, LOGIC_PMOS)
+    lines += inverter("inv_cal", "calb", "cal", LOGIC_NMOS, LOGIC_PMOS)
 
     for k in range(BITS):
         lines += ["", f"* BIT {k}, {2 ** k} UNITS"]
