@@ -31,11 +31,26 @@ xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 * sampler
 cload out 0 2p
 
+* OPERATING POINT CHECK
+* A failed operating point falls back to a short transient without an
+* error. This RC then still sits near 0 V, so no figure is printed. The AC
+* run follows its own operating point, so that the check can be read.
+vcheck check_source 0 1
+rcheck check_source check 1meg
+ccheck check 0 1
+
 .control
 set num_threads=1
-save out
+save out v(check)
+let invalid = 0
+op
+let invalid = invalid + (v(check) lt 0.999)
 ac lin 1 100k 100k
 let db = -db(v(out))
-print db
+if invalid lt 0.5
+  print db
+else
+  echo "psrr: the operating point did not converge, no figure"
+end
 .endc
 .end

@@ -46,15 +46,26 @@ vinject inn inn_sf dc 0 ac 1
 * sampler
 cload out vss 2p
 
+* OPERATING POINT CHECK
+* A failed operating point falls back to a short transient without an
+* error. This RC then still sits near 0 V, so no figure is printed. Each AC
+* run follows its own operating point, so that the check can be read.
+vcheck check_source 0 1
+rcheck check_source check 1meg
+ccheck check 0 1
+
 .control
 set num_threads=1
-save inn inn_sf
+save inn inn_sf v(check)
 let worst = 180
+let invalid = 0
 foreach level 0.1 0.4 0.7
   foreach source 10k 1m
     alterparam vin=$level
     alterparam rsource=$source
     reset
+    op
+    let invalid = invalid + (v(check) lt 0.999)
     ac dec 40 10k 1g
     let loop = -v(inn_sf) / v(inn)
     let f = real(frequency)
@@ -63,13 +74,18 @@ foreach level 0.1 0.4 0.7
     let pick = f eq crossing
     let phase_deg = cph(loop) * 180 / pi
     let margin = 180 + vecmax(phase_deg * pick - 1e9 * (1 - pick))
-    print $level $source crossing margin
+    echo "level $level V, source $source"
+    print crossing margin
     if margin lt worst
       let worst = margin
     end
   end
 end
-let pm_deg = worst
-print pm_deg
+if invalid lt 0.5
+  let pm_deg = worst
+  print pm_deg
+else
+  echo "stability: an operating point did not converge, no figure"
+end
 .endc
 .end
