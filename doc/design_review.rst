@@ -81,7 +81,7 @@ Second review
    * - S1
      - The stability bench drove the buffer from an ideal source. In use mx sees the source and two gates, and the input pair couples the inverting input to mx, which adds a pole-zero pair near crossover and costs about 25 degrees.
      - Serious
-     - The stability bench also runs with the selected channel and its 10 kohm source on mx, and prints the worse of both. The pair runs in weak inversion with its well on the common source, so its coupling is far below the 1 pF assumed, and the source costs about 3 degrees.
+     - The stability bench also runs with the selected channel and its 10 kohm source on mx, and prints the worse of both. The pair runs in weak inversion with its well on the common source, so its coupling is far below the 1 pF assumed, and the source costs about 3 degrees (stability deck in the CI run of 2026-12-24, schematic).
      - The phase_margin row at 0.1, 0.4 and 0.7 V with both sources.
    * - S2
      - A controller that takes sel and en only after cal_done closes its reset channel at the end of calibration, so the first conversion reads the wrong channel, and a channel closes even with en low.

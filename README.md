@@ -23,7 +23,7 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-All figures are from the schematic (kit device models, junction areas and estimated wire loads, no extracted layout). They were printed by the `signoff run` inside `.ci/run` on a clean clone of this revision with an empty HOME, on 2026-12-24, and two earlier CI runs of the same circuits on that day printed the same figures. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
+All figures are from the schematic (kit device models, junction areas and estimated wire loads, no extracted layout). They were printed by the `signoff run` inside `.ci/run` on a clean clone of commit 0ae6438, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-24. Later commits change only documents, and three earlier CI runs of the same circuits that day printed the same figures. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while building bamchanmux, with its cause and the fix. Figures name the run that made them. All figures here come from the schematic (kit device models, estimated wire loads), never from an extracted layout.
+These notes keep each design failure met while building bamchanmux, with its cause and the fix. Figures name the run that made them. All figures here come from the schematic (kit device models, estimated wire loads), never from an extracted layout or the model. Scratch runs made while designing used an ideal 5 uA and 0.296 uA sink in place of the bias cell until it existed, and say so.
 
 ## Logic interface in ngspice
 
@@ -10,20 +10,20 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 ## Buffer amplifier
 
-- **GBW of 1 MHz where 4 MHz was planned.** The first input pair (W=50, L=5, lvt) carried 5 uA in moderate inversion, not weak inversion, and gave gm1 of about 50 uS, so 7 pF of Miller capacitance put the loop crossing at 1 MHz (stability deck, tt). The pair is now W=200, L=1.25 (the same 250 um2 of gate) with gm1 of 83 uS at tt, and Cc is 4 pF. The loop crosses at 2.4 to 2.8 MHz at the three corners.
-- **Input pair in triode at the bottom of the range.** With the cascode gate taken from a plain diode, the fold nodes sat at 0.35 V at ff_hot, above the 0.36 V tail at a 0.1 V input. The follower was 31 mV low there (operating point, ff_hot). The cascode gate now comes from a wide-swing bias (a diode at a fifth of the cascode's density on top of a device in triode at the sink's density), and the fold sinks are twice as wide. The fold nodes sit at 0.11 V (ss_cold), 0.13 V (tt) and 0.14 V (ff_hot), and the static error at 0.1 V relative to 0.4 V is 33 uV at tt and 0.25 mV at ff_hot.
-- **Bias pin near the rail at ss_cold.** A standard PMOS diode at the opamp's bias pin needs about 1.3 V of source-gate voltage at ss_cold and 1.62 V, which would leave the bias cell's output device at 0.3 V. The opamp's PMOS current sources are lvt, and the pin sits at 0.8 V at ss_cold.
-- **Mirror pole near the crossing.** An lvt load mirror of W=16, L=8 put about 2.3 pF on the mirror node and a pole-zero pair near 3.5 MHz. The phase margin was 57 degrees at ff_hot. A standard PMOS mirror of W=16, L=4 matches twice as well for its area, and the margin is now at least 67 degrees at every corner (stability deck, stand-in bias).
+- **GBW of 1 MHz where 4 MHz was planned.** The first input pair (W=50, L=5, lvt) carried 5 uA in moderate inversion, not weak inversion, and gave gm1 of about 50 uS, so 7 pF of Miller capacitance put the loop crossing at 1 MHz (stability deck, tt). The pair is now W=200, L=1.25 (the same 250 um2 of gate) with gm1 of 83 uS at tt (operating point, ideal bias sink), and Cc is 4 pF. The loop crosses at 2.1 to 3.8 MHz over the three corners (stability deck in the CI run of 2026-12-24).
+- **Input pair in triode at the bottom of the range.** With the cascode gate taken from a plain diode, the fold nodes sat at 0.35 V at ff_hot, above the 0.36 V tail at a 0.1 V input. The follower was 31 mV low there (operating point, ff_hot). The cascode gate now comes from a wide-swing bias (a diode at a fifth of the cascode's density on top of a device in triode at the sink's density), and the fold sinks are twice as wide. The fold nodes sit at 0.11 V (ss_cold), 0.13 V (tt) and 0.15 V (ff_hot), and the static error at 0.1 V relative to 0.4 V is 33 uV at tt and 0.10 mV at ff_hot (operating points of the buffer as a follower, ideal bias sink, with the final load mirror).
+- **Bias pin near the rail at ss_cold.** A standard PMOS diode at the opamp's bias pin needs about 1.3 V of source-gate voltage at ss_cold and 1.62 V, which would leave the bias cell's output device at 0.3 V. The opamp's PMOS current sources are lvt, and the pin sits at 0.8 V at ss_cold (operating point of the bias cell with the opamp's diode as its load).
+- **Mirror pole near the crossing.** An lvt load mirror of W=16, L=8 put about 2.3 pF on the mirror node and a pole-zero pair near 3.5 MHz. The phase margin was 57 degrees at ff_hot (stability deck, ideal bias sink). A standard PMOS mirror of W=16, L=4 matches twice as well for its area, and the margin is now at least 67.3 degrees at every corner (stability deck in the CI run of 2026-12-24).
 - **Loop gain reading above unity near 1 GHz.** The voltage-injection reading rises again far above the crossing, where the input gate's capacitance loads SF and the injection assumption fails. The stability deck takes the margin at the first unity crossing.
 
 ## Trim DAC and calibration
 
-- **Trim step four times too large.** The first reference diode was one W=16 device against W=1 unit devices of the same length, and the narrow units carried 39 nA instead of 18.5 nA. The step was 0.95 mV, and a calibrated draw at tt ended 0.48 mV off (cal deck, tt, seed 4). The reference is now 32 whole unit stacks, so each unit carries exactly its share, 9.25 nA at tt. The step is 0.22 mV at tt, and four draws at tt end within 0.11 mV.
+- **Trim step four times too large.** The first reference diode was one W=16 device against W=1 unit devices of the same length, and the narrow units carried 39 nA instead of 18.5 nA. The step was 0.95 mV, and a calibrated draw at tt ended 0.48 mV off (cal deck, tt, seed 4). The reference is now 32 whole unit stacks, so each unit carries exactly its share, 9.25 nA at tt. The step is 0.22 mV at tt (operating points at codes 31 and 32, ideal bias sink), and four draws at tt ended within 0.11 mV (cal deck, tt, ideal bias sink).
+- **Trim DAC still moving during calibration at ss_cold.** With the real bias, all 20 draws at ss_cold ended 1.5 to 5.0 mV off (cal deck, ss_cold, 20 samples). The 32-unit reference was diode-connected, and its 0.22 uA had to pull about 30 pF of unit gates down by 1.1 V from the supply. The gate node was still falling at the last bit. The unit gates are now driven by an lvt source follower from the reference drain, with a 40 kohm pull-down and 2 pF on the reference drain to keep that local loop stable. The gates settle within 10 us of the supply ramp at all three corners (transient of the bias, buffer and trim DAC from a 2 us supply ramp), and three draws at ss_cold ended within 0.09 mV (cal deck, ss_cold). In the CI run of 2026-12-24 the worst of 20 draws at ss_cold is 0.154 mV.
 
 ## Planted fault
 
-- **SF of minimum width does not cost phase margin here.** SF drawn as standard-threshold devices of minimum width was tried as the planted circuit fault, and the phase margin did not move (72 to 77 degrees at the three corners). The pair runs in weak inversion with its well on the common source, so the inverting input carries little gate capacitance and SF's pole stays far above the crossing. The planted fault is a Miller capacitor of a quarter of its area, which drops the margin to 22 to 39 degrees.
-- **Trim DAC still moving during calibration at ss_cold.** With the real bias, all 20 draws at ss_cold ended 1.5 to 5.0 mV off (cal deck, ss_cold, 20 samples). The 32-unit reference was diode-connected, and its 0.22 uA had to pull about 30 pF of unit gates down by 1.1 V from the supply. The gate node was still falling at the last bit. The unit gates are now driven by an lvt source follower from the reference drain, with a 40 kohm pull-down and 2 pF on the reference drain to keep that local loop stable. The gates settle within 10 us of the supply ramp at all three corners, and three draws at ss_cold end within 0.09 mV.
+- **SF of minimum width does not cost phase margin here.** SF drawn as standard-threshold devices of minimum width was tried as the planted circuit fault, and the phase margin did not move (72 to 77 degrees at the three corners, stability deck with the patched calsw, ideal bias sink). The pair runs in weak inversion with its well on the common source, so the inverting input carries little gate capacitance and SF's pole stays far above the crossing. The planted fault is a Miller capacitor of a quarter of its area, which drops the margin to 22 to 39 degrees (same runs). In the CI run of 2026-12-24 signoff's fault check confirmed that it fails phase_margin.
 
 ## Bias
 
@@ -35,11 +35,11 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 ## Benches
 
-- **Failed operating points are silent.** When Newton, gmin and source stepping all fail, ngspice 45 takes the end of a short transient as the operating point and reports success. The leak, crosstalk and settling decks carry a check RC (1 V through 1 Mohm into 1 F) that reads 1 V only in a true DC solution, and they print no figure when it reads otherwise, so the row fails as not measured.
+- **Failed operating points are silent.** When Newton, gmin and source stepping all fail, ngspice 45 takes the end of a short transient as the operating point and reports success. The leak, crosstalk and settling decks carry a check RC (1 V through 1 Mohm into 1 F) that reads 1 V only in a true DC solution, and they print no figure when it reads otherwise, so the row fails as not measured. The stability and supply decks had no such check at first, and now read it after the operating point that precedes each AC run. Their figures did not change (stability and psrr decks at the three corners).
 - **Values across plots.** Each `op` and `ac` opens a new plot. Results are read back as `{$plotname}.vector`, which works in `let` but not in an `if` condition, so the decks copy the value into a vector first. An AC plot holds no DC values, so each AC run follows an `op` on the same circuit.
 - **Reruns from a plain shell.** signoff runs its decks with ngspice's compatibility mode set to `hs a`. The same run.sp started by hand runs without it and gives slightly different figures (0.013 mV against 0.041 mV for one calibrated draw at tt). Figures are taken from signoff runs only.
 
 ## Run times
 
 - One calibration run (cal deck at tt, one draw) takes 35 s on one core.
-- `.ci/run` on a clean clone with an empty HOME took 12 min 50 s and 13 min 35 s on 8 cores (96 and 104 min of CPU) in two runs on 2026-12-24, the second on commit 18738dc.
+- `.ci/run` on a clean clone with an empty HOME took 10 min 45 s to 13 min 35 s on 8 cores (82 to 104 min of CPU) in four runs on 2026-12-24. The last, on commit 0ae6438, took 12 min 51 s.
