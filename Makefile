@@ -1,7 +1,10 @@
 CONFIG := signoff/bamchanmux.toml
 VVP := build/rtl/bamchanmux_ctrl.vvp
+LAYOUT := build/layout/tarray.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl main test unit signoff clean
+.PHONY: all rtl layout layout-png main test unit signoff clean
 
 all: rtl
 
@@ -10,6 +13,21 @@ rtl: $(VVP)
 $(VVP): rtl/bamchanmux_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# Magic reads any .mag already in its folder, so the folder is made afresh.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/tarray.tcl
+	test -f $(MAGICRC)
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tarray.tcl </dev/null >magic.log 2>&1
+	test -s $@ || { cat $(dir $@)magic.log; exit 1; }
+
+layout-png: doc/tarray.png
+
+doc/tarray.png: $(LAYOUT) tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@ 1200
 
 # Calibrate and scan at the typical corner, printing the figures
 main: rtl

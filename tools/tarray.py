@@ -18,20 +18,6 @@ LOGIC_PMOS = (0.84, 0.15)
 DELAY_NMOS = (0.42, 7.0)
 DELAY_PMOS = (0.42, 3.5)
 
-# WIRE LOADS
-# Every net is taken as minimum-width metal between grounded lines with
-# grounded metal below, about 0.2 fF per um of route.
-WIRE_FF_PER_UM = 0.2
-SLICE_WIDTH_UM = 12.0
-WIRE_LENGTHS_UM = {
-    "mx": CHANNELS * SLICE_WIDTH_UM + CHANNELS * 5.0,  # top rail and one drop per slice
-    "in": 15.0,
-    "mid": 6.0,
-    "gate": 10.0,
-    "logic": 3.0,
-}
-INPUT_TO_MX_FF = 0.03  # allowance for the drawn array, from every input to mx
-
 
 def nor2(name, output, first, second, reason):
     stack = f"{name}_s"
@@ -41,10 +27,6 @@ def nor2(name, output, first, second, reason):
         mos(f"{name}p1", stack, first, "vdd", "vdd", PFET, LOGIC_PMOS, reason),
         mos(f"{name}p2", output, second, stack, "vdd", PFET, LOGIC_PMOS, reason),
     ]
-
-
-def wire(net, kind):
-    return f"cw_{net} {net} vss {WIRE_LENGTHS_UM[kind] * WIRE_FF_PER_UM:.3g}f"
 
 
 def channel(k):
@@ -78,16 +60,6 @@ def channel(k):
     lines.append(mos(f"sh{k}", mid, gate_shunt, "vss", "vss", NFET, SHUNT_NMOS, "leaks little with the input across it"))
     lines.append(mos(f"s2n{k}", mid, gate_n, "mx", "vss", NFET, SERIES_NMOS, "as S1"))
     lines.append(mos(f"s2p{k}", mid, gate_p, "mx", "vdd", PFET, SERIES_PMOS, "as S1"))
-
-    lines.append("* wire loads")
-    lines.append(wire(inp, "in"))
-    lines.append(wire(mid, "mid"))
-    for net in (gate_n, gate_p, gate_shunt):
-        lines.append(wire(net, "gate"))
-    for net in (onb, series_enable, shunt_enable, shunt_bar, series_late, shunt_late,
-                series_slow, shunt_slow):
-        lines.append(wire(net, "logic"))
-    lines.append(f"cx_{inp} {inp} mx {INPUT_TO_MX_FF:g}f")
     return lines
 
 
@@ -98,8 +70,6 @@ def netlist():
     for k in range(CHANNELS):
         lines += channel(k)
         lines.append("")
-    lines.append("* SHARED NODE")
-    lines.append(wire("mx", "mx"))
     lines.append(".ends tarray")
     return "\n".join(lines) + "\n"
 

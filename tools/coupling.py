@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Prints the extracted coupling from each input of tarray to mx and to the other channels' nodes."""
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CHANNELS = 8
+SUFFIXES = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+
+
+def farads(text):
+    text = text.lower()
+    if text[-1] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+def couplings(path):
+    pairs = defaultdict(float)
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "cC" and len(fields) >= 4:
+            pairs[frozenset(fields[1:3])] += farads(fields[3])
+    return pairs
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/tarray.spice"
+    pairs = couplings(path)
+
+    def ff(a, b):
+        return pairs.get(frozenset((a, b)), 0.0) * 1e15
+
+    print("| Aggressor | to mx | to in k-1, k+1 | to mid k-1, k+1 | worst selected channel, sum (fF) |")
+    print("|---|---|---|---|---|")
+    for k in range(CHANNELS):
+        aggressor = f"in{k}"
+        neighbours = [j for j in (k - 1, k + 1) if 0 <= j < CHANNELS]
+        inputs = ", ".join(f"{ff(aggressor, f'in{j}'):.4f}" for j in neighbours)
+        middles = ", ".join(f"{ff(aggressor, f'mid{j}'):.4f}" for j in neighbours)
+        sums = {j: ff(aggressor, "mx") + ff(aggressor, f"in{j}") + ff(aggressor, f"mid{j}")
+                for j in range(CHANNELS) if j != k}
+        worst = max(sums, key=sums.get)
+        selected = f" (channel {worst})" if sums[worst] > 0 else ""
+        print(f"| in{k} | {ff(aggressor, 'mx'):.4f} | {inputs} | {middles} | {sums[worst]:.4f}{selected} |")
+
+    total = sum(value for pair, value in pairs.items() if "mx" in pair) * 1e15
+    print(f"\nmx, all extracted capacitance: {total:.1f} fF")
+
+
+if __name__ == "__main__":
+    main()

@@ -43,3 +43,14 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 - One calibration run (cal deck at tt, one draw) takes 35 s on one core.
 - `.ci/run` on a clean clone with an empty HOME took 10 min 45 s to 13 min 35 s on 8 cores (82 to 104 min of CPU) in four runs on 2026-12-24. The last, on commit 0ae6438, took 12 min 51 s.
+
+## Switch array layout
+
+layout/tarray.tcl draws one slice of tarray from the kit's Magic device generators and places it eight times, and `make layout` writes build/layout/tarray.gds. `signoff run signoff/tarray.toml -j 2` on the array alone ends in SIGNOFF PASS (Magic's full rules and the kit's KLayout deck, netgen LVS, the ron row at three corners). These were met on the way:
+
+- **Integer division in Tcl.** `expr {7 / 2}` is 3 in Tcl, so the first output lines of the delay columns sat 0.5 um inside the long gate contact and shorted gate to drain (LVS in `signoff extract`). The script divides by 2.0.
+- **Old cells painted over.** Magic's `load` reads a .mag file already in its folder, so a rerun drew on top of the previous run's slice and kept its errors. `make layout` removes build/layout before it runs Magic.
+- **vdd on the substrate.** The ring's contacts to metal1 ran on under the vdd rails where they cross the slice edge, which joined vdd to the ring (`signoff extract`: ports vdd and vss shorted). The ring's mcon and metal1 now stop 0.6 um short of each vdd rail, and its diffusion and li run on underneath.
+- **Floating well of the delay rows.** The vdd rail of the delay rows had no path to the rail of the first row (LVS: a well net with 32 PMOS bodies and sources). A metal2 strap joins the two rails in every slice.
+- **Tap strips.** Magic's full rules want 0.12 um of tap diffusion and 0.08 um of li beyond the last contact of a strip (licon.7, li.5). The tap helper extends both along the strip.
+- **Between the switch columns.** The generators' wells of the two PMOS switches left a notch next to the drawn well (nwell.2a), and the PMOS gate contacts came within 0.21 um of the NMOS ones (poly.2). The PMOS column moved 0.2 um right, and the drawn well covers both generator wells.
