@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all rtl layout layout-png main test unit signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(VVP)
 
@@ -36,7 +36,9 @@ main: rtl
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff: rtl
+# The array alone first (drawn, DRC, LVS, its own row), then the whole circuit
+signoff: rtl layout
+	signoff run signoff/tarray.toml
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -93,3 +93,48 @@ Second review
      - Serious
      - Both plates of Cc are switched out in calibration and held at their follower voltages (vref and a replica of the second stage's gate bias), and the first-stage output is reset to that replica at the start of each trial by a one-cycle pulse (eq) from the logic.
      - offset_cal over 20 draws at each corner.
+
+Review of the drawn array, model and logic steps
+------------------------------------------------
+
+Before the array was drawn and before the model, logic and flow were started, the specification, the plan, the first review and the array's netlist were read again, with short runs of the kit's devices (gmin, Verilator, Yosys) and a run of every bench at nine crossings on the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At tt with a 0.25 mV step and +0.10 mV of systematic offset, a model that leaves out the half-unit cell ends one code low and 0.25 mV off the transistors. Run at the model's own code, the transistors give the same value, so a model bench that compares at one code reads about zero.
+     - Serious
+     - The model bench calibrates the transistors too (one run a corner), compares the two codes, and compares each side's settled output at its own code. The comparator offset of the model comes from a block run in the calibration configuration.
+     - model_agreement at each corner. The model and its bench are not built yet and stand in the open list.
+   * - R12
+     - ngspice's default gmin of 1e-12 S across each junction adds about +15 pA at tt, 25 C and 1.62 V, where the devices leak -0.64 pA, so the largest source resistance reads 4.9 Mohm instead of 113 Mohm.
+     - Serious
+     - The leak bench runs at gmin 1e-15, checked once at 1e-16.
+     - leak_shift. GMIN_FIGURES
+   * - R13
+     - A wire under the shielded mx or one crossing over it couples about 0.05 fF and leaves xtalk met, and two trim bits crossed do nothing near codes 31 and 32, so neither planted fault as first described is caught.
+     - Serious
+     - The layout fault runs an input wire of an unselected channel parallel to mx on mx's own layer, long enough to fail at every corner. The model fault is a slip that changes the transistors at any code (fp and fn crossed at the trim DAC).
+     - LAYOUT_FAULT The model fault waits for the model and stands in the open list.
+   * - R14
+     - Two more CI corners add about 44 calibration-length runs, and the extracted array, model bench, flow and Verilator builds add the rest, an estimated 29 to 34 minutes against the 30-minute aim.
+     - Moderate
+     - CI is timed once the array is drawn, and a crossing becomes a CI corner only against that timing.
+     - CI_TIME
+   * - R15
+     - Verilator with --timing stops on three width warnings in the control logic. cal_done rises on the 69th rising edge after reset release in Icarus, where the plan says 70 cycles. A reset test that starts rst_n low through a declaration initialiser gives Icarus no falling edge.
+     - Moderate
+     - bit_index sized in the RTL, the RTL's count used everywhere, and the reset test driving rst_n from an initial block.
+     - logic_bench and logic_reset, not built yet and in the open list.
+   * - R16
+     - At ff, 1.98 V and -40 C the scan prints 0.0116 mV against 0.67 mV, which signoff reads as a missing unit prefix and fails as not measured.
+     - Moderate
+     - The scan and cal benches declare their mV figures as printed.
+     - function_corners and offset_cal in CI, and the scan at the crossings.

@@ -21,6 +21,10 @@ def couplings(path):
         fields = line.split()
         if fields and fields[0][0] in "cC" and len(fields) >= 4:
             pairs[frozenset(fields[1:3])] += farads(fields[3])
+
+    # An extraction without capacitors would print a table of zeros.
+    if not any("mx" in pair for pair in pairs):
+        raise SystemExit(f"coupling: no capacitor on mx in {path}")
     return pairs
 
 
