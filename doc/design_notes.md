@@ -54,3 +54,16 @@ layout/tarray.tcl draws one slice of tarray from the kit's Magic device generato
 - **Floating well of the delay rows.** The vdd rail of the delay rows had no path to the rail of the first row (LVS: a well net with 32 PMOS bodies and sources). A metal2 strap joins the two rails in every slice.
 - **Tap strips.** Magic's full rules want 0.12 um of tap diffusion and 0.08 um of li beyond the last contact of a strip (licon.7, li.5). The tap helper extends both along the strip.
 - **Between the switch columns.** The generators' wells of the two PMOS switches left a notch next to the drawn well (nwell.2a), and the PMOS gate contacts came within 0.21 um of the NMOS ones (poly.2). The PMOS column moved 0.2 um right, and the drawn well covers both generator wells.
+
+### Extracted coupling and wiring
+
+The budget of the plan is at most 0.03 fF from each aggressor input to mx, the selected input and the selected middle node together. In the extraction of layout/tarray.tcl at commit f5d46d1 (`signoff extract signoff/tarray.toml`, then `python3 tools/coupling.py`, capacitance only), no coupling capacitor appears between any input and mx, any other channel's input or any other channel's middle node. This extraction prints capacitors down to 0.0012 fF, so every such coupling is below that, about 25 times inside the budget.
+
+| Aggressor | to mx (fF) | to neighbour inputs (fF) | to neighbour middle nodes (fF) |
+|---|---|---|---|
+| in0 to in7 | below 0.0012 | below 0.0012 | below 0.0012 |
+
+- mx carries 48.2 fF in all (41.3 fF to vss, mostly the shield lines and the plane below), where the schematic's wire estimate was 27.2 fF.
+- Each input carries 0.41 fF to its own middle node and 0.77 fF to vss.
+- With the extraction in place of the schematic and its 0.03 fF allowances, crosstalk moved from -104.1 dB to -146.1 dB at worst (ff_hot), settling from 0.86 us to 0.865 us (ss_cold), and the leakage shift stayed at 2.35 uV (ff_hot, 1.62 V), in `signoff sim signoff/bamchanmux.toml xtalk settle leak --corner tt,ss_cold,ff_hot` at commit 880db2c.
+- The planted layout fault (the input of channel 0 in the metal3 track above mx along the array) puts 9.0 fF between in0 and mx, and crosstalk reads -54.6, -53.9 and -51.5 dB at tt, ss_cold and ff_hot in the same bench on the patched copy.
