@@ -52,14 +52,21 @@ ccheck check 0 1
 
 .control
 set num_threads=1
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
 save v(out) v(check)
+
+* TOLERANCES
+* A reset re-reads the deck and drops every option set in this block, so the
+* options are set again after each reset. The default gmin of 1e-12 S across
+* each junction adds 15 to 25 pA to the selected channel, as much as the
+* leakage itself below 85 C.
+set leak_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 )
 
 * SELECTED CHANNEL LOW, OTHERS HIGH
 alterparam vselected=0.1
 alterparam vother=0.7
 alterparam rselected=1m
 reset
+option $leak_options
 op
 let vout = v(out)
 let valid = v(check) gt 0.999
@@ -67,6 +74,7 @@ set low_stiff = $curplot
 
 alterparam rselected=10k
 reset
+option $leak_options
 op
 let vout = v(out)
 let valid = v(check) gt 0.999
@@ -77,6 +85,7 @@ alterparam vselected=0.7
 alterparam vother=0.1
 alterparam rselected=1m
 reset
+option $leak_options
 op
 let vout = v(out)
 let valid = v(check) gt 0.999
@@ -84,6 +93,7 @@ set high_stiff = $curplot
 
 alterparam rselected=10k
 reset
+option $leak_options
 op
 let vout = v(out)
 let valid = v(check) gt 0.999
