@@ -19,7 +19,7 @@ First review
      - At ss_cold and 1.62 V a standard PMOS pair stops following near 0.5 V. An lvt pair on a plain NMOS mirror load loses the bottom of the range at its fast corner and 105 C.
      - Serious
      - lvt PMOS pair with its well on the common source, folded into NMOS cascodes whose sources sit near 0.2 V.
-     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner.
+     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner, the follower rows over 0.05 to 0.75 V, and the crossings run.
    * - R2
      - A keep-or-clear search leaves up to a full step of residual, and the step grows to 0.31 mV at 105 C. With a 74 dB comparator the offset reaches 0.68 mV at ff_hot.
      - Serious

@@ -27,6 +27,8 @@ def read_values(values_path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{values_path}: no row, where and value columns")
         for line in reader:
+            if None in line or None in line.values():
+                raise ValueError(f"{values_path}: line {reader.line_num} has the wrong number of fields")
             where = line["where"].split()
             if not line["row"] or not where:
                 raise ValueError(f"{values_path}: line {reader.line_num} has no row or corner")

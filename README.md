@@ -71,6 +71,8 @@ Two commands do the whole set-up on a fresh machine:
 
 `make test` runs the unit tests of the project's scripts and then `signoff run signoff/bamchanmux.toml`. The whole run takes about 13 minutes on 8 cores.
 
+`make crossings` runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI. It took 58 minutes on 4 cores, and its figures are in doc/crossings.md.
+
 ## Contents
 
 | Path | Contents |
@@ -81,4 +83,5 @@ Two commands do the whole set-up on a fresh machine:
 | tools/ | the drift command bench and the scripts that type out the regular netlists (tarray, trimdac) |
 | tests/ | unit tests of the scripts, and the planted faults |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | the design review table and the design notes |
+| crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration |
+| doc/ | the design review table, the design notes and the crossings record |

@@ -43,3 +43,22 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 - One calibration run (cal deck at tt, one draw) takes 35 s on one core.
 - `.ci/run` on a clean clone with an empty HOME took 10 min 45 s to 13 min 35 s on 8 cores (82 to 104 min of CPU) in four runs on 2026-12-24. The last, on commit 0ae6438, took 12 min 51 s.
+
+## Crossings, follower sweep and gmin
+
+- **Options dropped at every reset.** The leak deck set reltol 1e-6 and its tolerances with `option` in the control block, then changed the sources with `alterparam` and `reset`. A reset re-reads the deck and drops every option set in the control block, so each leak run had been made at signoff's reltol of 1e-4 and the default gmin. A first run with gmin 1e-15 gave the same figures as one with 1e-16 to eleven digits, which showed it (and a diode behind 1 Gohm in a bare deck gave 1 uV of drop before the reset and 1 mV after it). The leak and follower decks now set their options after each reset. The other decks that reset (stability, crosstalk) set no options of their own. With the options in force the leak figures moved by 1 to 2 % (leak deck at the three CI corners, `signoff sim` on commit 3032c17).
+- **gmin check of the leak row.** The leak deck now runs at gmin 1e-15 S. A temporary copy at 1e-16 S agrees within 0.005 % at every point (leak deck and its copy in build/, `signoff sim` at tt, ss_cold and ff_hot on commit 3032c17, both at 105 C as the row asks). Below 105 C the cold crossings at gmin 1e-15 can lose the operating point (see the crossings note).
+
+| Corner, 105 C | vdd (V) | shift at gmin 1e-15 (uV) | shift at gmin 1e-16 (uV) |
+|---|---|---|---|
+| tt | 1.62 | 1.7585 | 1.7585 |
+| tt | 1.98 | 1.7581 | 1.7582 |
+| ss_cold | 1.62 | 1.3553 | 1.3553 |
+| ss_cold | 1.98 | 1.3547 | 1.3548 |
+| ff_hot | 1.62 | 2.3734 | 2.3735 |
+| ff_hot | 1.98 | 2.3751 | 2.3752 |
+
+- **Follower error at the ends of the range.** The follower deck (channel 3 on 10 kohm, trim code 32, operating points at 0.05, 0.1, 0.4, 0.7 and 0.75 V) misses follower_range at ff_hot. The static error against 0.4 V is 23.7 uV at tt (0.05 V), 62.3 uV at ss_cold (0.75 V) and -237 uV at ff_hot (0.05 V), and the error at 0.1 and 0.7 V is 11.5, 47.4 and 68.7 uV (`signoff sim` of the follower deck at the three CI corners, commit 3032c17, schematic). A run at reltol 1e-7 gave the same figures at tt and ff_hot and lost the operating point at ss_cold. The device operating points, read with `--schematic` at 0.05 to 0.75 V, show two causes.
+  - At 105 C and the bottom of the range the input pair leaves saturation. Its source sits at the input plus an lvt source-gate voltage of 0.14 to 0.20 V, and the fold nodes sit at 0.14 to 0.15 V to keep the sinks saturated. At 0.05 V the pair has 0.10 V across it at ff_hot (gm/gds of 5, against 60 at 0.4 V) and 0.05 V at fs_hot (gm/gds of 1.2). The fold nodes differ by 1.6 mV at ff_hot, because the cascodes' drains sit at o1 (0.57 V) and at the mirror node (0.84 V), and a pair in triode turns that difference into offset (1.6 mV times gds/gm gives about 0.3 mV). The output driver is in triode at 0.05 V at every corner (gm/gds of 1.2 to 2.2), which alone costs only the 24 uV seen at tt.
+  - At -40 C, 1.62 V and the top of the range the tail source is squeezed. At sf_cold and 0.75 V it has 0.23 V across it, its gm/gds falls from 66 at 0.4 V to 20, and the tail current drops by 9 %. With o1 0.30 V from the mirror node, the change of fold currents shows as +92 uV.
+  - Both causes come from the 0.3 V between o1 and the mirror node at the hot and cold corners, which sets a systematic first-stage imbalance, together with the pair or the tail leaving saturation. A mend needs the mirror node to track o1 over process and temperature, or more room for the pair at the fold, and each touches stability, the trim step and the calibration, so none is chosen yet. The row is listed as pending with its figure, and no limit was changed.
