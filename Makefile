@@ -44,17 +44,23 @@ signoff: rtl layout
 test: unit signoff
 
 # Every short bench at the crossings of process, supply, temperature and
-# passives, outside CI. The table is written even when a row misses, and the
-# target then fails with signoff's status.
+# passives, outside CI. cal runs on its own, because --samples gives every
+# bench of a run its mismatch draws. The tables are written even when a row
+# misses, and the target then fails with signoff's status.
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_passlow,ff_hot_passhigh
-CROSSING_BENCHES := scan stability psrr startup leak settle xtalk follower cal
+CROSSING_BENCHES := scan stability psrr startup leak settle xtalk follower
+CROSSING_CORES ?= 4
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build
 	{ signoff sim crossings/bamchanmux.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--samples 2 -j 4 --out build/crossings; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log
+		--samples 0 -j $(CROSSING_CORES) --out build/crossings; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log
+	{ signoff sim crossings/bamchanmux.toml cal --corner $(CROSSINGS) \
+		--samples 2 -j $(CROSSING_CORES) --out build/crossings-cal; echo $$? >> build/crossings.status; } 2>&1 | tee -a build/crossings.log
 	python3 tools/crossings_table.py build/crossings/spec > build/crossings-table.md
-	exit $$(cat build/crossings.status)
+	echo >> build/crossings-table.md
+	python3 tools/crossings_table.py build/crossings-cal/spec >> build/crossings-table.md
+	! grep -qv '^0$$' build/crossings.status
 
 clean:
 	rm -rf build
