@@ -19,7 +19,7 @@ First review
      - At ss_cold and 1.62 V a standard PMOS pair stops following near 0.5 V. An lvt pair on a plain NMOS mirror load loses the bottom of the range at its fast corner and 105 C.
      - Serious
      - lvt PMOS pair with its well on the common source, folded into NMOS cascodes whose sources sit near 0.2 V.
-     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner, the follower rows over 0.05 to 0.75 V, and the crossings run.
+     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner, the follower rows over 0.05 to 0.75 V, and the crossings run. The scan is met at every CI corner and crossing. follower_range is missed at ff_hot and at five crossings, at 0.05 V and 105 C or at 0.75 V and -40 C, and stands in the open list with its figures.
    * - R2
      - A keep-or-clear search leaves up to a full step of residual, and the step grows to 0.31 mV at 105 C. With a 74 dB comparator the offset reaches 0.68 mV at ff_hot.
      - Serious
@@ -33,8 +33,8 @@ First review
    * - R4
      - 0.1 fF from an aggressor to mx gives -77 dB at 0.4 V, and the 0.7 V case was never run.
      - Serious
-     - S1 and S2 sized for 10 kohm at 0.7 V and ss_cold, and at most 0.03 fF from each input to mx carried in the array's wire loads.
-     - The xtalk rows, run with the selected channel at 0.1, 0.4 and 0.7 V.
+     - S1 and S2 sized for 10 kohm at 0.7 V and ss_cold, at most 0.03 fF from each input to mx (carried in the schematic's wire loads until the array was drawn), and in the drawn array mx on metal3 between grounded lines over a grounded metal2 plane.
+     - The xtalk rows, run with the selected channel at 0.1, 0.4 and 0.7 V on the extracted array at the CI corners and at the nine crossings. No input couples to mx above the extraction's floor of 0.0012 fF (design notes, extracted coupling and wiring).
    * - R5
      - With the output at 0.1 V and 105 C the second stage gives about 24 dB, so 74 dB of overall gain is out of reach there.
      - Moderate
@@ -117,12 +117,12 @@ Before the array was drawn and before the model, logic and flow were started, th
      - ngspice's default gmin of 1e-12 S across each junction adds about +15 pA at tt, 25 C and 1.62 V, where the devices leak -0.64 pA, so the largest source resistance reads 4.9 Mohm instead of 113 Mohm.
      - Serious
      - The leak bench runs at gmin 1e-15, checked once at 1e-16.
-     - leak_shift. GMIN_FIGURES
+     - leak_shift on the extracted array. At tt, ss_cold and ff_hot, 105 C and both supplies, the leak deck at gmin 1e-16 agreed with 1e-15 within 0.005 % (design notes, gmin check of the leak row).
    * - R13
      - A wire under the shielded mx or one crossing over it couples about 0.05 fF and leaves xtalk met, and two trim bits crossed do nothing near codes 31 and 32, so neither planted fault as first described is caught.
      - Serious
      - The layout fault runs an input wire of an unselected channel parallel to mx on mx's own layer, long enough to fail at every corner. The model fault is a slip that changes the transistors at any code (fp and fn crossed at the trim DAC).
-     - LAYOUT_FAULT The model fault waits for the model and stands in the open list.
+     - The fault input_beside_mx takes the metal3 track above mx for the input of channel 0. It puts 9.0 fF between in0 and mx, and xtalk reads -54.6, -53.9 and -51.5 dB at tt, ss_cold and ff_hot (signoff sim on the patched copy). The model fault waits for the model and stands in the open list.
    * - R14
      - Two more CI corners add about 44 calibration-length runs, and the extracted array, model bench, flow and Verilator builds add the rest, an estimated 29 to 34 minutes against the 30-minute aim.
      - Moderate

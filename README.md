@@ -69,9 +69,28 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make test` runs the unit tests of the project's scripts and then `signoff run signoff/bamchanmux.toml`. The whole run takes about 13 minutes on 8 cores.
+`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run takes CI_MINUTES minutes on 8 cores.
 
-`make crossings` runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI. It took 58 minutes on 4 cores, and its figures are in doc/crossings.md.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
+| `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
+
+## Layout
+
+The switch array is the drawn block, because its parasitics set leak_shift, settle and xtalk. layout/tarray.tcl draws one slice (a T channel with its drivers, 31 transistors) from the kit's Magic device generators, with explicit wires, and places it eight times at a 17.4 um pitch in one orientation. The array is 139.2 um by 26.7 um.
+
+![tarray](doc/tarray.png)
+
+- Each input enters at the bottom edge on metal2 between grounded metal2 lines.
+- mx runs across the slices on metal3 between grounded metal3 lines, over a grounded metal2 plane, and drops to each slice's S2 through a hole in the plane. No other wire uses metal3.
+- The drivers sit above the mx band, and on0 to on7 enter at the top edge.
+- Each slice has its own substrate tie ring, joined to vss in metal1, as are the shunts' sources. The PMOS wells are tied to vdd in metal.
+
+The whole circuit's benches simulate the array's extraction (capacitance only, Magic) in place of its schematic. cells/tarray.spice, typed out by tools/tarray.py, keeps the devices with their junction areas and perimeters and is the LVS reference.
 
 ## Contents
 
@@ -80,8 +99,9 @@ Two commands do the whole set-up on a fresh machine:
 | cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
 | rtl/ | the control logic in SystemVerilog |
 | bench/ | one ngspice deck a row of the specification |
-| tools/ | the drift command bench and the scripts that type out the regular netlists (tarray, trimdac) |
+| layout/ | the Magic script that draws tarray |
+| tools/ | the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture and the crossings tables |
 | tests/ | unit tests of the scripts, and the planted faults |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
 | crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration |
-| doc/ | the design review table, the design notes and the crossings record |
+| doc/ | the design review table, the design notes, the crossings record and the layout picture |
