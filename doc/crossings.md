@@ -45,7 +45,7 @@ The tables were typed out by tools/crossings_table.py from signoff's spec/values
 | offset_untrimmed | mV | none (stretch) | 1.585 / 1.965 | 1.423 / 1.75 | 1.518 / 2.087 | 2.333 / 2.074 | 0.9264 / 2.217 | 2.02 / 1.654 | 1.498 / 1.946 | 2.179 / 1.701 | 0.8044 / 2.534 | measured on the schematic (stretch) |
 | cal_time | us | at most 100 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | met on the schematic |
 
-An earlier run on commit 3032c17 had tarray as its schematic with estimated wire loads and a 0.03 fF allowance from each input to mx. It met the same rows, with crosstalk of -95.5 to -108.2 dB, and every other figure within 1 % of the tables above.
+An earlier run on commit 3032c17 had tarray as its schematic with estimated wire loads and a 0.03 fF allowance from each input to mx. It met the same rows, with crosstalk of -95.5 to -108.2 dB and settling 5 ns shorter at every crossing (one step of the deck's time grid). Every other figure was within 0.1 % of the tables above.
 
 ## Misses
 
