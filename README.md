@@ -23,29 +23,35 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-All figures are from the schematic (kit device models, junction areas and estimated wire loads, no extracted layout). They were printed by the `signoff run` inside `.ci/run` on a clean clone of commit 0ae6438, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-24. Later commits change only documents, and three earlier CI runs of the same circuits that day printed the same figures. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
+The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit fc6040e, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, scan error (mV) | at most 0.67 | 0.078 | | | met |
-| function_corners, scan error (mV) | at most 0.67 | 0.078 | 0.070 | 0.135 | met |
-| offset_cal, offset after calibration (mV) | at most 0.6 | 0.173 | 0.154 | 0.166 | met |
-| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.74 | 3.35 | 2.55 | reported |
-| cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | met |
-| leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.74 | 1.34 | 2.35 | met |
-| settle, 0.6 V channel change (us) | at most 2 | 0.525 | 0.86 | 0.39 | met |
-| xtalk, 10 MHz (dB) | at most -80 | -104.1 | -103.3 | -101.0 | met |
-| xtalk_stretch (dB) | stretch, at most -90 | -104.1 | -103.3 | -101.0 | met |
-| psrr, 100 kHz (dB) | at least 36 | 54.6 | 51.0 | 56.7 | met |
-| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 71.9 | 76.6 | 67.3 | met |
-| bias_startup (us) | at most 20 | 10.0 | 9.5 | 7.0 | met |
-| supply_current while scanning (uA) | at most 360 | 106.7 | | | met |
-| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | missed, pending |
-| model_agreement | at most 0.1 mV | | | | pending, model not built |
-| logic_bench, logic_reset | 0 | | | | pending, benches not built |
-| flow_* (slack and violations) | 0 ns, 0 | | | | pending, flow not built |
+| Row | Limit | tt | ss_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|
+| function_typical, scan error (mV) | at most 0.67 | 0.078 | | | schematic, extracted array | met |
+| function_corners, scan error (mV) | at most 0.67 | 0.078 | 0.070 | 0.135 | schematic, extracted array | met |
+| offset_cal, offset after calibration (mV) | at most 0.6 | 0.173 | 0.154 | 0.166 | schematic, extracted array | met |
+| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.74 | 3.35 | 2.55 | schematic, extracted array | reported |
+| cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | schematic, extracted array | met |
+| leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.76 | 1.36 | 2.38 | extracted array | met |
+| settle, 0.6 V channel change (us) | at most 2 | 0.53 | 0.865 | 0.395 | extracted array | met |
+| xtalk, 10 MHz (dB) | at most -80 | -149.6 | -148.7 | -146.1 | extracted array | met |
+| xtalk_stretch (dB) | stretch, at most -90 | -149.6 | -148.7 | -146.1 | extracted array | met |
+| psrr, 100 kHz (dB) | at least 36 | 54.6 | 51.0 | 56.7 | schematic, extracted array | met |
+| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 71.9 | 76.6 | 67.3 | schematic, extracted array | met |
+| bias_startup (us) | at most 20 | 10.0 | 9.5 | 7.0 | schematic | met |
+| supply_current while scanning (uA) | at most 360 | 106.5 | | | schematic, extracted array | met |
+| follower_range, own row, error at 0.05 and 0.75 V against 0.4 V (uV) | at most 70 | 23.7 | 62.3 | 237.4 | schematic, extracted array | missed at ff_hot, pending |
+| follower_static, own stretch row, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 11.5 | 47.4 | 68.7 | schematic, extracted array | missed at ff_hot |
+| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | schematic, extracted array | missed, pending |
+| model_agreement | at most 0.1 mV | | | | | pending, model not built |
+| logic_bench, logic_reset | 0 | | | | | pending, benches not built |
+| flow_* (slack and violations) | 0 ns, 0 | | | | | pending, flow not built |
 
-The verdict of that run is SIGNOFF OPEN: every row that has its bench is met, and the rows and parts still to be built are in signoff/pending, which CI prints. The layout of the switch array, the real-number model, the logic benches, the OpenROAD flow, the datasheet and three of the four planted faults are not built yet.
+The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen (248 devices and 19 ports), and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
+
+The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification that has its bench is met. The rows and parts still to be built, and the follower_range misses, are in signoff/pending, which CI prints. Both planted circuit and layout faults were caught: the Miller capacitor at a quarter of its area drops phase_margin to 19.3 deg, and an input wire of channel 0 in the metal3 track beside mx lifts xtalk to -51.5 dB (both at ff_hot). The real-number model, the logic benches, the OpenROAD flow, the datasheet and the logic and model faults are not built yet.
+
+At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification is met as well, with the extracted array (doc/crossings.md).
 
 ## Ports
 
@@ -62,14 +68,14 @@ The verdict of that run is SIGNOFF OPEN: every row that has its bench is met, an
 
 ## Use
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 Two commands do the whole set-up on a fresh machine:
 
     make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run takes CI_MINUTES minutes on 8 cores.
+`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 16 minutes on 8 cores in CI.
 
 Other targets:
 

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while building bamchanmux, with its cause and the fix. Figures name the run that made them. All figures here come from the schematic (kit device models, estimated wire loads), never from an extracted layout or the model. Scratch runs made while designing used an ideal 5 uA and 0.296 uA sink in place of the bias cell until it existed, and say so.
+These notes keep each design failure met while building bamchanmux, with its cause and the fix. Figures name the run that made them. Figures before the section on the switch array layout come from the schematic (kit device models, estimated wire loads). From that section on, a figure says whether tarray was its extraction or its schematic. None comes from the model. Scratch runs made while designing used an ideal 5 uA and 0.296 uA sink in place of the bias cell until it existed, and say so.
 
 ## Logic interface in ngspice
 
@@ -43,6 +43,8 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 - One calibration run (cal deck at tt, one draw) takes 35 s on one core.
 - `.ci/run` on a clean clone with an empty HOME took 10 min 45 s to 13 min 35 s on 8 cores (82 to 104 min of CPU) in four runs on 2026-12-24. The last, on commit 0ae6438, took 12 min 51 s.
+- With the array drawn, `.ci/run` on a clean clone of commit fc6040e with an empty HOME took 16 min 22 s on 8 cores on 2026-12-25. Of that, the whole circuit's spec check took 13 min 39 s, its two fault reruns 2 min 35 s, and the checks of the array's own configuration (DRC, LVS, extraction and the ron row) 13 s. The crossings need no CI corner, because every row of the specification is met at all nine. Each added corner would cost about 5.5 min by the plan's count, and the model bench, the flow and the Verilator builds are still to come, so the three corners stay.
+- `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
 ## Switch array layout
 
@@ -65,7 +67,7 @@ The budget of the plan is at most 0.03 fF from each aggressor input to mx, the s
 
 - mx carries 48.2 fF in all (41.3 fF to vss, mostly the shield lines and the plane below), where the schematic's wire estimate was 27.2 fF.
 - Each input carries 0.41 fF to its own middle node and 0.77 fF to vss.
-- With the extraction in place of the schematic and its 0.03 fF allowances, crosstalk moved from -104.1 dB to -146.1 dB at worst (ff_hot), settling from 0.86 us to 0.865 us (ss_cold), and the leakage shift stayed at 2.35 uV (ff_hot, 1.62 V), in `signoff sim signoff/bamchanmux.toml xtalk settle leak --corner tt,ss_cold,ff_hot` at commit 880db2c.
+- With the extraction in place of the schematic and its 0.03 fF allowances, crosstalk moved from -104.1 dB to -146.1 dB at worst (ff_hot), settling from 0.86 us to 0.865 us (ss_cold), and the leakage shift stayed at 2.35 uV (ff_hot, 1.62 V), in `signoff sim signoff/bamchanmux.toml xtalk settle leak --corner tt,ss_cold,ff_hot` on the tree of commit 880db2c. That leak figure predates the fix of the leak deck's tolerances below, and the CI run on commit fc6040e gives 2.38 uV on the extraction.
 - The planted layout fault (the input of channel 0 in the metal3 track above mx along the array) puts 9.0 fF between in0 and mx, and crosstalk reads -54.6, -53.9 and -51.5 dB at tt, ss_cold and ff_hot in the same bench on the patched copy.
 
 ## Crossings, follower sweep and gmin
