@@ -4,7 +4,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CHANNELS = 8
+from tarray import CHANNELS
+
 SUFFIXES = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
 
 
