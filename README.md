@@ -23,7 +23,7 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit fc6040e, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner.
+The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit fc6040e, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner. A second CI run the same way on commit 235dedf, after a change to .ci/run and the coupling script, printed the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
