@@ -30,9 +30,12 @@ module bamchanmux_ctrl #(
     RUN
   } state_t;
 
+  localparam int INDEX_WIDTH = $clog2(TRIM_BITS);
+  localparam logic [INDEX_WIDTH-1:0] TRIM_MSB = INDEX_WIDTH'(TRIM_BITS - 1);
+
   state_t state;
   logic [7:0] count;
-  logic [$clog2(TRIM_BITS)-1:0] bit_index;
+  logic [INDEX_WIDTH-1:0] bit_index;       // trim bit on trial, MSB first
   logic [1:0] cmp_sync;
   logic keep;
 
@@ -72,7 +75,7 @@ module bamchanmux_ctrl #(
         // One cycle with both inputs on vref before the first trial.
         ARM: begin
           state     <= SEARCH;
-          bit_index <= '0;
+          bit_index <= TRIM_MSB;
           eq        <= 1'b1;
         end
 
@@ -81,13 +84,13 @@ module bamchanmux_ctrl #(
           eq    <= 1'b0;
           if (count == 8'(BIT_CYCLES - 1)) begin
             count <= '0;
-            if (!keep) trim[TRIM_BITS-1-bit_index] <= 1'b0;
-            if (bit_index == TRIM_BITS - 1) begin
+            if (!keep) trim[bit_index] <= 1'b0;
+            if (bit_index == '0) begin
               state <= RECOVER;
               cal   <= 1'b0;
             end else begin
-              bit_index <= bit_index + 1'b1;
-              trim[TRIM_BITS-2-bit_index] <= 1'b1;
+              bit_index <= bit_index - 1'b1;
+              trim[bit_index-1'b1] <= 1'b1;
               eq <= 1'b1;
             end
           end
