@@ -1,0 +1,73 @@
+// Calibration and settled output of the real-number model at one corner.
+
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  localparam int CHANNELS = 8;
+  localparam int CAL_CHANNEL = 5;
+  localparam real RELEASE_NS = 3200.0;
+  localparam real SETTLE_NS = 20000.0;
+
+  real levels[3] = '{0.1, 0.4, 0.7};
+  real supply = 1.8;
+  real inputs[CHANNELS];
+  real out;
+  logic clk = 1'b0;
+  logic rst_n;
+  logic [2:0] sel = 3'(CAL_CHANNEL);
+  logic en = 1'b1;
+  logic cal_done;
+
+  bamchanmux #(
+`include "model_parameters.svh"
+  ) dut (
+      .vdd(supply),
+      .vss(0.0),
+      .in0(inputs[0]),
+      .in1(inputs[1]),
+      .in2(inputs[2]),
+      .in3(inputs[3]),
+      .in4(inputs[4]),
+      .in5(inputs[5]),
+      .in6(inputs[6]),
+      .in7(inputs[7]),
+      .vref(0.4),
+      .out(out),
+      .clk(clk),
+      .rst_n(rst_n),
+      .sel0(sel[0]),
+      .sel1(sel[1]),
+      .sel2(sel[2]),
+      .en(en),
+      .cal_done(cal_done)
+  );
+
+  always #500 clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("supply=%f", supply)) supply = 1.8;
+    for (int k = 0; k < CHANNELS; k++) inputs[k] = k == CAL_CHANNEL ? 0.4 : 0.2;
+
+    // CALIBRATION FROM RESET
+    rst_n = 1'b0;
+    #(RELEASE_NS);
+    rst_n = 1'b1;
+    wait (cal_done === 1'b1);
+    $display("code = %0d", dut.trim);
+
+    // SETTLED OUTPUT
+    // Seven channels sit at the other end of the range, as in the transistor run.
+    foreach (levels[l]) begin
+      for (int channel = 0; channel < CHANNELS; channel++) begin
+        for (int k = 0; k < CHANNELS; k++)
+          inputs[k] = k == channel ? levels[l] : (levels[l] < 0.4 ? 0.7 : 0.1);
+        sel = 3'(channel);
+        #(SETTLE_NS);
+        $display("out_%0d_%03d = %.9e", channel, $rtoi(levels[l] * 1000.0 + 0.5), out);
+      end
+    end
+    $finish;
+  end
+
+endmodule

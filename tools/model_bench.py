@@ -1,0 +1,563 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drift import STANDARD_CELLS, parse_results, standard_cells  # noqa: E402
+
+CHANNELS = 8
+TRIM_BITS = 6
+MID_CODE = 32
+COMMON_MODE = 0.4
+LEVELS = (0.1, 0.4, 0.7)
+SOURCE_OHMS = 10e3
+STIFF_OHMS = 1e-3
+BLOCK_CHANNEL = 0
+CAL_CHANNEL = 5
+RELEASE_US = 3.2
+CAL_STOP_US = 75.0
+
+# Trim codes either side of the middle for the step in calibration
+CAL_STEP_CODES = (24, 40)
+# Channel 0 opens at 100 ns while its source steps by 0.1 V, so the charge
+# that reaches mx gives the turn-off time. Channel 1 closes at 300 ns onto
+# 0.7 V, which gives the turn-on time and the slew rate.
+SWITCHING_EDGES = {0: (1, 0, 100.0), 1: (0, 1, 300.0)}
+EDGE_NS = 0.5
+OFF_STEP_V = 0.1
+CURRENT_ONSET_A = 1e-6
+
+SERVO_GAIN = -0.01                                # V of trial voltage per V on cmp
+
+TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15"
+
+
+def other_level(level):
+    """Level of the seven unselected channels: the other end of the range."""
+    return 0.7 if level < COMMON_MODE else 0.1
+
+
+def level_name(level):
+    return f"{round(level * 1000):03d}"
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+# BLOCK CHARACTERISATION
+# The blocks are wired here from their own netlists, not through the top, so
+# the model's parameters describe the blocks and a wiring slip in the top
+# shows as a difference between the model and the transistors.
+def block_netlist(switching=False):
+    inputs = " ".join(f"in{channel}" for channel in range(CHANNELS))
+    enables = " ".join(f"on{channel}" for channel in range(CHANNELS))
+    trims = " ".join(f"t{bit}" for bit in range(TRIM_BITS))
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vvref vref 0 {COMMON_MODE}",
+    ]
+    for channel in range(CHANNELS):
+        lines.append(f"vsource{channel} source{channel} 0 {other_level(COMMON_MODE)}")
+        lines.append(f"rin{channel} source{channel} in{channel} {SOURCE_OHMS:g}")
+
+    # control levels
+    # The switching run drives channels 0 and 1 through the kit buffer that
+    # the logic's outputs pass in the top, so their delays are in the figure.
+    lines += ["vcal cal 0 0", "vsp sp 0 0", "veq eq 0 0"]
+    for channel in range(CHANNELS):
+        if switching and channel in SWITCHING_EDGES:
+            start, end, at = SWITCHING_EDGES[channel]
+            lines += [
+                f"von{channel} d_on{channel} 0 pwl(0 {{{start}*vdd}} {at}n {{{start}*vdd}}"
+                f" {at + EDGE_NS}n {{{end}*vdd}})",
+                f"xbon{channel} d_on{channel} vss vss vdd vdd on{channel} sky130_fd_sc_hd__buf_1",
+            ]
+        else:
+            lines.append(f"von{channel} on{channel} 0 0")
+    for bit, value in enumerate(code_bits(MID_CODE)):
+        lines.append(f"vt{bit} t{bit} 0 {{{value}*vdd}}")
+
+    # TRIAL SOURCE
+    # It sits in series with the non-inverting input. In calibration a servo
+    # moves it until cmp sits at half the supply, which finds the trip point
+    # in one operating point.
+    lines += [
+        "btrial mx inp_trial v = v(servo) * (v(cmp) - v(half)) + v(trial)",
+        "vprobe inp_trial inp dc 0",
+        "vservo servo 0 0",
+        "vtrial trial 0 0",
+        "vhalf half 0 {vdd/2}",
+        f"xarray vdd vss mx {inputs} {enables} tarray",
+        "xbias vdd vss ibop ibdac bias",
+        "xbuffer vdd vss inp inn out fp fn ibop cal eq vref opamp",
+        f"xtrim vdd vss ibdac fp fn {trims} cal trimdac",
+        "xswitch vdd vss mx inn out vref sp cal calsw",
+        "xcmp out cal vss vss vdd vdd cmp sky130_fd_sc_hd__nand2_1",
+        "cload out 0 2p",
+        "cwout out 0 20f",
+        "cwinn inn 0 10f",
+        "",
+        "* operating point check",
+        "vcheck check_source 0 1",
+        "rcheck check_source check 1meg",
+        "ccheck check 0 1",
+    ]
+    return lines
+
+
+def set_code(code):
+    return [f"alter vt{bit} dc={value}*$&supply" for bit, value in enumerate(code_bits(code))]
+
+
+def follower_point(name, level, ohms, supply_level=False):
+    """Operating point of the follower on the block channel, out - source printed."""
+    source = "$&supply" if supply_level else f"{level}"
+    lines = [f"alter vsource{BLOCK_CHANNEL} dc={source}"]
+    for channel in range(CHANNELS):
+        if channel != BLOCK_CHANNEL:
+            lines.append(f"alter vsource{channel} dc={other_level(level)}")
+    lines += [
+        f"alter rin{BLOCK_CHANNEL} {ohms:g}",
+        "op",
+        f"let {name} = v(out) - {'supply' if supply_level else level}",
+        f"let valid_{name} = v(check) gt 0.999",
+        f"print {name} valid_{name}",
+    ]
+    return lines
+
+
+def trip_search(name):
+    """Trial voltage at which the NAND2 read-out turns, held there by the servo.
+
+    vtrial lowers the non-inverting input, so the trip voltage is the offset
+    in calibration. The servo's residual on out is below 10 mV, under 1 uV
+    at the input.
+    """
+    return [
+        f"alter vservo dc={SERVO_GAIN:g}",
+        "op",
+        f"let {name} = v(mx) - v(inp)",
+        f"print {name}",
+    ]
+
+
+def block_deck(header, netlist, cells):
+    lines = [
+        "bamchanmux model parameters from block runs",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        ".csparam supply={vdd}",
+        "",
+    ]
+    lines += block_netlist()
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"option {TOLERANCES}",
+        f"alter von{BLOCK_CHANNEL} dc=$&supply",
+    ]
+
+    # FOLLOWER, STATIC ERROR AND LEAKAGE
+    for level in LEVELS:
+        lines += follower_point(f"error_{level_name(level)}", level, STIFF_OHMS)
+        lines += follower_point(f"loaded_{level_name(level)}", level, SOURCE_OHMS)
+
+    # OUTPUT SWING
+    lines += follower_point("floor", 0.0, STIFF_OHMS)
+    lines += follower_point("ceiling", 1.0, STIFF_OHMS, supply_level=True)
+
+    # TRIM STEP
+    lines += set_code(0)
+    lines += follower_point("error_code0", COMMON_MODE, STIFF_OHMS)
+    lines += set_code(2 ** TRIM_BITS - 1)
+    lines += follower_point("error_code63", COMMON_MODE, STIFF_OHMS)
+    lines += set_code(MID_CODE)
+    lines += follower_point("error_mid", COMMON_MODE, STIFF_OHMS)
+
+    # COMPARATOR IN CALIBRATION
+    # Every channel off, SP and SN on vref, SF open and Cc out, as in the search.
+    lines += [
+        f"alter von{BLOCK_CHANNEL} dc=0",
+        "alter vcal dc=$&supply",
+        "alter vsp dc=$&supply",
+    ]
+    lines += trip_search("trip_mid")
+    lines += [
+        "let trip_out = v(out)",
+        "print trip_out",
+        "alter vservo dc=0",
+        "alter vtrial dc=$&trip_mid",
+    ]
+
+    # open-loop gain and unity-gain frequency at the trip point
+    lines += [
+        "alter vprobe ac=1",
+        "ac dec 20 1 1g",
+        "let open_gain = vm(out)[0]",
+        "meas ac open_unity when vm(out)=1 fall=1",
+        "print open_gain open_unity",
+        "alter vprobe ac=0",
+        "alter vtrial dc=0",
+    ]
+    for code in CAL_STEP_CODES:
+        lines += set_code(code)
+        lines += trip_search(f"trip_code{code}")
+    lines += set_code(MID_CODE)
+    lines += ["alter vservo dc=0"]
+
+    # FOLLOWER BANDWIDTH
+    # The selected node's pole on the stiff and on the 10 kohm source gives its
+    # capacitance and the channel resistance; out over mx gives the buffer.
+    lines += [
+        "alter vcal dc=0",
+        "alter vsp dc=0",
+        f"alter von{BLOCK_CHANNEL} dc=$&supply",
+        f"alter vsource{BLOCK_CHANNEL} dc={COMMON_MODE}",
+        f"alter vsource{BLOCK_CHANNEL} ac=1",
+        f"alter rin{BLOCK_CHANNEL} {STIFF_OHMS:g}",
+        "ac dec 40 10k 10g",
+        "meas ac mx_pole_stiff when vdb(mx)=-3 fall=1",
+        "let buffer_db = vdb(out) - vdb(mx)",
+        "meas ac buffer_pole when buffer_db=-3 fall=1",
+        f"alter rin{BLOCK_CHANNEL} {SOURCE_OHMS:g}",
+        "ac dec 40 10k 10g",
+        "meas ac mx_pole_loaded when vdb(mx)=-3 fall=1",
+        "print mx_pole_stiff mx_pole_loaded buffer_pole",
+        f"alter vsource{BLOCK_CHANNEL} ac=0",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+BLOCK_NAMES = (
+    tuple(f"error_{level_name(level)}" for level in LEVELS)
+    + tuple(f"loaded_{level_name(level)}" for level in LEVELS)
+    + tuple(f"valid_error_{level_name(level)}" for level in LEVELS)
+    + tuple(f"valid_loaded_{level_name(level)}" for level in LEVELS)
+    + ("floor", "ceiling", "error_code0", "error_code63", "error_mid", "valid_error_mid")
+    + ("trip_mid", "trip_out", "open_gain", "open_unity")
+    + tuple(f"trip_code{code}" for code in CAL_STEP_CODES)
+    + ("mx_pole_stiff", "mx_pole_loaded", "buffer_pole")
+)
+
+
+
+
+def switching_deck(header, netlist, cells):
+    off_at = SWITCHING_EDGES[0][2]
+    on_at = SWITCHING_EDGES[1][2]
+    lines = [
+        "bamchanmux model timing from block runs",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        ".csparam supply={vdd}",
+        "",
+    ]
+    netlist_lines = block_netlist(switching=True)
+    for index, line in enumerate(netlist_lines):
+        if line.startswith("vsource0 "):
+            netlist_lines[index] = (f"vsource0 source0 0 pwl(0 0.1 {off_at}n 0.1 "
+                                    f"{off_at + EDGE_NS}n {0.1 + OFF_STEP_V})")
+        elif line.startswith("vsource1 "):
+            netlist_lines[index] = "vsource1 source1 0 0.7"
+        elif line.startswith(("rin0 ", "rin1 ")):
+            netlist_lines[index] = line.replace(f" {SOURCE_OHMS:g}", f" {STIFF_OHMS:g}")
+    lines += netlist_lines
+    half_edge = EDGE_NS / 2
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(mx) v(out) i(vsource1)",
+        f"tran 0.1n {on_at + 700}n",
+        f"meas tran held find v(mx) at={on_at - 10}n",
+        f"meas tran onset when i(vsource1)=-{CURRENT_ONSET_A:g} cross=1",
+        "meas tran out_low when v(out)=0.25 rise=1",
+        "meas tran out_high when v(out)=0.55 rise=1",
+        f"let charge_fraction = (held - 0.1) / {OFF_STEP_V:g}",
+        f"let turn_on_ns = onset * 1e9 - {on_at + half_edge:g}",
+        "let slew_v_per_us = 0.3 / (out_high - out_low) / 1e6",
+        "print charge_fraction turn_on_ns slew_v_per_us",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+SWITCHING_NAMES = ("charge_fraction", "turn_on_ns", "slew_v_per_us")
+
+
+def model_parameters(blocks, timing, temperature_c, supply_v):
+    """Model parameters from the block runs, by name, in the model's units."""
+    def error(level):
+        return blocks[f"error_{level_name(level)}"]
+
+    def leak(level):
+        return (blocks[f"error_{level_name(level)}"] - blocks[f"loaded_{level_name(level)}"]) / SOURCE_OHMS
+
+    low, mid, high = LEVELS
+    span = high - mid
+    tau_stiff = 1.0 / (2.0 * math.pi * blocks["mx_pole_stiff"])
+    tau_loaded = 1.0 / (2.0 * math.pi * blocks["mx_pole_loaded"])
+    mx_farads = (tau_loaded - tau_stiff) / SOURCE_OHMS
+    if not 0.0 < timing["charge_fraction"] < 1.0 or mx_farads <= 0.0:
+        raise ValueError(f"switching run out of range: charge fraction {timing['charge_fraction']:g}, "
+                         f"mx capacitance {mx_farads:g} F")
+    upper, lower = CAL_STEP_CODES[1], CAL_STEP_CODES[0]
+    return {
+        "SOURCE_OHMS": SOURCE_OHMS,
+        "CHANNEL_OHMS": tau_stiff / mx_farads,
+        "MX_FARADS": mx_farads,
+        "TURN_ON_NS": timing["turn_on_ns"],
+        "TURN_OFF_NS": -tau_stiff * math.log(1.0 - timing["charge_fraction"]) * 1e9,
+        "LEAK_LOW_A": leak(low),
+        "LEAK_MID_A": leak(mid),
+        "LEAK_HIGH_A": leak(high),
+        "LEAK_REFERENCE_C": temperature_c,
+        "TEMPERATURE_C": temperature_c,
+        "OFFSET_V": error(mid),
+        "GAIN_ERROR": (error(high) - error(low)) / (high - low),
+        "BOW_PER_V": (error(high) + error(low) - 2.0 * error(mid)) / (2.0 * span ** 2),
+        "TRIM_STEP_V": (blocks["error_code63"] - blocks["error_code0"]) / (2 ** TRIM_BITS - 1),
+        "OUT_FLOOR_V": blocks["floor"],
+        "OUT_CEILING_V": blocks["ceiling"] + supply_v,
+        "CAL_OFFSET_V": blocks["trip_mid"],
+        "CAL_STEP_V": (blocks[f"trip_code{upper}"] - blocks[f"trip_code{lower}"]) / (upper - lower),
+        "OPEN_GAIN": blocks["open_gain"],
+        "OPEN_UNITY_HZ": blocks["open_unity"],
+        "READ_THRESHOLD_V": blocks["trip_out"],
+        "SLEW_V_PER_US": timing["slew_v_per_us"],
+        "BUFFER_POLE_HZ": blocks["buffer_pole"],
+    }
+
+
+# TRANSISTOR CALIBRATION
+# The whole top with the logic in d_cosim, as the chip calibrates.
+def calibration_deck(header, netlist, cells, top, logic):
+    trims = " ".join(f"v(xdut.d_t{bit})" for bit in range(TRIM_BITS))
+    lines = [
+        "bamchanmux calibration of the transistors",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        f".include {top}",
+        f'.model bamchanmux_ctrl d_cosim simulation="ivlng" sim_args=["{logic}"]',
+        ".csparam supply={vdd}",
+        "",
+        "vsupply supply 0 pwl(0 0 2u {vdd})",
+        "rsupply supply vdd 1",
+        "vss vss 0 0",
+        f"vvref vref_source 0 {COMMON_MODE}",
+        "rvref vref_source vref 1k",
+        "cvref vref 0 10p",
+        f"vselected selected 0 {COMMON_MODE}",
+        "vothers others 0 0.2",
+    ]
+    for channel in range(CHANNELS):
+        source = "selected" if channel == CAL_CHANNEL else "others"
+        lines.append(f"rin{channel} {source} in{channel} {SOURCE_OHMS:g}")
+    select = [(CAL_CHANNEL >> bit) & 1 for bit in range(3)]
+    lines += [
+        "vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)",
+        f"vrst rst_n 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.002}u {{vdd}})",
+    ]
+    for bit, value in enumerate(select):
+        lines.append(f"vsel{bit} sel{bit} 0 {{{value}*vdd}}")
+    inputs = " ".join(f"in{channel}" for channel in range(CHANNELS))
+    lines += [
+        "ven en 0 {vdd}",
+        f"xdut vdd vss {inputs} vref out clk rst_n sel0 sel1 sel2 en done bamchanmux",
+        "cload out 0 2p",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save v(done) {trims}",
+        f"tran 10n {CAL_STOP_US}u",
+        "meas tran done_at when v(done)=$&supply/2 rise=1",
+        f"let done_us = done_at * 1e6 - {RELEASE_US}",
+        "print done_us",
+    ]
+    for bit in range(TRIM_BITS):
+        lines += [
+            f"meas tran level{bit} find v(xdut.d_t{bit}) at={CAL_STOP_US}u",
+            f"let bit{bit} = level{bit} gt supply / 2",
+            f"print bit{bit}",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+CALIBRATION_NAMES = ("done_us",) + tuple(f"bit{bit}" for bit in range(TRIM_BITS))
+
+
+def output_name(channel, level):
+    return f"out_{channel}_{level_name(level)}"
+
+
+def settled_deck(header, netlist, cells, top, code):
+    """Settled output of the transistors at each channel and level, code held."""
+    lines = [
+        "bamchanmux settled output of the transistors at their own code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        f".include {top}",
+        ".csparam supply={vdd}",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vvref vref 0 {COMMON_MODE}",
+    ]
+    for channel in range(CHANNELS):
+        lines += [f"vsource{channel} source{channel} 0 0", f"rin{channel} source{channel} in{channel} {SOURCE_OHMS:g}"]
+    lines += ["vsp d_sp 0 0", "vcal d_cal 0 0", "veq d_eq 0 0"]
+    for channel in range(CHANNELS):
+        lines.append(f"von{channel} d_on{channel} 0 0")
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"vt{bit} d_t{bit} 0 {{{value}*vdd}}")
+    inputs = " ".join(f"in{channel}" for channel in range(CHANNELS))
+    enables = " ".join(f"d_on{channel}" for channel in range(CHANNELS))
+    trims = " ".join(f"d_t{bit}" for bit in range(TRIM_BITS))
+    lines += [
+        f"xcore vdd vss {inputs} vref out",
+        f"+ {enables} d_sp d_cal d_eq",
+        f"+ {trims} cmp bamchanmux_core",
+        "cload out 0 2p",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"option {TOLERANCES}",
+    ]
+    for level in LEVELS:
+        for channel in range(CHANNELS):
+            lines += [f"alter vsource{other} dc={other_level(level) if other != channel else level}"
+                      for other in range(CHANNELS)]
+            lines += [
+                f"alter von{channel} dc=$&supply",
+                "op",
+                f"let {output_name(channel, level)} = v(out)",
+                f"print {output_name(channel, level)}",
+                f"alter von{channel} dc=0",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+OUTPUT_NAMES = tuple(output_name(channel, level) for level in LEVELS for channel in range(CHANNELS))
+
+
+# MODEL RUN
+def parameter_overrides(parameters):
+    lines = [f".{name}({value:.9e})," for name, value in parameters.items()]
+    lines[-1] = lines[-1].rstrip(",")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(parameters, supply_v, root, run_dir):
+    (run_dir / "model_parameters.svh").write_text(parameter_overrides(parameters))
+    image = run_dir / "model_tb.vvp"
+    sources = [root / "bench" / "model_tb.sv", root / "model" / "bamchanmux.sv",
+               root / "rtl" / "bamchanmux_ctrl.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(run_dir), "-s", "model_tb",
+                            "-o", str(image)] + [str(source) for source in sources],
+                           capture_output=True, text=True)
+    (run_dir / "model_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed on the model bench, see {run_dir / 'model_build.log'}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply_v}"], cwd=run_dir,
+                            capture_output=True, text=True)
+    (run_dir / "model_run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"vvp failed on the model bench with code {result.returncode}")
+    return result.stdout
+
+
+def largest_difference_mv(model_outputs, transistor_outputs):
+    """Largest settled-output difference between the two sides, in mV."""
+    missing = sorted(set(model_outputs) ^ set(transistor_outputs))
+    if missing or not model_outputs:
+        raise ValueError("outputs not on both sides: " + (", ".join(missing) or "none at all"))
+    return max(abs(model_outputs[name] - transistor_outputs[name]) for name in model_outputs) * 1e3
+
+
+def run_ngspice(deck_text, name, run_dir):
+    deck_path = run_dir / f"{name}.sp"
+    log_path = run_dir / f"{name}.log"
+    deck_path.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir,
+                            capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name} with code {result.returncode}, see {log_path}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+            raise RuntimeError(f"ngspice reported an error in {name}, see {log_path}: {line.strip()}")
+        if re.search(r"\bfailed\b", line) and "gmin stepping" not in line:
+            raise RuntimeError(f"ngspice reported a failure in {name}, see {log_path}: {line.strip()}")
+    return result.stdout
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        temperature_c = float(os.environ["SIGNOFF_TEMP"])
+        supply_v = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        sys.exit(f"model: corner environment: {problem}")
+    root = Path.cwd()
+    top = root / "cells" / "bamchanmux.spice"
+    logic = root / "build" / "rtl" / "bamchanmux_ctrl.vvp"
+    for needed in (top, logic):
+        if not needed.is_file():
+            sys.exit(f"model: {needed} not found")
+    try:
+        library = Path(os.environ["PDK_ROOT"], STANDARD_CELLS).read_text()
+        used = top.read_text() + Path(netlist).read_text() + " sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1"
+        cells = run_dir / "standard_cells.spice"
+        cells.write_text(standard_cells(library, used))
+    except (KeyError, OSError, ValueError) as problem:
+        sys.exit(f"model: standard cells: {problem}")
+
+    try:
+        blocks = parse_results(run_ngspice(block_deck(header, netlist, cells), "blocks", run_dir), BLOCK_NAMES)
+        invalid = [name for name in BLOCK_NAMES if name.startswith("valid_") and blocks[name] < 0.5]
+        if invalid:
+            raise ValueError("operating point not found: " + ", ".join(invalid))
+        timing = parse_results(run_ngspice(switching_deck(header, netlist, cells), "switching", run_dir),
+                               SWITCHING_NAMES)
+        parameters = model_parameters(blocks, timing, temperature_c, supply_v)
+
+        model = parse_results(run_model(parameters, supply_v, root, run_dir), ("code",) + OUTPUT_NAMES)
+        calibration = parse_results(run_ngspice(calibration_deck(header, netlist, cells, top, logic),
+                                                "calibration", run_dir), CALIBRATION_NAMES)
+        code = sum(int(calibration[f"bit{bit}"] > 0.5) << bit for bit in range(TRIM_BITS))
+        transistors = parse_results(run_ngspice(settled_deck(header, netlist, cells, top, code),
+                                                "settled", run_dir), OUTPUT_NAMES)
+        error_mv = largest_difference_mv({name: model[name] for name in OUTPUT_NAMES}, transistors)
+    except (RuntimeError, ValueError, OSError) as problem:
+        sys.exit(f"model: {problem}")
+
+    with open(run_dir / "model_parameters.txt", "w") as record:
+        for name, value in parameters.items():
+            record.write(f"{name} = {value:.6e}\n")
+    print(f"code_model = {int(model['code'])}")
+    print(f"code_transistors = {code}")
+    print(f"error_mv = {error_mv:.5f}")
+
+
+if __name__ == "__main__":
+    main()
