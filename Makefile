@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main test unit signoff crossings clean
+.PHONY: all rtl layout layout-png main flow test unit signoff crossings clean
 
 all: rtl layout
 
@@ -32,6 +32,11 @@ doc/tarray.png: $(LAYOUT) tools/layout_png.py
 # Calibrate and scan at the typical corner, printing the figures
 main: rtl
 	signoff sim $(CONFIG) scan --corner tt
+
+# The stock OpenROAD flow on the control logic, from an empty folder each time
+flow:
+	rm -rf build/flow
+	python3 tools/flow.py build/flow
 
 unit:
 	python3 -m unittest discover -s tests -v
