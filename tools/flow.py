@@ -155,7 +155,8 @@ def run_flow(work):
         raise FlowError("the work folder lies inside FLOW_HOME")
     work.mkdir(parents=True, exist_ok=True)
 
-    # make runs in the work folder, because some steps write to their own.
+    # make runs in the work folder, because the final report's extraction
+    # writes a scratch file into the folder that it runs in.
     command = [
         "make", "-f", str(Path(flow_home) / "Makefile"),
         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}",

@@ -45,13 +45,40 @@ The figures were printed by the `signoff run` inside `.ci/run` on a clean clone 
 | offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | schematic, extracted array | missed, pending |
 | model_agreement | at most 0.1 mV | | | | | pending, model not built |
 | logic_bench, logic_reset | 0 | | | | | pending, benches not built |
-| flow_* (slack and violations) | 0 ns, 0 | | | | | pending, flow not built |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (ns), flow_violations | at least 0, at most 0 violations | 9.1636, 0.6003, 9.6549, 0.1595, 0 | | | routed logic, the flow's extraction | met in `signoff sim` on commit 6e637c4, not yet in a CI run |
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen (248 devices and 19 ports), and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
 
-The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification that has its bench is met. The rows and parts still to be built, and the follower_range misses, are in signoff/pending, which CI prints. Both planted circuit and layout faults were caught: the Miller capacitor at a quarter of its area drops phase_margin to 19.3 deg, and an input wire of channel 0 in the metal3 track beside mx lifts xtalk to -51.5 dB (both at ff_hot). The real-number model, the logic benches, the OpenROAD flow, the datasheet and the logic and model faults are not built yet.
+The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification that has its bench is met. The rows and parts still to be built, and the follower_range misses, are in signoff/pending, which CI prints. Both planted circuit and layout faults were caught: the Miller capacitor at a quarter of its area drops phase_margin to 19.3 deg, and an input wire of channel 0 in the metal3 track beside mx lifts xtalk to -51.5 dB (both at ff_hot). The real-number model, the logic benches, the datasheet and the logic and model faults are not built yet.
 
 At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification is met as well, with the extracted array (doc/crossings.md).
+
+## Control logic layout
+
+The control logic goes through the stock OpenROAD-flow-scripts for sky130hd, from rtl/bamchanmux_ctrl.sv to a routed, filled and extracted layout. tools/flow.py runs the flow's Makefile with the design files of flow/ in a work folder of its own, which must be empty, and reads the figures of the flow bench from the flow's reports and metrics. It never calls the flow's `make lvs`, which fails as installed. Both Liberty corners are timed in one session, the kit's slow view (ss, 1.60 V, 100 C) and its fast view (ff, 1.95 V, -40 C), with a 5 % derate, early and late, on cells and nets. The timing repair after the clock tree is the flow's own, run from a post-CTS hook once the constraints are read again with the tree built, and hold is repaired with a 0.1 ns margin. The slack of each corner is taken in the final report's session on the flow's own extraction (OpenRCX), and their worst must equal the flow's metric.
+
+| Port | Constraint |
+|---|---|
+| clk | 1 MHz, driven by a buf_2, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| sel0 to sel2, en | input delay from 0 to 500 ns after the rising edge, driven by a buf_2 |
+| cmp, rst_n | asynchronous, at most 10 ns to every register and no hold or removal check, cmp driven by the comparator's nand2_1 |
+| on0 to on7, cal, sp, eq, trim0 to trim5, cal_done | settled within 20 ns of the rising edge, 0.02 pF load (a buf_1 and about 100 um of wire) |
+
+rst_n is not released through a synchroniser of the block's own. On the first rising edge after its release only count[0] and the comparator synchroniser's first stage can change, so a release inside a recovery window costs one cycle and nothing else.
+
+`make flow` on commit 6e637c4 printed these figures on 2026-12-25, and `signoff sim signoff/bamchanmux.toml flow -j 2` on the same commit printed the same ones. All five runs of the flow made so far gave these figures to the last digit.
+
+| Figure | Value | Limit |
+|---|---|---|
+| setup_slack_slow_ns | 9.1636 | at least 0 |
+| hold_slack_slow_ns | 0.6003 | at least 0 |
+| setup_slack_fast_ns | 9.6549 | at least 0 |
+| hold_slack_fast_ns | 0.1595 | at least 0 |
+| violations | 0 | at most 0 |
+
+violations adds the detailed router's DRC errors and antenna nets to the final report's slew, capacitance and fanout violators and its setup and hold endpoint counts. The worst setup path runs from rst_n to a reset pin against its 10 ns bound, and the worst hold path is the comparator synchroniser's second stage at the fast corner. Register-to-register paths have 995.7 ns of setup slack at the slow corner.
+
+The layout holds 298 cells: 36 flip-flops, 164 logic gates, 8 clock tree cells, 40 buffers added by the flow (9 of them for hold) and 50 tap cells, with 2194.6 um2 of cell area on a die of 67.2 um by 67.2 um (54.5 % of the core), and 368 fill cells. One run of `make flow` took 72 to 76 s of wall time and about 80 s of user CPU on this machine, of which detailed routing took 19 s, and the `signoff sim` of the bench took 84 s.
 
 ## Ports
 
@@ -68,14 +95,14 @@ At the nine crossings of process, supply, temperature and passives outside CI, e
 
 ## Use
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 Two commands do the whole set-up on a fresh machine:
 
     make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 16 minutes on 8 cores in CI.
+`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 16 minutes on 8 cores in CI before the flow bench was added, which runs the flow once (about 75 s on at most two cores).
 
 Other targets:
 
@@ -83,6 +110,7 @@ Other targets:
 |---|---|
 | `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
 | `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures |
 | `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
 
 ## Layout
@@ -106,7 +134,8 @@ The whole circuit's benches simulate the array's extraction (capacitance only, M
 | rtl/ | the control logic in SystemVerilog |
 | bench/ | one ngspice deck a row of the specification |
 | layout/ | the Magic script that draws tarray |
-| tools/ | the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture and the crossings tables |
+| flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |
+| tools/ | the flow script, the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture and the crossings tables |
 | tests/ | unit tests of the scripts, and the planted faults |
 | signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
 | crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration |

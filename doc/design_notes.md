@@ -88,3 +88,11 @@ The budget of the plan is at most 0.03 fF from each aggressor input to mx, the s
   - At 105 C and the bottom of the range the input pair leaves saturation. Its source sits at the input plus an lvt source-gate voltage of 0.14 to 0.20 V, and the fold nodes sit at 0.14 to 0.15 V to keep the sinks saturated. At 0.05 V the pair has 0.10 V across it at ff_hot (gm/gds of 5, against 60 at 0.4 V) and 0.05 V at fs_hot (gm/gds of 1.2). The fold nodes differ by 1.6 mV at ff_hot, because the cascodes' drains sit at o1 (0.57 V) and at the mirror node (0.84 V), and a pair in triode turns that difference into offset (1.6 mV times gds/gm gives about 0.3 mV). The output driver is in triode at 0.05 V at every corner (gm/gds of 1.2 to 2.2), which alone costs only the 24 uV seen at tt.
   - At -40 C, 1.62 V and the top of the range the tail source is squeezed. At sf_cold and 0.75 V it has 0.23 V across it, its gm/gds falls from 66 at 0.4 V to 20, and the tail current drops by 9 %. With o1 0.30 V from the mirror node, the change of fold currents shows as +92 uV.
   - Both causes come from the 0.3 V between o1 and the mirror node at the hot and cold corners, which sets a systematic first-stage imbalance, together with the pair or the tail leaving saturation. A mend needs the mirror node to track o1 over process and temperature, or more room for the pair at the fold, and each touches stability, the trim step and the calibration, so none is chosen yet. The row is listed as pending with its figure, and no limit was changed.
+
+## OpenROAD flow on the control logic
+
+The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow's own extraction).
+
+- **No slack by corner in the flow's metrics.** The final metrics (finish__timing__setup__ws and finish__timing__hold__ws) hold the worst slack over both corners only, and the final report prints no corner apart. A hook after the final report (flow/corner_report.tcl) writes the worst setup and hold slack of each corner, in the same session and on the same parasitics, to 6_corner_slack.rpt. tools/flow.py reads that file and fails unless the worse corner equals the flow's own metric within 1 ps.
+- **Hold at the channel address after the tree.** sel and en may change right at the rising edge (input delay -min 0), so the D inputs of all eight on registers missed hold once the clock tree was built, the worst by 0.088 ns at on[7] at the fast corner (the flow's snapshot before the post-CTS repair, with CTS_SNAPSHOTS=1 in a scratch copy). The repair in the post-CTS hook, with a hold margin of 0.1 ns, inserted 9 buffers, and after routing the least hold slack is 0.1595 ns, at the fast corner on the comparator synchroniser.
+- **One dangling net.** The router's repair warns (RSZ-0104) of a net with one pin. It is the sum output of a half adder in the count logic that synthesis leaves unused, and it needs no fix.
