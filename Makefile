@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main test unit signoff crossings clean
+.PHONY: all rtl layout layout-png main test unit signoff crossings datasheet clean
 
 all: rtl layout
 
@@ -61,6 +61,16 @@ crossings: rtl layout
 	echo >> build/crossings-table.md
 	python3 tools/crossings_table.py build/crossings-cal/spec >> build/crossings-table.md
 	! grep -qv '^0$$' build/crossings.status
+
+# The datasheet's sweeps on the extracted array, outside CI. The plots need
+# matplotlib for the system Python, which apt-get installs when it is missing.
+DATASHEET_PYTHON := /usr/bin/python3
+
+datasheet: rtl layout
+	@$(DATASHEET_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+		echo "datasheet: python3-matplotlib is missing, installing it with apt-get"; \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
+	$(DATASHEET_PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,155 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import datasheet  # noqa: E402
+
+RESISTANCES = ["10k", "100k", "1meg", "10meg", "100meg", "1g", "10g", "100g"]
+
+
+def leak_log(current_low, current_high, gmin="1e-15", valid="1"):
+    """A leak log whose shifts are a fixed current times the source resistance."""
+    lines = [f"leakgmin {gmin}"]
+    for level, current in (("0.1", current_low), ("0.7", current_high)):
+        for resistance in RESISTANCES:
+            shift = current * datasheet.spice_number(resistance) * 1e6
+            lines.append(f"leakpoint {level} {resistance} {shift:.6g} {valid}")
+    return "\n".join(lines) + "\n"
+
+
+class SourceResistance(unittest.TestCase):
+    def test_linear_shift_gives_limit_over_current(self):
+        points, gmin = datasheet.read_leak_points(leak_log(1e-12, -4e-12))
+        self.assertEqual(gmin, 1e-15)
+        value, bound = datasheet.largest_resistance(points["0.1"])
+        self.assertEqual(bound, "")
+        self.assertAlmostEqual(value / (73e-6 / 1e-12), 1.0, places=4)
+        value, bound = datasheet.largest_resistance(points["0.7"])
+        self.assertAlmostEqual(value / (73e-6 / 4e-12), 1.0, places=4)
+
+    def test_worse_end_in_either_order(self):
+        for low, high, level in ((1e-12, -4e-12, "0.7"), (-4e-12, 1e-12, "0.1")):
+            points, _ = datasheet.read_leak_points(leak_log(low, high))
+            value, bound, worst = datasheet.worst_resistance(points)
+            self.assertEqual(worst, level)
+            self.assertAlmostEqual(value / (73e-6 / 4e-12), 1.0, places=4)
+
+    def test_bounds_outside_the_sweep(self):
+        points, _ = datasheet.read_leak_points(leak_log(1e-8, 1e-17))
+        self.assertEqual(datasheet.largest_resistance(points["0.1"]), (1e4, "<"))
+        self.assertEqual(datasheet.largest_resistance(points["0.7"]), (1e11, ">"))
+        self.assertEqual(datasheet.worst_resistance(points), (1e4, "<", "0.1"))
+        self.assertEqual(datasheet.resistance_text(1e11, ">"), ">100 Gohm")
+        self.assertEqual(datasheet.resistance_text(4.154e5), "415 kohm")
+
+    def test_spice_numbers(self):
+        self.assertEqual(datasheet.spice_number("10meg"), 1e7)
+        self.assertEqual(datasheet.spice_number("1m"), 1e-3)
+        self.assertEqual(datasheet.spice_number("100g"), 1e11)
+        with self.assertRaises(ValueError):
+            datasheet.spice_number("10 k")
+
+    def test_bad_logs_fail(self):
+        good = leak_log(1e-12, 1e-12)
+        bad_logs = {
+            "garbled": good.replace("leakpoint 0.1 1meg", "leakpoint 0.1 1meg 3"),
+            "no true operating point": leak_log(1e-12, 1e-12, valid="0"),
+            "one end only": "\n".join(line for line in good.splitlines() if " 0.7 " not in line),
+            "no gmin": good.replace("leakgmin 1e-15\n", ""),
+            "empty": "",
+        }
+        for name, text in bad_logs.items():
+            with self.subTest(name), self.assertRaises(ValueError):
+                datasheet.read_leak_points(text)
+
+
+class Conditions(unittest.TestCase):
+    def test_read_from_run_deck(self):
+        deck = "\n".join([
+            "* run at ss, 1.98 V, 85 C",
+            ".include /kit/combined/corners/ss.spice",
+            ".include /kit/combined/corners/ss/specialized_cells.spice",
+            ".temp 85.0",
+            ".param vdd=1.98",
+        ])
+        self.assertEqual(datasheet.run_conditions(deck), ("ss", 85.0, 1.98))
+        with self.assertRaises(ValueError):
+            datasheet.run_conditions(deck.replace(".temp 85.0", ""))
+
+
+class Crosstalk(unittest.TestCase):
+    def test_worst_of_aggressors_at_each_frequency(self):
+        first = [(1e3, -200.0), (1e6, -150.0)]
+        second = [(1e3, -190.0), (1e6, -160.0)]
+        for curves in ([first, second], [second, first]):
+            self.assertEqual(datasheet.worst_curve(curves), [(1e3, -190.0), (1e6, -150.0)])
+        self.assertEqual(datasheet.value_at(first, 1e6), -150.0)
+
+    def test_other_grid_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.worst_curve([[(1e3, -200.0)], [(2e3, -200.0)]])
+
+    def test_garbled_curve_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "curve.txt"
+            path.write_text(" 1e3 -200\n 1e4 -190 7\n")
+            with self.assertRaises(ValueError):
+                datasheet.read_curve(path)
+            path.write_text("")
+            with self.assertRaises(ValueError):
+                datasheet.read_curve(path)
+
+
+def calibration_trace(codes, release=3.2e-6, vdd=1.8, step=0.1e-6):
+    """A trace whose trim code takes codes[n - 1] 5 ns after the nth rising edge
+    (0.5 us + k us) after release. cal is high until the last code is set."""
+    rows = []
+    time = 0.0
+    while time < 80e-6:
+        edges = [0.5e-6 + k * 1e-6 + 5e-9 for k in range(80)]
+        passed = sum(1 for edge in edges if release < edge <= time)
+        code = codes[min(passed, len(codes)) - 1] if passed else 0
+        cal = 1.0 if 0 < passed < len(codes) else 0.0
+        done = 1.0 if passed >= len(codes) else 0.0
+        bits = [vdd * ((code >> position) & 1) for position in range(6)]
+        rows.append([time, 0.0, 0.0, cal * vdd, done * vdd] + bits)
+        time += step
+    return rows
+
+
+class Calibration(unittest.TestCase):
+    def test_codes_follow_the_edges(self):
+        codes = [32, 48, 40, 44, 46, 45, 1]
+        samples = datasheet.trim_codes(calibration_trace(codes), 3.2e-6, 1.8)
+        self.assertEqual([code for _, code, _, _ in samples[:8]], [32, 48, 40, 44, 46, 45, 1, 1])
+        self.assertEqual(samples[0][:3], (1, 32, 1))
+        self.assertEqual(samples[6][2:], (0, 1))
+
+    def test_short_trace_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.trim_codes(calibration_trace([32])[:200], 3.2e-6, 1.8)
+
+    def test_figures_are_read_once(self):
+        log = "done_us = 6.831e+01\noffset_mv = 7.5e-02\n"
+        self.assertEqual(datasheet.read_figures(log, ["done_us", "offset_mv"]), {"done_us": 68.31, "offset_mv": 0.075})
+        with self.assertRaises(ValueError):
+            datasheet.read_figures(log, ["offset_before_mv"])
+        with self.assertRaises(ValueError):
+            datasheet.read_figures(log + log, ["done_us"])
+
+
+class Topology(unittest.TestCase):
+    def test_crossing_in_either_order(self):
+        temps = [0.0, 20.0, 40.0, 60.0, 80.0]
+        rising = [temp * 2 for temp in temps]
+        flat = [70.0] * len(temps)
+        self.assertEqual(datasheet.crossings(temps, rising, flat), [35.0])
+        self.assertEqual(datasheet.crossings(temps, flat, rising), [35.0])
+        self.assertEqual(datasheet.crossings(temps, flat, [value + 1 for value in flat]), [])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "datasheet/bamchanmux.toml"
+OUT = Path("build/datasheet")
+DOC = Path("doc")
+CORES = 3
+
+HALF_LSB_UV = 73.0                     # half an LSB of 12 bits on 0.6 V
+SETTLE_BAND_UV = 70.0
+TOPOLOGY_SOURCE_OHM = 10e3
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+TEMPERATURES = [25.0, 85.0, 105.0]
+SUPPLIES = [1.62, 1.98]
+LEVELS = ["0.1", "0.7"]
+COLOURS = ["#1f4e99", "#c0392b", "#2e8b57", "#8e44ad", "#d68910"]
+
+# SWEEPS
+# Each is one signoff sim call: bench, corners and --at settings.
+SWEEPS = {
+    "rsource": ("rsource", PROCESSES, ["temp=25,85,105", "vdd=1.62,1.98", "leak_gmin=1e-15"]),
+    "rsource_gmin": ("rsource", PROCESSES, ["temp=25", "vdd=1.62,1.98", "leak_gmin=1e-16"]),
+    "xtalk": ("xtalk_curve", ["tt", "ff_hot"], []),
+    "settle": ("settle_wave", ["tt", "ss_cold", "ff_hot"], []),
+    "cal": ("cal_trace", ["tt"], []),
+    "topology": ("topology", ["tt"], ["leak_gmin=1e-15"]),
+}
+
+
+def run_sweep(name):
+    bench, corners, settings = SWEEPS[name]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(CORES), "--out", str(OUT / name)]
+    for setting in settings:
+        command += ["--at", setting]
+    print("datasheet: " + " ".join(command), flush=True)
+    result = subprocess.run(command)
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: signoff sim exited with {result.returncode}")
+
+
+def run_folders(name):
+    bench = SWEEPS[name][0]
+    folder = OUT / name / "spec" / bench
+    folders = sorted(folder.iterdir()) if folder.is_dir() else []
+    if not folders:
+        raise RuntimeError(f"{name}: no run folders in {folder}")
+    return folders
+
+
+# RUN CONDITIONS
+def run_conditions(deck_text):
+    """Process, temperature and supply of one run, from the SPICE lines that signoff wrote."""
+    process = re.findall(r"^\.include \S*/corners/(\w+)\.spice$", deck_text, re.M)
+    temp = re.findall(r"^\.temp (\S+)$", deck_text, re.M)
+    vdd = re.findall(r"^\.param vdd=(\S+)$", deck_text, re.M)
+    if len(set(process)) != 1 or not temp or not vdd:
+        raise ValueError("run deck: no single process, .temp or vdd")
+    return process[0], float(temp[-1]), float(vdd[-1])
+
+
+def tagged_lines(log_text, tag):
+    return [line.split()[1:] for line in log_text.splitlines() if line.startswith(tag + " ")]
+
+
+# SOURCE RESISTANCE
+def read_leak_points(log_text):
+    """{level: [(resistance, shift_uv)]} from the leakpoint lines, and the gmin of the run."""
+    gmin = tagged_lines(log_text, "leakgmin")
+    if len(gmin) != 1 or len(gmin[0]) != 1:
+        raise ValueError("leak log: no single leakgmin line")
+    points = {}
+    for fields in tagged_lines(log_text, "leakpoint"):
+        if len(fields) != 4:
+            raise ValueError(f"leak log: garbled line {' '.join(fields)}")
+        level, resistance, shift, valid = fields
+        if float(valid) < 0.5:
+            raise ValueError(f"leak log: no true operating point at {level} V, {resistance}")
+        points.setdefault(level, []).append((spice_number(resistance), float(shift)))
+    if sorted(points) != LEVELS:
+        raise ValueError(f"leak log: levels {sorted(points)} where {LEVELS} are needed")
+    for level, entries in points.items():
+        resistances = [resistance for resistance, _ in entries]
+        if len(entries) < 2 or resistances != sorted(set(resistances)):
+            raise ValueError(f"leak log: resistances at {level} V not rising")
+    return points, float(gmin[0][0])
+
+
+def spice_number(text):
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def largest_resistance(entries, limit_uv=HALF_LSB_UV):
+    """Largest source resistance below the first crossing of the limit, by log-log
+    interpolation. Returns (value, bound): bound is '' for a crossing, '<' when the
+    first point is already over, '>' when no point reaches the limit."""
+    if abs(entries[0][1]) > limit_uv:
+        return entries[0][0], "<"
+    for (r_low, s_low), (r_high, s_high) in zip(entries, entries[1:]):
+        if abs(s_high) > limit_uv:
+            low, high = max(abs(s_low), 1e-30), abs(s_high)
+            fraction = math.log(limit_uv / low) / math.log(high / low)
+            return math.exp(math.log(r_low) + fraction * math.log(r_high / r_low)), ""
+    return entries[-1][0], ">"
+
+
+def worst_resistance(points):
+    """The smaller Rmax of the two ends of the range, with its level."""
+    results = [(largest_resistance(points[level]), level) for level in sorted(points)]
+    (value, bound), level = min(results, key=lambda item: (item[0][1] != "<", item[0][0]))
+    return value, bound, level
+
+
+def resistance_text(value, bound=""):
+    for scale, unit in ((1e9, "Gohm"), (1e6, "Mohm"), (1e3, "kohm")):
+        if value >= scale:
+            return f"{bound}{value / scale:.3g} {unit}".replace("< ", "<").strip()
+    return f"{bound}{value:.3g} ohm"
+
+
+def collect_rmax(folders):
+    table = {}
+    for folder in folders:
+        process, temp, vdd = run_conditions((folder / "run.sp").read_text())
+        points, gmin = read_leak_points((folder / "run.log").read_text())
+        key = (process, temp, vdd)
+        if key in table:
+            raise ValueError(f"two runs at {key}")
+        table[key] = (worst_resistance(points), points, gmin)
+    return table
+
+
+# CROSSTALK
+def read_curve(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}: garbled line {line.strip()}")
+        rows.append((float(fields[0]), float(fields[1])))
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no curve")
+    return rows
+
+
+def worst_curve(curves):
+    """The highest gain at each frequency over several aggressors' curves on one grid."""
+    grid = [frequency for frequency, _ in curves[0]]
+    for curve in curves[1:]:
+        if [frequency for frequency, _ in curve] != grid:
+            raise ValueError("curves on different frequency grids")
+    return [(frequency, max(curve[index][1] for curve in curves)) for index, frequency in enumerate(grid)]
+
+
+def collect_xtalk(folders):
+    result = {}
+    for folder in folders:
+        corner = folder.name
+        lines = tagged_lines((folder / "run.log").read_text(), "xtalkcurve")
+        if len(lines) != 21:
+            raise ValueError(f"{folder}: {len(lines)} crosstalk curves where 21 are needed")
+        by_level = {}
+        for level, aggressor, valid, file_name in lines:
+            if float(valid) < 0.5:
+                raise ValueError(f"{folder}: no true operating point at {level} V, aggressor {aggressor}")
+            by_level.setdefault(level, []).append(read_curve(folder / file_name))
+        result[corner] = {level: (worst_curve(curves), spread_db(curves)) for level, curves in by_level.items()}
+    return result
+
+
+def spread_db(curves):
+    return max(max(curve[index][1] for curve in curves) - min(curve[index][1] for curve in curves)
+               for index in range(len(curves[0])))
+
+
+def value_at(curve, frequency):
+    for point, value in curve:
+        if math.isclose(point, frequency, rel_tol=1e-6):
+            return value
+    raise ValueError(f"no point at {frequency:g} Hz")
+
+
+# SETTLING
+def read_figures(log_text, names):
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)$", log_text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"log: no single figure {name}")
+        figures[name] = float(found[0])
+    return figures
+
+
+def read_columns(path, count):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != count:
+            raise ValueError(f"{path}: {len(fields)} columns where {count} are needed")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise ValueError(f"{path}: empty")
+    return rows
+
+
+def collect_settle(folders):
+    result = {}
+    for folder in folders:
+        log_text = (folder / "run.log").read_text()
+        lines = tagged_lines(log_text, "settlewave")
+        if len(lines) != 1:
+            raise ValueError(f"{folder}: no single settlewave line")
+        file_name, first, second = lines[0]
+        figures = read_figures(log_text, ["rise_us", "fall_us", "final_b_v", "final_a_v"])
+        wave = read_columns(folder / file_name, 2)
+        result[folder.name] = (wave, float(first), float(second), figures)
+    return result
+
+
+# CALIBRATION
+def trim_codes(rows, release, vdd, period=1e-6, first_edge=0.5e-6, cycles=75):
+    """Trim code, cal and cal_done just before each rising clock edge after release.
+    Columns: time, out - mx, clk, cal, cal_done, trim bits 0 to 5. Cycle n is read
+    just before the next edge, so it shows what the nth edge after release set."""
+    edge = first_edge
+    while edge <= release:
+        edge += period
+    samples = []
+    index = 0
+    for cycle in range(1, cycles + 1):
+        when = edge + cycle * period - 0.02 * period
+        if rows[0][0] > when or rows[-1][0] < when:
+            raise ValueError(f"trace does not cover cycle {cycle}")
+        while index < len(rows) - 1 and rows[index + 1][0] <= when:
+            index += 1
+        row = rows[index]
+        bits = [1 if value > vdd / 2 else 0 for value in row[5:11]]
+        code = sum(bit << position for position, bit in enumerate(bits))
+        samples.append((cycle, code, int(row[3] > vdd / 2), int(row[4] > vdd / 2)))
+    return samples
+
+
+def collect_cal(folders):
+    if len(folders) != 1:
+        raise ValueError("calibration: one run is needed")
+    folder = folders[0]
+    log_text = (folder / "run.log").read_text()
+    lines = tagged_lines(log_text, "caltrace")
+    if len(lines) != 1:
+        raise ValueError(f"{folder}: no single caltrace line")
+    file_name, release = lines[0]
+    _, _, vdd = run_conditions((folder / "run.sp").read_text())
+    rows = read_columns(folder / file_name, 11)
+    figures = read_figures(log_text, ["done_us", "offset_mv", "offset_before_mv"])
+    return trim_codes(rows, float(release), vdd), figures, float(release)
+
+
+# TOPOLOGY
+def crossings(temps, first, second):
+    """Temperatures where first - second changes sign, by linear interpolation."""
+    found = []
+    for index in range(len(temps) - 1):
+        low = first[index] - second[index]
+        high = first[index + 1] - second[index + 1]
+        if low == 0:
+            found.append(temps[index])
+        elif low * high < 0:
+            found.append(temps[index] + (temps[index + 1] - temps[index]) * low / (low - high))
+    return found
+
+
+def collect_topology(folders):
+    if len(folders) != 1:
+        raise ValueError("topology: one run is needed")
+    folder = folders[0]
+    ends = {}
+    for level, file_name in tagged_lines((folder / "run.log").read_text(), "topologysweep"):
+        rows = sorted(read_columns(folder / file_name, 4))
+        if any(row[3] < 0.999 for row in rows):
+            raise ValueError(f"{folder}: a point of the {level} V sweep has no true operating point")
+        ends[level] = rows
+    if sorted(ends) != LEVELS:
+        raise ValueError(f"{folder}: sweeps at {sorted(ends)} where {LEVELS} are needed")
+    temps = [row[0] for row in ends[LEVELS[0]]]
+    if [row[0] for row in ends[LEVELS[1]]] != temps:
+        raise ValueError(f"{folder}: the two sweeps have different temperatures")
+    shift = {}
+    for column, name in ((1, "tee"), (2, "single")):
+        shift[name] = [max(abs(ends[level][index][column]) for level in LEVELS) * TOPOLOGY_SOURCE_OHM * 1e6
+                       for index in range(len(temps))]
+    return temps, shift, crossings(temps, shift["tee"], shift["single"])
+
+
+# TABLES
+def tables(rmax, gmin_check, xtalk, settle, cal, topology):
+    lines = ["## Largest source resistance, gmin 1e-15", "",
+             "| Process | vdd (V) | " + " | ".join(f"{temp:g} C" for temp in TEMPERATURES) + " | limiting end at 105 C |",
+             "|---|---|" + "---|" * (len(TEMPERATURES) + 1)]
+    for process in PROCESSES:
+        for vdd in SUPPLIES:
+            cells = []
+            for temp in TEMPERATURES:
+                (value, bound, _), _, gmin = rmax[(process, temp, vdd)]
+                if gmin != 1e-15:
+                    raise ValueError(f"run at {process} {temp} {vdd} has gmin {gmin}")
+                cells.append(resistance_text(value, bound))
+            level = rmax[(process, 105.0, vdd)][0][2]
+            lines.append(f"| {process} | {vdd:g} | " + " | ".join(cells) + f" | {level} V |")
+    lines += ["", "## gmin check at 25 C", "", "| Process | vdd (V) | Rmax at 1e-15 | Rmax at 1e-16 | difference |", "|---|---|---|---|---|"]
+    for process in PROCESSES:
+        for vdd in SUPPLIES:
+            (first, first_bound, _), _, _ = rmax[(process, 25.0, vdd)]
+            (second, second_bound, _), _, gmin = gmin_check[(process, 25.0, vdd)]
+            if gmin != 1e-16:
+                raise ValueError(f"gmin check at {process} {vdd} ran at gmin {gmin}")
+            lines.append(f"| {process} | {vdd:g} | {resistance_text(first, first_bound)} | "
+                         f"{resistance_text(second, second_bound)} | {100 * (second / first - 1):+.3f} % |")
+    lines += ["", "## Crosstalk", "", "| Corner | level (V) | 10 MHz (dB) | 100 MHz (dB) | 1 kHz (dB) | spread over aggressors (dB) |",
+              "|---|---|---|---|---|---|"]
+    for corner, levels in xtalk.items():
+        for level, (curve, spread) in sorted(levels.items()):
+            lines.append(f"| {corner} | {level} | {value_at(curve, 1e7):.1f} | {value_at(curve, 1e8):.1f} | "
+                         f"{value_at(curve, 1e3):.1f} | {spread:.3f} |")
+    lines += ["", "## Settling", "", "| Corner | rise (us) | fall (us) |", "|---|---|---|"]
+    for corner, (_, _, _, figures) in settle.items():
+        lines.append(f"| {corner} | {figures['rise_us']:.3g} | {figures['fall_us']:.3g} |")
+    samples, figures, _ = cal
+    lines += ["", "## Calibration at tt, nominal devices", "",
+              f"cal_done after {figures['done_us']:.4g} us, offset before trim {figures['offset_before_mv']:.4g} mV, "
+              f"after {figures['offset_mv']:.4g} mV, final code {samples[-1][1]}."]
+    codes = []
+    for cycle, code, cal_level, done in samples:
+        if not codes or codes[-1][1:] != (code, cal_level, done):
+            codes.append((cycle, code, cal_level, done))
+    lines += ["", "| Cycle | code | cal | cal_done |", "|---|---|---|---|"]
+    lines += [f"| {cycle} | {code} | {cal_level} | {done} |" for cycle, code, cal_level, done in codes]
+    temps, shift, found = topology
+    lines += ["", "## T channel against a single switch, tt, 10 kohm", "",
+              "| Temperature (C) | T channel (uV) | single switch (uV) |", "|---|---|---|"]
+    for index, temp in enumerate(temps):
+        if temp in (-30, 0, 25, 50, 75, 85, 95, 105, 115, 125):
+            lines.append(f"| {temp:g} | {shift['tee'][index]:.4g} | {shift['single'][index]:.4g} |")
+    lines += ["", "Crossings: " + (", ".join(f"{temp:.1f} C" for temp in found) if found else "none") + "."]
+    return "\n".join(lines) + "\n"
+
+
+# PLOTS
+def plots(rmax, xtalk, settle, cal, topology):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.2})
+
+    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    for colour, process in zip(COLOURS, PROCESSES):
+        for style, vdd in zip(("-", "--"), SUPPLIES):
+            values = [rmax[(process, temp, vdd)][0][0] for temp in TEMPERATURES]
+            axes.semilogy(TEMPERATURES, values, style, color=colour, marker="o", markersize=3, label=f"{process}, {vdd:g} V")
+    axes.axhline(10e3, color="black", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Largest source resistance (ohm)")
+    axes.set_title("Rmax for 73 uV leakage shift, worse end of 0.1 and 0.7 V, gmin 1e-15", fontsize=8)
+    axes.legend(ncol=2, fontsize=7)
+    save(figure, "datasheet-rmax.png")
+
+    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    for colour, corner in zip(COLOURS, xtalk):
+        for style, level in zip(("-", "--", ":"), sorted(xtalk[corner])):
+            curve = xtalk[corner][level][0]
+            axes.semilogx([point for point, _ in curve], [value for _, value in curve], style, color=colour,
+                          label=f"{corner}, selected at {level} V")
+    axes.axhline(-80, color="black", linewidth=0.8)
+    axes.axvline(10e6, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Crosstalk to out (dB)")
+    axes.set_title("Off channel from 50 ohm, selected channel on 10 kohm, worst of 7 aggressors", fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet-xtalk.png")
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 4.8), sharex=True)
+    for colour, (corner, (wave, first, second, figures)) in zip(COLOURS, settle.items()):
+        for style, edge, final, label in (("-", first, figures["final_b_v"], "rise"),
+                                          ("--", second, figures["final_a_v"], "fall")):
+            window = [(time - edge, value) for time, value in wave if edge - 0.2e-6 <= time <= edge + 3e-6]
+            times = [time * 1e6 for time, _ in window]
+            if label == "rise":
+                upper.plot(times, [value for _, value in window], style, color=colour, label=corner)
+            errors = [max(abs(value - final) * 1e6, 1e-2) for _, value in window]
+            lower.semilogy(times, errors, style, color=colour, label=f"{corner}, {label}")
+    lower.axhline(SETTLE_BAND_UV, color="black", linewidth=0.8)
+    upper.set_ylabel("out (V)")
+    upper.set_title("0.1 to 0.7 V channel change from 10 kohm into 2 pF", fontsize=8)
+    upper.legend(fontsize=7)
+    lower.set_ylim(0.1, 1e6)
+    lower.set_ylabel("|out - final| (uV)")
+    lower.set_xlabel("Time from the clock edge (us)")
+    lower.legend(fontsize=7, ncol=3)
+    save(figure, "datasheet-settle.png")
+
+    samples, figures, _ = cal
+    cycles = [cycle for cycle, _, _, _ in samples]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 4.0), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    upper.step(cycles, [code for _, code, _, _ in samples], where="post", color=COLOURS[0])
+    upper.set_ylabel("Trim code")
+    upper.set_ylim(-2, 66)
+    upper.set_title(f"Calibration at tt, nominal devices: offset {figures['offset_before_mv']:.3g} mV before trim, "
+                    f"{figures['offset_mv']:.3g} mV after", fontsize=8)
+    lower.step(cycles, [1.5 + level for _, _, level, _ in samples], where="post", color=COLOURS[1])
+    lower.step(cycles, [done for _, _, _, done in samples], where="post", color=COLOURS[2])
+    lower.set_yticks([0.5, 2.0], ["cal_done", "cal"])
+    lower.set_ylim(-0.3, 2.8)
+    lower.set_xlabel("Clock cycle after reset release (1 MHz)")
+    save(figure, "datasheet-cal.png")
+
+    temps, shift, found = topology
+    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    axes.semilogy(temps, shift["tee"], color=COLOURS[0], label="T channel (extracted array)")
+    axes.semilogy(temps, shift["single"], color=COLOURS[1], label="single series switch (schematic)")
+    for temp in found:
+        axes.axvline(temp, color="grey", linewidth=0.6, linestyle=":")
+    axes.axhline(HALF_LSB_UV, color="black", linewidth=0.8)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Shift on 10 kohm, worse end (uV)")
+    axes.set_title("Switches alone at tt, 1.8 V, gmin 1e-15", fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet-topology.png")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+    print(f"datasheet: wrote {DOC / name} ({(DOC / name).stat().st_size // 1024} kB)")
+
+
+def main(arguments):
+    if arguments not in ([], ["--draw"]):
+        sys.exit("usage: datasheet.py [--draw]  (--draw: tables and plots from the runs in build/datasheet)")
+    if not arguments:
+        for name in SWEEPS:
+            run_sweep(name)
+    folders = {name: run_folders(name) for name in SWEEPS}
+    rmax = collect_rmax(folders["rsource"])
+    gmin_check = collect_rmax(folders["rsource_gmin"])
+    expected = {(process, temp, vdd) for process in PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES}
+    if set(rmax) != expected:
+        raise ValueError(f"source resistance runs missing: {sorted(expected - set(rmax))}")
+    if set(gmin_check) != {key for key in expected if key[1] == 25.0}:
+        raise ValueError("gmin check runs missing")
+    xtalk = collect_xtalk(folders["xtalk"])
+    settle = collect_settle(folders["settle"])
+    cal = collect_cal(folders["cal"])
+    topology = collect_topology(folders["topology"])
+    text = tables(rmax, gmin_check, xtalk, settle, cal, topology)
+    (OUT / "tables.md").write_text(text)
+    sys.stdout.write(text)
+    plots(rmax, xtalk, settle, cal, topology)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
