@@ -63,7 +63,9 @@ echo "leakgmin $&leak_gmin"
 
 * SWEEPS
 * Each end starts from the stiff source. Each line gives the selected level,
-* the source resistance, the shift from the stiff source and the check.
+* the source resistance, the shift from the stiff source and the check. An end
+* stops once its shift passes 10 mV, far beyond the crossing of half an LSB,
+* because larger sources pull the input to where the operating point fails.
 set leakplots = ( )
 foreach vselected 0.1 0.7
   alterparam vselected=$vselected
@@ -86,6 +88,10 @@ foreach vselected 0.1 0.7
     let valid = (v(check) gt 0.999) * ({$stiffplot}.v(check) gt 0.999)
     echo "leakpoint $vselected $resistance $&shift_uv $&valid"
     set leakplots = ( $leakplots $curplot )
+    let far = abs(shift_uv) gt 1e4
+    if far
+      break
+    end
   end
 end
 

@@ -44,9 +44,13 @@ def run_sweep(name):
 
 
 def run_folders(name):
-    bench = SWEEPS[name][0]
+    """Run folders of a sweep, those named after a corner alone in the sweep's order."""
+    bench, corners, _ = SWEEPS[name]
     folder = OUT / name / "spec" / bench
-    folders = sorted(folder.iterdir()) if folder.is_dir() else []
+    folders = []
+    if folder.is_dir():
+        order = {corner: index for index, corner in enumerate(corners)}
+        folders = sorted(folder.iterdir(), key=lambda path: (order.get(path.name, len(order)), path.name))
     if not folders:
         raise RuntimeError(f"{name}: no run folders in {folder}")
     return folders
@@ -327,12 +331,13 @@ def tables(rmax, gmin_check, xtalk, settle, cal, topology):
                 raise ValueError(f"gmin check at {process} {vdd} ran at gmin {gmin}")
             lines.append(f"| {process} | {vdd:g} | {resistance_text(first, first_bound)} | "
                          f"{resistance_text(second, second_bound)} | {100 * (second / first - 1):+.3f} % |")
-    lines += ["", "## Crosstalk", "", "| Corner | level (V) | 10 MHz (dB) | 100 MHz (dB) | 1 kHz (dB) | spread over aggressors (dB) |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "## Crosstalk", "", "| Corner | level (V) | 1 kHz (dB) | 10 MHz (dB) | 100 MHz (dB) | "
+              "highest (dB) | at (Hz) | spread over aggressors (dB) |", "|---|---|---|---|---|---|---|---|"]
     for corner, levels in xtalk.items():
         for level, (curve, spread) in sorted(levels.items()):
-            lines.append(f"| {corner} | {level} | {value_at(curve, 1e7):.1f} | {value_at(curve, 1e8):.1f} | "
-                         f"{value_at(curve, 1e3):.1f} | {spread:.3f} |")
+            frequency, highest = max(curve, key=lambda point: point[1])
+            lines.append(f"| {corner} | {level} | {value_at(curve, 1e3):.1f} | {value_at(curve, 1e7):.1f} | "
+                         f"{value_at(curve, 1e8):.1f} | {highest:.1f} | {frequency:.3g} | {spread:.3f} |")
     lines += ["", "## Settling", "", "| Corner | rise (us) | fall (us) |", "|---|---|---|"]
     for corner, (_, _, _, figures) in settle.items():
         lines.append(f"| {corner} | {figures['rise_us']:.3g} | {figures['fall_us']:.3g} |")
@@ -393,17 +398,17 @@ def plots(rmax, xtalk, settle, cal, topology):
     for colour, (corner, (wave, first, second, figures)) in zip(COLOURS, settle.items()):
         for style, edge, final, label in (("-", first, figures["final_b_v"], "rise"),
                                           ("--", second, figures["final_a_v"], "fall")):
-            window = [(time - edge, value) for time, value in wave if edge - 0.2e-6 <= time <= edge + 3e-6]
+            window = [(time - edge, value) for time, value in wave if edge - 0.2e-6 <= time <= edge + 1.5e-6]
             times = [time * 1e6 for time, _ in window]
             if label == "rise":
                 upper.plot(times, [value for _, value in window], style, color=colour, label=corner)
-            errors = [max(abs(value - final) * 1e6, 1e-2) for _, value in window]
+            errors = [max(abs(value - final) * 1e6, 0.1) for _, value in window]
             lower.semilogy(times, errors, style, color=colour, label=f"{corner}, {label}")
     lower.axhline(SETTLE_BAND_UV, color="black", linewidth=0.8)
     upper.set_ylabel("out (V)")
     upper.set_title("0.1 to 0.7 V channel change from 10 kohm into 2 pF", fontsize=8)
     upper.legend(fontsize=7)
-    lower.set_ylim(0.1, 1e6)
+    lower.set_ylim(1, 1e6)
     lower.set_ylabel("|out - final| (uV)")
     lower.set_xlabel("Time from the clock edge (us)")
     lower.legend(fontsize=7, ncol=3)
@@ -440,7 +445,7 @@ def plots(rmax, xtalk, settle, cal, topology):
 
 def save(figure, name):
     figure.tight_layout()
-    figure.savefig(DOC / name, dpi=100)
+    figure.savefig(DOC / name, dpi=90)
     print(f"datasheet: wrote {DOC / name} ({(DOC / name).stat().st_size // 1024} kB)")
 
 
