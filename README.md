@@ -49,7 +49,7 @@ The figures were printed by the `signoff run` inside `.ci/run` on a clean clone 
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen (248 devices and 19 ports), and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
 
-The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification that has its bench is met. The rows and parts still to be built, and the follower_range misses, are in signoff/pending, which CI prints. Both planted circuit and layout faults were caught: the Miller capacitor at a quarter of its area drops phase_margin to 19.3 deg, and an input wire of channel 0 in the metal3 track beside mx lifts xtalk to -51.5 dB (both at ff_hot). The real-number model, the logic benches, the OpenROAD flow, the datasheet and the logic and model faults are not built yet.
+The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification that has its bench is met. The rows and parts still to be built, and the follower_range misses, are in signoff/pending, which CI prints. Both planted circuit and layout faults were caught: the Miller capacitor at a quarter of its area drops phase_margin to 19.3 deg, and an input wire of channel 0 in the metal3 track beside mx lifts xtalk to -51.5 dB (both at ff_hot). The real-number model, the logic benches, the OpenROAD flow and the logic and model faults are not built yet. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`.
 
 At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification is met as well, with the extracted array (doc/crossings.md).
 
@@ -84,6 +84,7 @@ Other targets:
 | `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
 | `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
+| `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch) on 3 cores in about 14 min, types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
 
 ## Layout
 
@@ -106,8 +107,9 @@ The whole circuit's benches simulate the array's extraction (capacitance only, M
 | rtl/ | the control logic in SystemVerilog |
 | bench/ | one ngspice deck a row of the specification |
 | layout/ | the Magic script that draws tarray |
-| tools/ | the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture and the crossings tables |
+| tools/ | the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture, the crossings tables and the datasheet's sweeps and plots |
 | tests/ | unit tests of the scripts, and the planted faults |
 | signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
 | crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration |
-| doc/ | the design review table, the design notes, the crossings record and the layout picture |
+| datasheet/ | the configuration and decks of the datasheet's sweeps, which add four process corners to the sign-off configuration |
+| doc/ | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout picture |

@@ -88,3 +88,12 @@ The budget of the plan is at most 0.03 fF from each aggressor input to mx, the s
   - At 105 C and the bottom of the range the input pair leaves saturation. Its source sits at the input plus an lvt source-gate voltage of 0.14 to 0.20 V, and the fold nodes sit at 0.14 to 0.15 V to keep the sinks saturated. At 0.05 V the pair has 0.10 V across it at ff_hot (gm/gds of 5, against 60 at 0.4 V) and 0.05 V at fs_hot (gm/gds of 1.2). The fold nodes differ by 1.6 mV at ff_hot, because the cascodes' drains sit at o1 (0.57 V) and at the mirror node (0.84 V), and a pair in triode turns that difference into offset (1.6 mV times gds/gm gives about 0.3 mV). The output driver is in triode at 0.05 V at every corner (gm/gds of 1.2 to 2.2), which alone costs only the 24 uV seen at tt.
   - At -40 C, 1.62 V and the top of the range the tail source is squeezed. At sf_cold and 0.75 V it has 0.23 V across it, its gm/gds falls from 66 at 0.4 V to 20, and the tail current drops by 9 %. With o1 0.30 V from the mirror node, the change of fold currents shows as +92 uV.
   - Both causes come from the 0.3 V between o1 and the mirror node at the hot and cold corners, which sets a systematic first-stage imbalance, together with the pair or the tail leaving saturation. A mend needs the mirror node to track o1 over process and temperature, or more room for the pair at the fold, and each touches stability, the trim step and the calibration, so none is chosen yet. The row is listed as pending with its figure, and no limit was changed.
+
+## Datasheet sweeps
+
+`make datasheet` runs the datasheet's decks in datasheet/ through `signoff sim datasheet/bamchanmux.toml`, with the extracted array. These were met on the way:
+
+- **String tests in a control block.** The first source resistance deck chose the end of the range with `if $side eq low`. ngspice reads the words of an `if` as vector names, so the test failed and both ends ran with the selected channel at 0.7 V (`signoff sim` of that deck at tt, 25 and 85 C). The deck now loops over the selected level itself and tests it with `lt`.
+- **Six digits from echo.** `echo $&vout` prints six significant digits, 1 uV on a 0.7 V output, which is coarser than the shifts at low source resistance. The deck now forms the shift against the stiff source's plot and echoes that.
+- **Operating point lost at 10 Gohm.** At ss, 105 C and 1.62 V, with the selected channel at 0.1 V, the leakage pulls the input 1.2 V away through 10 Gohm, and that operating point failed (check RC at 0). The figure needs only the first crossing of 73 uV, so each end now stops after the first step whose shift passes 10 mV. The crossing is found before that, because near 73 uV the shift is linear in the source resistance and a decade step raises it about ten times. The same run then ends at 100 Mohm with every point valid.
+- **Extracted array below -30 C.** The DC temperature sweep of the switch comparison loses the operating point of the extracted array at -35 and -40 C at gmin 1e-15 S, while the single-switch array alone converges down to -40 C (hand runs of a copy of the tt run deck). itl1 and itl2 of 1000 or 5000 reach -35 C at best and never -40 C, and rshunt fails from -30 C at 1e15 ohm and from -35 C at 1e16 ohm. The sweep now runs from 125 C down, each point starting from the last, and stops at -30 C. The datasheet's source resistance runs start at 25 C and are not affected.
