@@ -96,3 +96,12 @@ The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow
 - **No slack by corner in the flow's metrics.** The final metrics (finish__timing__setup__ws and finish__timing__hold__ws) hold the worst slack over both corners only, and the final report prints no corner apart. A hook after the final report (flow/corner_report.tcl) writes the worst setup and hold slack of each corner, in the same session and on the same parasitics, to 6_corner_slack.rpt. tools/flow.py reads that file and fails unless the worse corner equals the flow's own metric within 1 ps.
 - **Hold at the channel address after the tree.** sel and en may change right at the rising edge (input delay -min 0), so the D inputs of all eight on registers missed hold once the clock tree was built, the worst by 0.088 ns at on[7] at the fast corner (the flow's snapshot before the post-CTS repair, with CTS_SNAPSHOTS=1 in a scratch copy). The repair in the post-CTS hook, with a hold margin of 0.1 ns, inserted 9 buffers, and after routing the least hold slack is 0.1595 ns, at the fast corner on the comparator synchroniser.
 - **One dangling net.** The router's repair warns (RSZ-0104) of a net with one pin. It is the sum output of a half adder in the count logic that synthesis leaves unused, and it needs no fix.
+
+## Datasheet sweeps
+
+`make datasheet` runs the datasheet's decks in datasheet/ through `signoff sim datasheet/bamchanmux.toml`, with the extracted array. These were met on the way:
+
+- **String tests in a control block.** The first source resistance deck chose the end of the range with `if $side eq low`. ngspice reads the words of an `if` as vector names, so the test failed and both ends ran with the selected channel at 0.7 V (`signoff sim` of that deck at tt, 25 and 85 C). The deck now loops over the selected level itself and tests it with `lt`.
+- **Six digits from echo.** `echo $&vout` prints six significant digits, 1 uV on a 0.7 V output, which is coarser than the shifts at low source resistance. The deck now forms the shift against the stiff source's plot and echoes that.
+- **Operating point lost at 10 Gohm.** At ss, 105 C and 1.62 V, with the selected channel at 0.1 V, the leakage pulls the input 1.2 V away through 10 Gohm, and that operating point failed (check RC at 0). The figure needs only the first crossing of 73 uV, so each end now stops after the first step whose shift passes 10 mV. The crossing is found before that, because near 73 uV the shift is linear in the source resistance and a decade step raises it about ten times. The same run then ends at 100 Mohm with every point valid.
+- **Extracted array below -30 C.** The DC temperature sweep of the switch comparison loses the operating point of the extracted array at -35 and -40 C at gmin 1e-15 S, while the single-switch array alone converges down to -40 C (hand runs of a copy of the tt run deck). itl1 and itl2 of 1000 or 5000 reach -35 C at best and never -40 C, and rshunt fails from -30 C at 1e15 ohm and from -35 C at 1e16 ohm. The sweep now runs from 125 C down, each point starting from the last, and stops at -30 C. The datasheet's source resistance runs start at 25 C and are not affected.
