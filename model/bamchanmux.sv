@@ -93,7 +93,9 @@ module bamchanmux #(
   // CHANNEL DRIVERS
   // Each channel opens fast and closes late, so a change of channel leaves a
   // dead time of TURN_ON_NS - TURN_OFF_NS with mx held by its capacitance.
-  logic [CHANNELS-1:0] closed = '0;
+  logic [CHANNELS-1:0] closed;
+
+  initial closed = '0;
 
   for (genvar k = 0; k < CHANNELS; k++) begin : g_driver
     always @(on[k]) begin
@@ -152,13 +154,23 @@ module bamchanmux #(
   endfunction
 
   // STATE
-  real mx = COMMON_MODE_V;
-  real out_v = 0.0;
-  int range_warnings = 0;                         // entries of the selected input into out-of-range
-  int supply_warnings = 0;
-  int overlaps = 0;                               // steps with two channels closed
-  logic out_of_range = 1'b0;
-  logic supply_bad = 1'b0;
+  real mx;
+  real out_v;
+  int range_warnings;                             // entries of the selected input into out-of-range
+  int supply_warnings;
+  int overlaps;                                   // steps with two channels closed
+  logic out_of_range;
+  logic supply_bad;
+
+  initial begin
+    mx = COMMON_MODE_V;
+    out_v = 0.0;
+    range_warnings = 0;
+    supply_warnings = 0;
+    overlaps = 0;
+    out_of_range = 1'b0;
+    supply_bad = 1'b0;
+  end
 
   assign out = out_v;
   assign cmp = !(cal && out_v > READ_THRESHOLD_V);
