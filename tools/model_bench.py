@@ -23,17 +23,27 @@ CAL_STOP_US = 75.0
 
 # Trim codes either side of the middle for the step in calibration
 CAL_STEP_CODES = (24, 40)
-# Channel 0 opens at 100 ns while its source steps by 0.1 V, so the charge
-# that reaches mx gives the turn-off time. Channel 1 closes at 300 ns onto
-# 0.7 V, which gives the turn-on time and the slew rate.
-SWITCHING_EDGES = {0: (1, 0, 100.0), 1: (0, 1, 300.0)}
+# SWITCHING RUN
+# Channel 0 opens at 100 ns, and its turn-off time is taken where the charge
+# that it injects into mx is half done. Channel 1 closes at 300 ns onto 0.7 V,
+# which gives the turn-on time and the slew rate. The levels are (from, to,
+# edge in ns) of each channel.
+SWITCHING_EDGES = {0: ((1, 0, 100.0),), 1: ((0, 1, 300.0),)}
 EDGE_NS = 0.5
-OFF_STEP_V = 0.1
+INJECTION_NS = 5.0
 CURRENT_ONSET_A = 1e-6
 
 SERVO_GAIN = -0.01                                # V of trial voltage per V on cmp
 
-TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15"
+TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+# LEAKAGE GMIN
+# The default gmin of 1e-12 S across each junction sets the leakage below
+# 85 C, so the leakage points run at 1e-15 S. Below 0 C the extracted array
+# finds no operating point there, and its leakage is a few fA, so the cold
+# corner keeps the default.
+LEAK_GMIN = 1e-15
+DEFAULT_GMIN = 1e-12
 
 
 def other_level(level):
@@ -72,10 +82,12 @@ def block_netlist(switching=False):
     lines += ["vcal cal 0 0", "vsp sp 0 0", "veq eq 0 0"]
     for channel in range(CHANNELS):
         if switching and channel in SWITCHING_EDGES:
-            start, end, at = SWITCHING_EDGES[channel]
+            edges = SWITCHING_EDGES[channel]
+            points = [f"0 {{{edges[0][0]}*vdd}}"]
+            for start, end, at in edges:
+                points += [f"{at}n {{{start}*vdd}}", f"{at + EDGE_NS}n {{{end}*vdd}}"]
             lines += [
-                f"von{channel} d_on{channel} 0 pwl(0 {{{start}*vdd}} {at}n {{{start}*vdd}}"
-                f" {at + EDGE_NS}n {{{end}*vdd}})",
+                f"von{channel} d_on{channel} 0 pwl({' '.join(points)})",
                 f"xbon{channel} d_on{channel} vss vss vdd vdd on{channel} sky130_fd_sc_hd__buf_1",
             ]
         else:
@@ -143,11 +155,12 @@ def trip_search(name):
         f"alter vservo dc={SERVO_GAIN:g}",
         "op",
         f"let {name} = v(mx) - v(inp)",
-        f"print {name}",
+        f"let valid_{name} = v(check) gt 0.999",
+        f"print {name} valid_{name}",
     ]
 
 
-def block_deck(header, netlist, cells):
+def block_deck(header, netlist, cells, temperature_c):
     lines = [
         "bamchanmux model parameters from block runs",
         f".include {header}",
@@ -166,11 +179,13 @@ def block_deck(header, netlist, cells):
     ]
 
     # FOLLOWER, STATIC ERROR AND LEAKAGE
+    lines.append(f"option gmin={LEAK_GMIN if temperature_c > 0 else DEFAULT_GMIN:g}")
     for level in LEVELS:
         lines += follower_point(f"error_{level_name(level)}", level, STIFF_OHMS)
         lines += follower_point(f"loaded_{level_name(level)}", level, SOURCE_OHMS)
 
     # OUTPUT SWING
+    lines.append(f"option gmin={DEFAULT_GMIN:g}")
     lines += follower_point("floor", 0.0, STIFF_OHMS)
     lines += follower_point("ceiling", 1.0, STIFF_OHMS, supply_level=True)
 
@@ -245,8 +260,9 @@ BLOCK_NAMES = (
     + tuple(f"valid_error_{level_name(level)}" for level in LEVELS)
     + tuple(f"valid_loaded_{level_name(level)}" for level in LEVELS)
     + ("floor", "ceiling", "error_code0", "error_code63", "error_mid", "valid_error_mid")
-    + ("trip_mid", "trip_out", "open_gain", "open_unity")
+    + ("trip_mid", "valid_trip_mid", "trip_out", "open_gain", "open_unity")
     + tuple(f"trip_code{code}" for code in CAL_STEP_CODES)
+    + tuple(f"valid_trip_code{code}" for code in CAL_STEP_CODES)
     + ("mx_pole_stiff", "mx_pole_loaded", "buffer_pole")
 )
 
@@ -254,8 +270,8 @@ BLOCK_NAMES = (
 
 
 def switching_deck(header, netlist, cells):
-    off_at = SWITCHING_EDGES[0][2]
-    on_at = SWITCHING_EDGES[1][2]
+    off_at = SWITCHING_EDGES[0][0][2] + EDGE_NS / 2
+    on_at = SWITCHING_EDGES[1][0][2] + EDGE_NS / 2
     lines = [
         "bamchanmux model timing from block runs",
         f".include {header}",
@@ -267,28 +283,30 @@ def switching_deck(header, netlist, cells):
     netlist_lines = block_netlist(switching=True)
     for index, line in enumerate(netlist_lines):
         if line.startswith("vsource0 "):
-            netlist_lines[index] = (f"vsource0 source0 0 pwl(0 0.1 {off_at}n 0.1 "
-                                    f"{off_at + EDGE_NS}n {0.1 + OFF_STEP_V})")
+            netlist_lines[index] = "vsource0 source0 0 0.1"
         elif line.startswith("vsource1 "):
             netlist_lines[index] = "vsource1 source1 0 0.7"
         elif line.startswith(("rin0 ", "rin1 ")):
             netlist_lines[index] = line.replace(f" {SOURCE_OHMS:g}", f" {STIFF_OHMS:g}")
     lines += netlist_lines
-    half_edge = EDGE_NS / 2
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "save v(mx) v(out) i(vsource1)",
-        f"tran 0.1n {on_at + 700}n",
-        f"meas tran held find v(mx) at={on_at - 10}n",
+        f"tran 0.1n {on_at + 700:g}n",
+        f"meas tran before find v(mx) at={off_at - 1:g}n",
+        f"meas tran after find v(mx) at={off_at + INJECTION_NS:g}n",
+        "let midway = (before + after) / 2",
+        f"meas tran opened when v(mx)=$&midway cross=1 from={off_at - 1:g}n",
         f"meas tran onset when i(vsource1)=-{CURRENT_ONSET_A:g} cross=1",
         "meas tran out_low when v(out)=0.25 rise=1",
         "meas tran out_high when v(out)=0.55 rise=1",
-        f"let charge_fraction = (held - 0.1) / {OFF_STEP_V:g}",
-        f"let turn_on_ns = onset * 1e9 - {on_at + half_edge:g}",
+        "let injection_v = after - before",
+        f"let turn_off_ns = opened * 1e9 - {off_at:g}",
+        f"let turn_on_ns = onset * 1e9 - {on_at:g}",
         "let slew_v_per_us = 0.3 / (out_high - out_low) / 1e6",
-        "print charge_fraction turn_on_ns slew_v_per_us",
+        "print injection_v turn_off_ns turn_on_ns slew_v_per_us",
         ".endc",
         ".end",
         "",
@@ -296,7 +314,7 @@ def switching_deck(header, netlist, cells):
     return "\n".join(lines)
 
 
-SWITCHING_NAMES = ("charge_fraction", "turn_on_ns", "slew_v_per_us")
+SWITCHING_NAMES = ("injection_v", "turn_off_ns", "turn_on_ns", "slew_v_per_us")
 
 
 def model_parameters(blocks, timing, temperature_c, supply_v):
@@ -312,16 +330,15 @@ def model_parameters(blocks, timing, temperature_c, supply_v):
     tau_stiff = 1.0 / (2.0 * math.pi * blocks["mx_pole_stiff"])
     tau_loaded = 1.0 / (2.0 * math.pi * blocks["mx_pole_loaded"])
     mx_farads = (tau_loaded - tau_stiff) / SOURCE_OHMS
-    if not 0.0 < timing["charge_fraction"] < 1.0 or mx_farads <= 0.0:
-        raise ValueError(f"switching run out of range: charge fraction {timing['charge_fraction']:g}, "
-                         f"mx capacitance {mx_farads:g} F")
+    if mx_farads <= 0.0:
+        raise ValueError(f"mx capacitance out of range: {mx_farads:g} F")
     upper, lower = CAL_STEP_CODES[1], CAL_STEP_CODES[0]
     return {
         "SOURCE_OHMS": SOURCE_OHMS,
         "CHANNEL_OHMS": tau_stiff / mx_farads,
         "MX_FARADS": mx_farads,
         "TURN_ON_NS": timing["turn_on_ns"],
-        "TURN_OFF_NS": -tau_stiff * math.log(1.0 - timing["charge_fraction"]) * 1e9,
+        "TURN_OFF_NS": timing["turn_off_ns"],
         "LEAK_LOW_A": leak(low),
         "LEAK_MID_A": leak(mid),
         "LEAK_HIGH_A": leak(high),
@@ -436,9 +453,16 @@ def settled_deck(header, netlist, cells, top, code):
         f"+ {trims} cmp bamchanmux_core",
         "cload out 0 2p",
         "",
+        "* operating point check",
+        "vcheck check_source 0 1",
+        "rcheck check_source check 1meg",
+        "ccheck check 0 1",
+        "",
+        "* At the kit's default gmin the leakage at 105 C reads about 10 % low,",
+        "* a few tenths of a microvolt on 10 kohm, and the cold corner converges.",
         ".control",
         "set num_threads=1",
-        f"option {TOLERANCES}",
+        "option reltol=1e-6 vntol=1e-9 abstol=1e-15",
     ]
     for level in LEVELS:
         for channel in range(CHANNELS):
@@ -448,7 +472,8 @@ def settled_deck(header, netlist, cells, top, code):
                 f"alter von{channel} dc=$&supply",
                 "op",
                 f"let {output_name(channel, level)} = v(out)",
-                f"print {output_name(channel, level)}",
+                f"let valid_{output_name(channel, level)} = v(check) gt 0.999",
+                f"print {output_name(channel, level)} valid_{output_name(channel, level)}",
                 f"alter von{channel} dc=0",
             ]
     lines += [".endc", ".end", ""]
@@ -533,7 +558,7 @@ def main():
         sys.exit(f"model: standard cells: {problem}")
 
     try:
-        blocks = parse_results(run_ngspice(block_deck(header, netlist, cells), "blocks", run_dir), BLOCK_NAMES)
+        blocks = parse_results(run_ngspice(block_deck(header, netlist, cells, temperature_c), "blocks", run_dir), BLOCK_NAMES)
         invalid = [name for name in BLOCK_NAMES if name.startswith("valid_") and blocks[name] < 0.5]
         if invalid:
             raise ValueError("operating point not found: " + ", ".join(invalid))
@@ -545,8 +570,13 @@ def main():
         calibration = parse_results(run_ngspice(calibration_deck(header, netlist, cells, top, logic),
                                                 "calibration", run_dir), CALIBRATION_NAMES)
         code = sum(int(calibration[f"bit{bit}"] > 0.5) << bit for bit in range(TRIM_BITS))
-        transistors = parse_results(run_ngspice(settled_deck(header, netlist, cells, top, code),
-                                                "settled", run_dir), OUTPUT_NAMES)
+        settled = parse_results(run_ngspice(settled_deck(header, netlist, cells, top, code),
+                                            "settled", run_dir),
+                                OUTPUT_NAMES + tuple(f"valid_{name}" for name in OUTPUT_NAMES))
+        invalid = [name for name in OUTPUT_NAMES if settled[f"valid_{name}"] < 0.5]
+        if invalid:
+            raise ValueError("operating point not found: " + ", ".join(invalid))
+        transistors = {name: settled[name] for name in OUTPUT_NAMES}
         error_mv = largest_difference_mv({name: model[name] for name in OUTPUT_NAMES}, transistors)
     except (RuntimeError, ValueError, OSError) as problem:
         sys.exit(f"model: {problem}")
