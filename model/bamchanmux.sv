@@ -5,37 +5,37 @@
 module bamchanmux #(
     // SOURCES AND CHANNELS
     parameter real SOURCE_OHMS        = 10.0e3,     // resistance of the source on every input
-    parameter real CHANNEL_OHMS       = 4.0e3,      // selected T channel, input to mx
-    parameter real MX_FARADS          = 1.0e-12,    // everything on mx in follower operation
-    parameter real TURN_ON_NS         = 20.0,       // on<k> edge to the channel conducting
-    parameter real TURN_OFF_NS        = 2.0,        // on<k> edge to the channel open
+    parameter real CHANNEL_OHMS       = 2.04e3,     // selected T channel, input to mx
+    parameter real MX_FARADS          = 0.421e-12,  // everything on mx in follower operation
+    parameter real TURN_ON_NS         = 19.1,       // on<k> edge to the channel conducting
+    parameter real TURN_OFF_NS        = 0.59,       // on<k> edge to the channel open
 
     // LEAKAGE DRAWN FROM THE SELECTED SOURCE
-    parameter real LEAK_LOW_A         = 0.0,        // with the input at 0.1 V
-    parameter real LEAK_MID_A         = 0.0,        // at 0.4 V
-    parameter real LEAK_HIGH_A        = 0.0,        // at 0.7 V
+    parameter real LEAK_LOW_A         = -0.948e-12, // with the input at 0.1 V
+    parameter real LEAK_MID_A         = 1.25e-12,   // at 0.4 V
+    parameter real LEAK_HIGH_A        = 1.51e-12,   // at 0.7 V
     parameter real LEAK_REFERENCE_C   = 27.0,       // temperature of the three values above
-    parameter real LEAK_DOUBLING_C    = 10.0,       // temperature rise that doubles the leakage
+    parameter real LEAK_DOUBLING_C    = 12.0,       // rise that doubles the leakage, 85 to 105 C
     parameter real TEMPERATURE_C      = 27.0,
 
     // STATIC ERROR OF THE FOLLOWER, STIFF SOURCE
-    parameter real OFFSET_V           = 0.0,        // at 0.4 V and the middle code (offset before trim)
-    parameter real GAIN_ERROR         = 0.0,        // slope of the error against the input, V/V
-    parameter real BOW_PER_V          = 0.0,        // curvature of the error, V/V^2
-    parameter real TRIM_STEP_V        = -0.25e-3,   // change of the offset per code
-    parameter real OUT_FLOOR_V        = 0.02,       // lowest output
-    parameter real OUT_CEILING_V      = 1.2,        // highest output
+    parameter real OFFSET_V           = -0.147e-3,  // at 0.4 V and the middle code, before trim
+    parameter real GAIN_ERROR         = -31.8e-6,   // slope of the error against the input, V/V
+    parameter real BOW_PER_V          = 22.0e-6,    // curvature of the error, V/V^2
+    parameter real TRIM_STEP_V        = -0.225e-3,  // change of the offset per code
+    parameter real OUT_FLOOR_V        = 0.95e-3,    // output with the input at 0 V
+    parameter real OUT_CEILING_V      = 1.72,       // output with the input at the supply
 
     // OPEN-LOOP COMPARATOR IN CALIBRATION
-    parameter real CAL_OFFSET_V       = 0.0,        // input-referred at the middle code, half-unit cell on fn
-    parameter real CAL_STEP_V         = -0.25e-3,   // change of that offset per code
-    parameter real OPEN_GAIN          = 3.0e4,      // V/V at the read-out threshold
-    parameter real OPEN_UNITY_HZ      = 50.0e6,
-    parameter real READ_THRESHOLD_V   = 0.9,        // out at which the NAND2 read-out turns
+    parameter real CAL_OFFSET_V       = -39.8e-6,   // input-referred at the middle code, half-unit cell on fn
+    parameter real CAL_STEP_V         = -0.224e-3,  // change of that offset per code
+    parameter real OPEN_GAIN          = 50.6e3,     // V/V at the read-out threshold
+    parameter real OPEN_UNITY_HZ      = 31.0e6,
+    parameter real READ_THRESHOLD_V   = 0.799,      // out at which the NAND2 read-out turns
 
     // DYNAMICS
-    parameter real SLEW_V_PER_US      = 5.0,
-    parameter real BUFFER_POLE_HZ     = 5.0e6,      // closed-loop pole of the follower, out over mx
+    parameter real SLEW_V_PER_US      = 1.85,
+    parameter real BUFFER_POLE_HZ     = 3.72e6,     // closed-loop pole of the follower, out over mx
     parameter real TIME_STEP_NS       = 2.0,
 
     // RANGE
