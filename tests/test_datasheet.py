@@ -151,5 +151,33 @@ class Topology(unittest.TestCase):
         self.assertEqual(datasheet.crossings(temps, flat, [value + 1 for value in flat]), [])
 
 
+class ModelSweep(unittest.TestCase):
+    def sweep_text(self, points=61, code="31", bad=False):
+        lines = [f"code = {code}"]
+        for index in range(points):
+            vin = 0.1 + 0.01 * index
+            out = "nan" if bad and index == 3 else f"{vin + 20e-6 + 10e-6 * index / 60:.9e}"
+            lines.append(f"point {vin:.4f} {out}")
+        return "\n".join(lines) + "\n"
+
+    def test_known_error(self):
+        code, points = datasheet.read_model_sweep(self.sweep_text())
+        self.assertEqual(code, 31)
+        self.assertAlmostEqual(points[0][1], 20e-6, places=12)
+        self.assertAlmostEqual(points[-1][1], 30e-6, places=12)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_model_sweep(self.sweep_text(points=60))
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_model_sweep(self.sweep_text().replace("code = 31\n", ""))
+
+    def test_garbled_output_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_model_sweep(self.sweep_text(bad=True))
+
+
 if __name__ == "__main__":
     unittest.main()

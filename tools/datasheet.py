@@ -28,7 +28,9 @@ SWEEPS = {
     "settle": ("settle_wave", ["tt", "ss_cold", "ff_hot"], []),
     "cal": ("cal_trace", ["tt"], []),
     "topology": ("topology", ["tt"], ["leak_gmin=1e-15"]),
+    "model": ("model", ["tt", "ss_cold", "ff_hot"], []),
 }
+MODEL_POINTS = 61
 
 
 def run_sweep(name):
@@ -308,7 +310,47 @@ def collect_topology(folders):
 
 
 # TABLES
-def tables(rmax, gmin_check, xtalk, settle, cal, topology):
+# MODEL OVER THE INPUT RANGE
+# The model bench leaves each corner's parameters in its run folder, and the
+# sweep bench calibrates the model with them and steps channel 0.
+def read_model_sweep(text):
+    codes = re.findall(r"^code = (\d+)$", text, re.M)
+    points = [(float(vin), float(out) - float(vin))
+              for vin, out in re.findall(r"^point (\S+) (\S+)$", text, re.M)]
+    if len(codes) != 1 or len(points) != MODEL_POINTS:
+        raise ValueError(f"model sweep: {len(codes)} codes and {len(points)} points, "
+                         f"expected 1 and {MODEL_POINTS}")
+    if not all(math.isfinite(error) for _, error in points):
+        raise ValueError("model sweep: an output is not a number")
+    return int(codes[0]), points
+
+
+def collect_model(folders):
+    model = {}
+    for folder in folders:
+        parameters = folder / "model_parameters.svh"
+        header = (folder / "header.spice").read_text()
+        supply = re.search(r"^\.param vdd=(\S+)$", header, re.M)
+        if not parameters.is_file() or not supply:
+            raise RuntimeError(f"model: no parameters or supply in {folder}")
+        work = OUT / "model_sweep" / folder.name
+        work.mkdir(parents=True, exist_ok=True)
+        image = work / "sweep.vvp"
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "model_sweep_tb",
+                                "-o", str(image), "bench/model_sweep_tb.sv", "model/bamchanmux.sv",
+                                "rtl/bamchanmux_ctrl.sv"], capture_output=True, text=True)
+        if build.returncode != 0:
+            raise RuntimeError(f"model: iverilog failed at {folder.name}: {build.stderr.strip()}")
+        result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply.group(1)}"],
+                                capture_output=True, text=True)
+        (work / "sweep.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise RuntimeError(f"model: vvp failed at {folder.name}")
+        model[folder.name] = read_model_sweep(result.stdout)
+    return model
+
+
+def tables(rmax, gmin_check, xtalk, settle, cal, topology, model):
     lines = ["## Largest source resistance, gmin 1e-15", "",
              "| Process | vdd (V) | " + " | ".join(f"{temp:g} C" for temp in TEMPERATURES) + " | limiting end at 105 C |",
              "|---|---|" + "---|" * (len(TEMPERATURES) + 1)]
@@ -358,11 +400,17 @@ def tables(rmax, gmin_check, xtalk, settle, cal, topology):
         if temp in (-30, 0, 25, 50, 75, 85, 95, 105, 115, 125):
             lines.append(f"| {temp:g} | {shift['tee'][index]:.4g} | {shift['single'][index]:.4g} |")
     lines += ["", "Crossings: " + (", ".join(f"{temp:.1f} C" for temp in found) if found else "none") + "."]
+    lines += ["", "## Model output error, 0.1 to 0.7 V, channel 0 on 10 kohm", "",
+              "| Corner | code | lowest (uV) | highest (uV) | largest magnitude (uV) |", "|---|---|---|---|---|"]
+    for corner, (code, points) in model.items():
+        errors = [error * 1e6 for _, error in points]
+        lines.append(f"| {corner} | {code} | {min(errors):.1f} | {max(errors):.1f} | "
+                     f"{max(abs(error) for error in errors):.1f} |")
     return "\n".join(lines) + "\n"
 
 
 # PLOTS
-def plots(rmax, xtalk, settle, cal, topology):
+def plots(rmax, xtalk, settle, cal, topology, model):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -442,6 +490,17 @@ def plots(rmax, xtalk, settle, cal, topology):
     axes.legend(fontsize=7)
     save(figure, "datasheet-topology.png")
 
+    figure, axes = plt.subplots(figsize=(5.6, 3.2))
+    for colour, (corner, (code, points)) in zip(COLOURS, model.items()):
+        axes.plot([vin for vin, _ in points], [error * 1e6 for _, error in points], color=colour,
+                  label=f"{corner}, code {code}")
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("Input (V)")
+    axes.set_ylabel("out - input (uV)")
+    axes.set_title("Real-number model after its own calibration, 10 kohm source, nominal devices", fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet-model.png")
+
 
 def save(figure, name):
     figure.tight_layout()
@@ -467,10 +526,11 @@ def main(arguments):
     settle = collect_settle(folders["settle"])
     cal = collect_cal(folders["cal"])
     topology = collect_topology(folders["topology"])
-    text = tables(rmax, gmin_check, xtalk, settle, cal, topology)
+    model = collect_model(folders["model"])
+    text = tables(rmax, gmin_check, xtalk, settle, cal, topology, model)
     (OUT / "tables.md").write_text(text)
     sys.stdout.write(text)
-    plots(rmax, xtalk, settle, cal, topology)
+    plots(rmax, xtalk, settle, cal, topology, model)
 
 
 if __name__ == "__main__":
