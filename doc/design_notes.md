@@ -105,3 +105,12 @@ The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow
 - **Six digits from echo.** `echo $&vout` prints six significant digits, 1 uV on a 0.7 V output, which is coarser than the shifts at low source resistance. The deck now forms the shift against the stiff source's plot and echoes that.
 - **Operating point lost at 10 Gohm.** At ss, 105 C and 1.62 V, with the selected channel at 0.1 V, the leakage pulls the input 1.2 V away through 10 Gohm, and that operating point failed (check RC at 0). The figure needs only the first crossing of 73 uV, so each end now stops after the first step whose shift passes 10 mV. The crossing is found before that, because near 73 uV the shift is linear in the source resistance and a decade step raises it about ten times. The same run then ends at 100 Mohm with every point valid.
 - **Extracted array below -30 C.** The DC temperature sweep of the switch comparison loses the operating point of the extracted array at -35 and -40 C at gmin 1e-15 S, while the single-switch array alone converges down to -40 C (hand runs of a copy of the tt run deck). itl1 and itl2 of 1000 or 5000 reach -35 C at best and never -40 C, and rshunt fails from -30 C at 1e15 ohm and from -35 C at 1e16 ohm. The sweep now runs from 125 C down, each point starting from the last, and stops at -30 C. The datasheet's source resistance runs start at 25 C and are not affected.
+
+## Model bench
+
+The figures here come from `signoff sim signoff/bamchanmux.toml model` at tt, ss_cold and ff_hot on the way to commit 860881d (blocks as schematics with the extracted array).
+
+- **DC sweeps ten times slower under signoff.** The first bench found the comparator's trip point with DC sweeps of a trial source in series with the non-inverting input (2000 points, then finer sweeps). The block deck took 59 s when ngspice ran it by hand and 8 to 9 minutes under signoff. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode a DC sweep of the calibration configuration took about 1.6 s a point against 0.13 s without it (the same 41-point sweep, 1 min 28 s against 8.5 s). The bench keeps signoff's start-up file and finds the trip in one operating point instead. A behavioural source in the bench moves the trial voltage by -0.01 V for each volt of cmp above half the supply, so the NAND2 read-out settles at its threshold. At tt the servo gave -39.98 uV where the sweeps gave -40.00 uV, and the block deck now takes about 50 s.
+- **No operating point at -40 C and gmin 1e-15.** At ss_cold every follower operating point at gmin 1e-15 S fell back to a transient operating point (the check RC read 0), and in the calibration configuration gmin and source stepping failed too, which the bench reported as a failed measure. The leakage points now run at 1e-15 S only above 0 C, where the leakage matters, and every other point, and the cold corner, at the kit's default of 1e-12 S. The settled output of the transistors runs at 1e-12 S as well, where the leakage at 105 C reads about 10 % low, a few tenths of a microvolt on 10 kohm.
+- **Turn-off time from charge on mx.** The first switching run let channel 0 open while its source stepped by 0.1 V and took the turn-off time from the charge that reached mx. At ss_cold mx kept 114 % of the step, because the switch that opens injects 28 to 36 mV (`switching.log` at the three corners) and mx then droops by about 0.3 mV/ns at tt with no channel on. A second try with a ramp, against a reference opening on a still source, read a negative charge at tt and ss_cold for the same reason. The bench now takes the turn-off time where the injection into mx is half done: 0.59, 0.91 and 0.44 ns at tt, ss_cold and ff_hot, with turn-on at 19.1, 28.7 and 14.8 ns.
+- **The transistors and the model agree on the code.** At tt the search ends at code 31 on both sides. The comparator's offset in calibration at code 32 is -40 uV, so the last decisions have 40 uV to resolve, and the transistors' dynamic search (eq pulse, six cycles of settling) came out the same. The codes are 31, 34 and 29 at tt, ss_cold and ff_hot, and model.error_mv is 0.0115, 0.0264 and 0.0204 mV.
