@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main flow test unit signoff crossings datasheet clean
+.PHONY: all rtl layout layout-png main flow logic test unit signoff crossings datasheet clean
 
 all: rtl layout
 
@@ -37,6 +37,11 @@ main: rtl
 flow:
 	rm -rf build/flow
 	python3 tools/flow.py build/flow
+
+# The logic bench in Icarus and Verilator and the reset test, as CI runs them
+logic:
+	rm -rf build/logic
+	python3 tools/logic_bench.py build/logic
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -1,0 +1,145 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import logic_bench  # noqa: E402
+
+
+def bench_log(counts, total=None):
+    lines = [
+        "logic_tb: positive_offset: code 42 at cal_done, expected 42",
+        "WARNING: model/bamchanmux.sv:220: bamchanmux: selected input at 0.050 V, outside 0.1 to 0.7 V",
+        "logic_tb.sv:49: $finish called at 150500000 (1ps)",
+    ]
+    for name, count in counts.items():
+        lines.append(f"case {name} failures = {count}")
+    lines.append(f"failures = {sum(counts.values()) if total is None else total}")
+    return "\n".join(lines) + "\n"
+
+
+def clean_counts():
+    return {name: 0 for name in logic_bench.CASES}
+
+
+class BenchCount(unittest.TestCase):
+    def test_clean_run(self):
+        self.assertEqual(logic_bench.parse_failures(bench_log(clean_counts())), 0)
+
+    def test_known_total(self):
+        counts = clean_counts()
+        counts["comparator_stuck_high"] = 3
+        counts["channel_walk"] = 65
+        self.assertEqual(logic_bench.parse_failures(bench_log(counts)), 68)
+
+    def test_cases_in_another_order(self):
+        counts = dict(reversed(list(clean_counts().items())))
+        counts["positive_offset"] = 2
+        self.assertEqual(logic_bench.parse_failures(bench_log(counts)), 2)
+
+    def test_missing_total_fails(self):
+        text = bench_log(clean_counts()).replace("\nfailures = 0\n", "\n")
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_failures(text)
+
+    def test_garbled_total_fails(self):
+        for total in ("x", "1.5", "", "-1"):
+            with self.subTest(total=total):
+                with self.assertRaises(logic_bench.BenchError):
+                    logic_bench.parse_failures(bench_log(clean_counts(), total=total))
+
+    def test_two_totals_fail(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_failures(bench_log(clean_counts()) + "failures = 0\n")
+
+    def test_missing_case_fails(self):
+        counts = clean_counts()
+        del counts["reset_in_calibration"]
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_failures(bench_log(counts))
+
+    def test_garbled_case_fails(self):
+        text = bench_log(clean_counts()).replace("case channel_walk failures = 0", "case channel_walk failures = ?")
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_failures(text)
+
+    def test_repeated_case_fails(self):
+        text = bench_log(clean_counts()) + "case channel_walk failures = 0\n"
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_failures(text)
+
+    def test_cases_against_total(self):
+        # A total above the cases' sum comes from a case that did not finish.
+        counts = clean_counts()
+        counts["negative_offset"] = 4
+        for total in (3, 5):
+            with self.subTest(total=total):
+                with self.assertRaises(logic_bench.BenchError):
+                    logic_bench.parse_failures(bench_log(counts, total=total))
+
+    def test_empty_output_fails(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_failures("")
+
+
+class SimulatorSum(unittest.TestCase):
+    def test_sum_in_both_orders(self):
+        self.assertEqual(logic_bench.total_failures({"icarus": 7, "verilator": 0}), 7)
+        self.assertEqual(logic_bench.total_failures({"verilator": 7, "icarus": 0}), 7)
+        self.assertEqual(logic_bench.total_failures({"icarus": 2, "verilator": 5}), 7)
+        self.assertEqual(logic_bench.total_failures({"icarus": 5, "verilator": 2}), 7)
+
+    def test_missing_simulator_fails(self):
+        for counts in ({"icarus": 0}, {"verilator": 0}, {}):
+            with self.subTest(counts=counts):
+                with self.assertRaises(logic_bench.BenchError):
+                    logic_bench.total_failures(counts)
+
+
+class ResetCount(unittest.TestCase):
+    def test_known_count(self):
+        text = "reset_tb: ctrl.cal_done unknown at 2 ns\nreset_tb: cal_done unknown at 2 ns\nx_outputs = 2\n"
+        self.assertEqual(logic_bench.parse_x_outputs(text), 2)
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_x_outputs("reset_tb.sv:94: $finish called at 93000000 (1ps)\n")
+
+    def test_garbled_line_fails(self):
+        for line in ("x_outputs = x", "x_outputs = ", "x_outputs: 0"):
+            with self.subTest(line=line):
+                with self.assertRaises(logic_bench.BenchError):
+                    logic_bench.parse_x_outputs(line + "\n")
+
+    def test_two_lines_fail(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.parse_x_outputs("x_outputs = 0\nx_outputs = 0\n")
+
+
+class ToolRuns(unittest.TestCase):
+    def test_exit_status_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            with self.assertRaises(logic_bench.BenchError):
+                logic_bench.run([sys.executable, "-c", "import sys; sys.exit(3)"], Path(work), "run.log", 60)
+
+    def test_hung_tool_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            with self.assertRaises(logic_bench.BenchError):
+                logic_bench.run([sys.executable, "-c", "import time; time.sleep(30)"], Path(work), "run.log", 0.5)
+
+    def test_missing_tool_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            with self.assertRaises(logic_bench.BenchError):
+                logic_bench.run(["nokit-simulator"], Path(work), "run.log", 60)
+
+    def test_output_kept(self):
+        with tempfile.TemporaryDirectory() as work:
+            text = logic_bench.run([sys.executable, "-c", "print('failures = 0')"], Path(work), "run.log", 60)
+            self.assertEqual(text, "failures = 0\n")
+            self.assertEqual((Path(work) / "run.log").read_text(), text)
+
+
+if __name__ == "__main__":
+    unittest.main()

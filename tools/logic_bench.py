@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+import os
+import re
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = [ROOT / "model" / "bamchanmux.sv", ROOT / "rtl" / "bamchanmux_ctrl.sv"]
+LOGIC_BENCH = ROOT / "bench" / "logic_tb.sv"
+RESET_BENCH = ROOT / "bench" / "reset_tb.sv"
+SIMULATORS = ("icarus", "verilator")
+CASES = (
+    "positive_offset",
+    "negative_offset",
+    "comparator_stuck_high",
+    "comparator_stuck_low",
+    "reset_in_calibration",
+    "select_in_calibration",
+    "channel_walk",
+    "input_out_of_range",
+)
+
+# A Verilator build takes about 20 s on one core and each run a few seconds,
+# so these bounds only stop a hung tool.
+BUILD_SECONDS = 600
+RUN_SECONDS = 300
+
+CASE_LINE = re.compile(r"^case (\w+) failures = (\d+)$")
+TOTAL_LINE = re.compile(r"^failures = (\d+)$")
+X_LINE = re.compile(r"^x_outputs = (\d+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_failures(text):
+    """Total failures of one logic_tb run, which must list every case once."""
+    cases = {}
+    totals = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("case ") and "failures" in line:
+            match = CASE_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled case line: {line}")
+            if match.group(1) in cases:
+                raise BenchError(f"case {match.group(1)} reported twice")
+            cases[match.group(1)] = int(match.group(2))
+        elif line.startswith("failures"):
+            match = TOTAL_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled count line: {line}")
+            totals.append(int(match.group(1)))
+    if len(totals) != 1:
+        raise BenchError(f"{len(totals)} count lines, expected one")
+    missing = [name for name in CASES if name not in cases]
+    if missing:
+        raise BenchError("cases without a result: " + ", ".join(missing))
+    unknown = sorted(set(cases) - set(CASES))
+    if unknown:
+        raise BenchError("unknown cases: " + ", ".join(unknown))
+    if sum(cases.values()) != totals[0]:
+        raise BenchError(f"the cases add up to {sum(cases.values())}, not to the total of {totals[0]}")
+    return totals[0]
+
+
+def parse_x_outputs(text):
+    counts = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("x_outputs"):
+            match = X_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled count line: {line}")
+            counts.append(int(match.group(1)))
+    if len(counts) != 1:
+        raise BenchError(f"{len(counts)} x_outputs lines, expected one")
+    return counts[0]
+
+
+def total_failures(counts):
+    """Sum over the simulators, each of which must have reported."""
+    missing = [name for name in SIMULATORS if name not in counts]
+    if missing:
+        raise BenchError("no count from " + ", ".join(missing))
+    return sum(counts[name] for name in SIMULATORS)
+
+
+def run(command, work, log_name, seconds):
+    # Each tool gets a process group of its own, so a hung Verilator build
+    # is stopped with its make and compiler.
+    log = work / log_name
+    with open(log, "w") as output:
+        try:
+            process = subprocess.Popen(command, cwd=work, stdout=output, stderr=subprocess.STDOUT,
+                                       start_new_session=True)
+        except OSError as error:
+            raise BenchError(f"{command[0]} did not start: {error}")
+        try:
+            status = process.wait(timeout=seconds)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise BenchError(f"{command[0]} did not finish within {seconds} s, see {log}")
+    text = log.read_text(errors="replace")
+    if status != 0:
+        sys.stderr.write("\n".join(text.splitlines()[-30:]) + "\n")
+        raise BenchError(f"{command[0]} stopped with status {status}, see {log}")
+    return text
+
+
+def sources(bench):
+    return [str(bench)] + [str(path) for path in DESIGN]
+
+
+def icarus(work, bench, top):
+    image = f"{top}.vvp"
+    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image] + sources(bench), work,
+        f"{top}_iverilog.log", BUILD_SECONDS)
+    return run(["vvp", "-n", image], work, f"{top}_icarus.log", RUN_SECONDS)
+
+
+def verilator(work, bench, top):
+    # -Wall makes every lint warning stop the build, so the bench, model and
+    # RTL stay lint clean. One job, because signoff runs benches side by side.
+    folder = work / "verilator"
+    run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", top,
+         "--Mdir", str(folder), "-o", top] + sources(bench), work,
+        f"{top}_verilator_build.log", BUILD_SECONDS)
+    return run([str(folder / top)], work, f"{top}_verilator.log", RUN_SECONDS)
+
+
+def main(argv):
+    if len(argv) > 2:
+        sys.stderr.write("usage: logic_bench.py [WORK_FOLDER]\n")
+        return 2
+    if len(argv) == 2:
+        work = Path(argv[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        sys.stderr.write("logic_bench.py: give a work folder or set SIGNOFF_DIR\n")
+        return 2
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        counts = {
+            "icarus": parse_failures(icarus(work, LOGIC_BENCH, "logic_tb")),
+            "verilator": parse_failures(verilator(work, LOGIC_BENCH, "logic_tb")),
+        }
+        failures = total_failures(counts)
+        x_outputs = parse_x_outputs(icarus(work, RESET_BENCH, "reset_tb"))
+    except BenchError as error:
+        sys.stderr.write(f"logic_bench.py: {error}\n")
+        return 1
+
+    for name in SIMULATORS:
+        sys.stderr.write(f"logic_bench.py: {name} reports {counts[name]} failures\n")
+    print(f"failures = {failures}")
+    print(f"x_outputs = {x_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
