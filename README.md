@@ -44,7 +44,7 @@ The figures were printed by the `signoff run` inside `.ci/run` on a clean clone 
 | follower_static, own stretch row, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 11.5 | 47.4 | 68.7 | schematic, extracted array | missed at ff_hot |
 | offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | schematic, extracted array | missed, pending |
 | model_agreement | at most 0.1 mV | | | | | pending, model not built |
-| logic_bench, logic_reset | 0 | | | | | pending, benches not built |
+| logic_bench, logic_reset | 0 | 0, 0 | | | model and control logic in Icarus and Verilator | met in `signoff sim` on commit 03b4ba8, not yet in a CI run |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (ns), flow_violations | at least 0, at most 0 violations | 9.1636, 0.6003, 9.6549, 0.1595, 0 | | | routed logic, the flow's extraction | met in `signoff sim` on commit 6e637c4, not yet in a CI run |
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen (248 devices and 19 ports), and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
@@ -80,6 +80,48 @@ violations adds the detailed router's DRC errors and antenna nets to the final r
 
 The layout holds 298 cells: 36 flip-flops, 164 logic gates, 8 clock tree cells, 40 buffers added by the flow (9 of them for hold) and 50 tap cells, with 2194.6 um2 of cell area on a die of 67.2 um by 67.2 um (54.5 % of the core), and 368 fill cells. One run of `make flow` took 72 to 76 s of wall time and about 80 s of user CPU on this machine, of which detailed routing took 19 s, and the `signoff sim` of the bench took 84 s.
 
+## Logic bench
+
+The control logic is checked inside the real-number model by bench/logic_tb.sv, which runs unchanged in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing -Wall`, one build job). The reset is checked by bench/reset_tb.sv in Icarus. tools/logic_bench.py builds and runs all three in its work folder (signoff's run folder in CI) and prints two figures: logic.failures, the failed checks of Icarus and Verilator added together, and logic.x_outputs. A failed build or run, a missing, repeated or garbled count line, a case without its line, or a tool that runs past its bound (600 s to build, 300 s to run) stops the command with a non-zero status and no figure.
+
+    make logic                                           # into build/logic
+    signoff sim signoff/bamchanmux.toml logic -j 1       # as CI runs it
+
+Every case is a model instance of its own with its own reset, and the eight run side by side on one 1 MHz clock. Each case sets CAL_OFFSET_V and a CAL_STEP_V of -0.22 mV a code, and works out the expected trim code from the comparator's equation (the bit on trial is kept when the offset at the trial code is positive). At every falling edge, the outputs of ctrl and the model's switch states are compared with a reference that counts rising edges from reset release:
+
+- cal is high from edge 16 until edge 65, and eq for the cycle after edge 17 and after every eighth edge from there up to 57;
+- trim holds the expected trial code after every edge, and the final code from edge 65;
+- sp is high until edge 66, and from edge 66 on[7:0] is the channel that sel gives on each edge, or zero when en is low;
+- closed[7:0] equals on[7:0], and cal_done of ctrl and of the model rise on edge 69.
+
+On every change, on[7:0] must be one-hot or zero, closed[7:0] must hold at most one channel and none before edge 66, and out must lie within the rails. The model's overlaps counter must read zero at the end of each case.
+
+| Case | Stimulus | Checked beyond the reference |
+|---|---|---|
+| positive_offset | CAL_OFFSET_V of +2.31 mV | code 42 at edge 69 |
+| negative_offset | CAL_OFFSET_V of -1.43 mV | code 25 at edge 69 |
+| comparator_stuck_high | cmp forced high | code 0, cal_done on edge 69 |
+| comparator_stuck_low | cmp forced low | code 63, cal_done on edge 69 |
+| reset_in_calibration | rst_n low 250 ns after edge 40 (bit 3 on trial) for four edges | reset values of on, cal, sp, eq, trim and cal_done 1 ns after the fall, every channel open, then a whole calibration (code 35) |
+| select_in_calibration | sel and en changed at every falling edge | no channel before edge 66, then channel 4, which sel gave on edge 66 |
+| channel_walk | every ordered pair of channels, one cycle each, then en low and en toggling | all 56 changes seen on closed[7:0], never two channels closed |
+| input_out_of_range | selected input at 0.05, 0.85, 2.5 and -0.3 V, an off input at 2.5 V | range_warnings counts each entry once and nothing from the off input, out within the rails |
+
+reset_tb drives rst_n low 1 ns in from an initial block, releases it after three cycles and runs 90 cycles with channel changes. It reads on, cal, sp, eq, trim and cal_done of ctrl, cal_done of the model and out 1 ns after every rising edge and at every falling edge, and counts the outputs ever found unknown (x or z, or out not a finite real).
+
+`signoff sim signoff/bamchanmux.toml logic -j 1` on commit 03b4ba8 printed these figures on 2026-12-25, from the model and the RTL. Both simulators found the same codes.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures | 0 (Icarus 0, Verilator 0) | at most 0 |
+| x_outputs | 0 | at most 0 |
+
+The command took 29 s of wall time on one core: 19 s for the Verilator build, 8.6 s for logic_tb in Icarus, 0.2 s for the Verilator run and 0.6 s for reset_tb. CI runs it once more for the logic fault.
+
+The planted logic fault (tests/faults/decision_inverted.patch) clears the bit on trial where it should keep it. On a copy of commit 03b4ba8 with the patch applied, the same command printed failures = 1924 (962 in each simulator) and x_outputs = 0, and every calibration that prints its code ended at 0 or 63, on the wrong side of its expected code. This was checked with `signoff sim` on the patched copy. signoff's own fault check has not been run on it yet.
+
+Verilator lints the bench, the model and the RTL clean with -Wall, with one waiver. The case module, logic_case, shares the file of logic_tb, so DECLFILENAME is switched off around it.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -95,7 +137,7 @@ The layout holds 298 cells: 36 flip-flops, 164 logic gates, 8 clock tree cells, 
 
 ## Use
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -111,6 +153,7 @@ Other targets:
 | `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
 | `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures |
+| `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures |
 | `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
 | `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch) on 3 cores in about 14 min, types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
 
@@ -133,10 +176,10 @@ The whole circuit's benches simulate the array's extraction (capacitance only, M
 |---|---|
 | cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
 | rtl/ | the control logic in SystemVerilog |
-| bench/ | one ngspice deck a row of the specification |
+| bench/ | one ngspice deck a row of the specification, the logic bench and the reset test in SystemVerilog, and the model's bench |
 | layout/ | the Magic script that draws tarray |
 | flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |
-| tools/ | the flow script, the model bench, the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture, the crossings tables and the datasheet's sweeps and plots |
+| tools/ | the flow script, the logic bench, the model bench, the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture, the crossings tables and the datasheet's sweeps and plots |
 | tests/ | unit tests of the scripts, and the planted faults |
 | signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
 | crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration |

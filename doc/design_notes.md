@@ -105,3 +105,16 @@ The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow
 - **Six digits from echo.** `echo $&vout` prints six significant digits, 1 uV on a 0.7 V output, which is coarser than the shifts at low source resistance. The deck now forms the shift against the stiff source's plot and echoes that.
 - **Operating point lost at 10 Gohm.** At ss, 105 C and 1.62 V, with the selected channel at 0.1 V, the leakage pulls the input 1.2 V away through 10 Gohm, and that operating point failed (check RC at 0). The figure needs only the first crossing of 73 uV, so each end now stops after the first step whose shift passes 10 mV. The crossing is found before that, because near 73 uV the shift is linear in the source resistance and a decade step raises it about ten times. The same run then ends at 100 Mohm with every point valid.
 - **Extracted array below -30 C.** The DC temperature sweep of the switch comparison loses the operating point of the extracted array at -35 and -40 C at gmin 1e-15 S, while the single-switch array alone converges down to -40 C (hand runs of a copy of the tt run deck). itl1 and itl2 of 1000 or 5000 reach -35 C at best and never -40 C, and rshunt fails from -30 C at 1e15 ohm and from -35 C at 1e16 ohm. The sweep now runs from 125 C down, each point starting from the last, and stops at -30 C. The datasheet's source resistance runs start at 25 C and are not affected.
+
+## Logic bench
+
+bench/logic_tb.sv and bench/reset_tb.sv check the control logic inside the real-number model, through tools/logic_bench.py. The figures here come from that command, or from Icarus runs of the same files, on the model and the RTL on the way to commit bc778a0, and the slips below were rerun on that commit's bench.
+
+- **Force inside a generate block.** The stuck comparator cases first forced cmp from an `if` generate block on the case's parameter. Icarus 13 then rejected the model's continuous assignment to cmp ("Variable 'cmp' cannot be driven by a continuous assignment"), although the same force from a plain initial block elaborates. The force now sits in an initial block behind an `if` on the parameter.
+- **String parameters in Icarus.** The case script was first chosen by comparing a string parameter with string literals. Icarus stopped with a failed assertion in its constant evaluation (eval_tree.cc, unequal lengths). The script is now an enum parameter.
+- **Verilator lint.** With -Wall, Verilator reported SYNCASYNCNET for every signal that a continuous check waits on (on, closed, out) and that the falling-edge comparison also reads, and for rst_n. The comparison now runs as a forever loop in an initial block rather than an always block on the clock edge, and the bench lints clean apart from the DECLFILENAME waiver around logic_case, which shares the bench's file.
+- **A falling edge at time zero.** With the clock set to 0 in an initial block, Icarus sees an edge from x to 0 at time zero, and the first comparison ran before reset with every output unknown (6 failures in each of the 8 cases). The comparison now starts once rst_n is low.
+- **Counts printed too early.** Each case first printed its count when its stimulus ended, while its continuous checks ran on until the last case ended. On the planted fault the case lines added up to 499 against a total of 962 in Icarus, and the command stopped on the mismatch. Each case now prints its count from a final block.
+- **Reset by a declaration initialiser.** A scratch copy of reset_tb with `logic rst_n = 1'b0` in place of the initial block found 7 outputs unknown (every output of ctrl and the model's cal_done, out being a real), which is the case of the design review's R15. Driving rst_n to 0 at time zero from an initial block happened to work in Icarus, but the order of processes at time zero is not defined, so the bench drives it 1 ns in.
+
+Scratch copies of the RTL and the model, each with one slip, all failed logic_tb in Icarus (failed checks in brackets): the decision inverted (962), the LSB trial skipped (700), cal_done one edge late (15), en ignored (24), a second channel on with channel 3 (52), trim left out of the reset (1117), the channel set on the last trial edge instead of the next (24), TURN_OFF_NS of 40 ns so that channels overlap (76), no count of range entries (5), and a wait of 15 cycles (212). With cal_done left out of the reset, the reset test found 2 unknown outputs (cal_done of ctrl and of the model) and logic_tb 621 failed checks.
