@@ -114,3 +114,16 @@ The figures here come from `signoff sim signoff/bamchanmux.toml model` at tt, ss
 - **No operating point at -40 C and gmin 1e-15.** At ss_cold every follower operating point at gmin 1e-15 S fell back to a transient operating point (the check RC read 0), and in the calibration configuration gmin and source stepping failed too, which the bench reported as a failed measure. The leakage points now run at 1e-15 S only above 0 C, where the leakage matters, and every other point, and the cold corner, at the kit's default of 1e-12 S. The settled output of the transistors runs at 1e-12 S as well, where the leakage at 105 C reads about 10 % low, a few tenths of a microvolt on 10 kohm.
 - **Turn-off time from charge on mx.** The first switching run let channel 0 open while its source stepped by 0.1 V and took the turn-off time from the charge that reached mx. At ss_cold mx kept 114 % of the step, because the switch that opens injects 28 to 36 mV (`switching.log` at the three corners) and mx then droops by about 0.3 mV/ns at tt with no channel on. A second try with a ramp, against a reference opening on a still source, read a negative charge at tt and ss_cold for the same reason. The bench now takes the turn-off time where the injection into mx is half done: 0.59, 0.91 and 0.44 ns at tt, ss_cold and ff_hot, with turn-on at 19.1, 28.7 and 14.8 ns.
 - **The transistors and the model agree on the code.** At tt the search ends at code 31 on both sides. The comparator's offset in calibration at code 32 is -40 uV, so the last decisions have 40 uV to resolve, and the transistors' dynamic search (eq pulse, six cycles of settling) came out the same. The codes are 31, 34 and 29 at tt, ss_cold and ff_hot, and model.error_mv is 0.0115, 0.0264 and 0.0204 mV.
+
+## Logic bench
+
+bench/logic_tb.sv and bench/reset_tb.sv check the control logic inside the real-number model, through tools/logic_bench.py. The figures here come from that command, or from Icarus runs of the same files, on the model and the RTL on the way to commit bc778a0, and the slips below were rerun on that commit's bench.
+
+- **Force inside a generate block.** The stuck comparator cases first forced cmp from an `if` generate block on the case's parameter. Icarus 13 then rejected the model's continuous assignment to cmp ("Variable 'cmp' cannot be driven by a continuous assignment"), although the same force from a plain initial block elaborates. The force now sits in an initial block behind an `if` on the parameter.
+- **String parameters in Icarus.** The case script was first chosen by comparing a string parameter with string literals. Icarus stopped with a failed assertion in its constant evaluation (eval_tree.cc, unequal lengths). The script is now an enum parameter.
+- **Verilator lint.** With -Wall, Verilator reported SYNCASYNCNET for every signal that a continuous check waits on (on, closed, out) and that the falling-edge comparison also reads, and for rst_n. The comparison now runs as a forever loop in an initial block rather than an always block on the clock edge, and the bench lints clean apart from the DECLFILENAME waiver around logic_case, which shares the bench's file.
+- **A falling edge at time zero.** With the clock set to 0 in an initial block, Icarus sees an edge from x to 0 at time zero, and the first comparison ran before reset with every output unknown (6 failures in each of the 8 cases). The comparison now starts once rst_n is low.
+- **Counts printed too early.** Each case first printed its count when its stimulus ended, while its continuous checks ran on until the last case ended. On the planted fault the case lines added up to 499 against a total of 962 in Icarus, and the command stopped on the mismatch. Each case now prints its count from a final block.
+- **Reset by a declaration initialiser.** A scratch copy of reset_tb with `logic rst_n = 1'b0` in place of the initial block found 7 outputs unknown (every output of ctrl and the model's cal_done, out being a real), which is the case of the design review's R15. Driving rst_n to 0 at time zero from an initial block happened to work in Icarus, but the order of processes at time zero is not defined, so the bench drives it 1 ns in.
+
+Scratch copies of the RTL and the model, each with one slip, all failed logic_tb in Icarus (failed checks in brackets): the decision inverted (962), the LSB trial skipped (700), cal_done one edge late (15), en ignored (24), a second channel on with channel 3 (52), trim left out of the reset (1117), the channel set on the last trial edge instead of the next (24), TURN_OFF_NS of 40 ns so that channels overlap (76), no count of range entries (5), and a wait of 15 cycles (212). With cal_done left out of the reset, the reset test found 2 unknown outputs (cal_done of ctrl and of the model) and logic_tb 621 failed checks.
