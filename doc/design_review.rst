@@ -112,7 +112,7 @@ Before the array was drawn and before the model, logic and flow were started, th
      - At tt with a 0.25 mV step and +0.10 mV of systematic offset, a model that leaves out the half-unit cell ends one code low and 0.25 mV off the transistors. Run at the model's own code, the transistors give the same value, so a model bench that compares at one code reads about zero.
      - Serious
      - The model bench calibrates the transistors too (one run a corner), compares the two codes, and compares each side's settled output at its own code. The comparator offset of the model comes from a block run in the calibration configuration.
-     - model_agreement at each corner. The model and its bench are not built yet and stand in the open list.
+     - model_agreement at each corner. The model bench calibrates the transistors once a corner through the top and the model through the RTL, prints both codes and compares each side's settled output at its own code. Both sides ended at codes 31, 34 and 29 at tt, ss_cold and ff_hot, and model.error_mv read 0.0115, 0.0264 and 0.0204 mV (signoff sim of the model bench, commit 860881d).
    * - R12
      - ngspice's default gmin of 1e-12 S across each junction adds about +15 pA at tt, 25 C and 1.62 V, where the devices leak -0.64 pA, so the largest source resistance reads 4.9 Mohm instead of 113 Mohm.
      - Serious
@@ -122,7 +122,7 @@ Before the array was drawn and before the model, logic and flow were started, th
      - A wire under the shielded mx or one crossing over it couples about 0.05 fF and leaves xtalk met, and two trim bits crossed do nothing near codes 31 and 32, so neither planted fault as first described is caught.
      - Serious
      - The layout fault runs an input wire of an unselected channel parallel to mx on mx's own layer, long enough to fail at every corner. The model fault is a slip that changes the transistors at any code (fp and fn crossed at the trim DAC).
-     - The fault input_beside_mx takes the metal3 track above mx for the input of channel 0. It puts 9.0 fF between in0 and mx, and xtalk reads -54.6, -53.9 and -51.5 dB at tt, ss_cold and ff_hot (signoff sim on the patched copy). The model fault waits for the model and stands in the open list.
+     - The fault input_beside_mx takes the metal3 track above mx for the input of channel 0. It puts 9.0 fF between in0 and mx, and xtalk reads -54.6, -53.9 and -51.5 dB at tt, ss_cold and ff_hot (signoff sim on the patched copy). The model fault trim_outputs_crossed crosses fp and fn at the trim DAC's instance in the top. On a patched copy at tt the transistors' search ran to code 63 while the model, whose block runs wire the blocks themselves, ended at 31, and model.error_mv read 7.38 mV (signoff sim of the model bench on the patched copy).
    * - R14
      - Two more CI corners add about 44 calibration-length runs, and the extracted array, model bench, flow and Verilator builds add the rest, an estimated 29 to 34 minutes against the 30-minute aim.
      - Moderate
@@ -132,7 +132,7 @@ Before the array was drawn and before the model, logic and flow were started, th
      - Verilator with --timing stops on three width warnings in the control logic. cal_done rises on the 69th rising edge after reset release in Icarus, where the plan says 70 cycles. A reset test that starts rst_n low through a declaration initialiser gives Icarus no falling edge.
      - Moderate
      - bit_index sized in the RTL, the RTL's count used everywhere, and the reset test driving rst_n from an initial block.
-     - logic_bench and logic_reset, not built yet and in the open list.
+     - bit_index now counts down from the trim MSB at the RTL's own width, and Verilator lints the RTL, the model and the logic bench clean with -Wall (one DECLFILENAME waiver in the bench). logic_bench checks cal_done on the 69th edge in Icarus and Verilator, with 0 failures in each, and reset_tb drives rst_n from an initial block and finds 0 unknown outputs (signoff sim of the logic bench, commit 03b4ba8).
    * - R16
      - At ff, 1.98 V and -40 C the scan prints 0.0116 mV against 0.67 mV, which signoff reads as a missing unit prefix and fails as not measured.
      - Moderate
