@@ -21,8 +21,8 @@ CAL_CHANNEL = 5
 RELEASE_US = 3.2
 CAL_STOP_US = 75.0
 
-# Trim codes either side of the middle for the step in calibration
-CAL_STEP_CODES = (24, 40)
+CAL_STEP_CODES = (24, 40)                         # either side of the middle, for the step in calibration
+
 # SWITCHING RUN
 # Channel 0 opens at 100 ns, and its turn-off time is taken where the charge
 # that it injects into mx is half done. Channel 1 closes at 300 ns onto 0.7 V,
