@@ -29,7 +29,7 @@ bamchanmux is an eight-channel analog input multiplexer with a unity-gain buffer
 
 ## Electrical characteristics
 
-Min and max are the extremes over the corners that the conditions name, and typ is the tt figure. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Every figure comes from ngspice with the kit's device models. "Extracted array" means that tarray is its Magic extraction (capacitance only) and the other blocks of the bench are their schematics, with junction areas on every device. The last column names the run, listed under the table.
+Min and max are the extremes over the corners that the conditions name, and typ is the tt figure. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Every figure other than the model's comes from ngspice with the kit's device models. "Extracted array" means that tarray is its Magic extraction (capacitance only) and the other blocks of the bench are their schematics, with junction areas on every device. The last column names the run, listed under the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist, run |
 |---|---|---|---|---|---|---|
@@ -49,10 +49,12 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Bias start-up | from the start of a 10 us supply ramp to the bias current within 1 %, three corners | 7.0 | 10.0 | 10.0 | us | schematic, CI |
 | Calibration time | reset release to cal_done, 1 MHz clock, every draw at three corners | 68.3 | 68.3 | 68.3 | us | extracted array, CI |
 | Supply current | average while scanning, tt | | 106.5 | | uA | extracted array, CI |
+| Output error against the input | 0.1 to 0.7 V on channel 0 from 10 kohm, after calibration, nominal devices, three corners | -91.7 | 89.6 | 139.6 | uV | model, DS |
+| Model against the transistors | settled output at every channel and at 0.1, 0.4 and 0.7 V, each side at its own trim code, three corners | | 0.0115 | 0.0264 | mV | model, and schematic with the extracted array, CI |
 
 The runs are:
 - CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit 235dedf (the project's Results table gives every figure by corner).
-- DS: `make datasheet` on commit f27c4f6 on 2026-12-25, which runs tools/datasheet.py. The figures are its tables in build/datasheet/tables.md.
+- DS: `make datasheet` on commit 4f28f2f on 2026-12-25, which runs tools/datasheet.py. The figures are its tables in build/datasheet/tables.md. An earlier run on commit f27c4f6, before the model's sweep was added, drew the same PNGs byte for byte.
 
 Outside the input range the buffer's error grows. At 0.05 V and ff_hot it is 237 uV against 0.4 V, and the project's own row of 70 uV at 0.05 and 0.75 V is missed there and at five crossings. The follower static error at ff_hot (68.7 uV) misses its own 50 uV target, and the offset drift misses the specification's stretch limit of 5 uV/C. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.
 
@@ -130,6 +132,20 @@ Drawn by tools/datasheet.py from the DS run at tt with nominal devices (extracte
 | 57 | 31 | 1 | 0 |
 | 65 | 31 | 0 | 0 |
 | 69 | 31 | 0 | 1 |
+
+## Output error over the input range
+
+![Output error of the model over the input range](datasheet-model.png)
+
+Drawn by tools/datasheet.py from the DS run, with the real-number model. The model bench is run at each corner first, which sets the model's parameters from block runs of the transistors, and bench/model_sweep_tb.sv then calibrates the model through the control logic and steps channel 0 from 0.1 to 0.7 V in 10 mV, 5 us a step, from 10 kohm with the other inputs at 0.4 V. The record is too long for the transistors. At 0.1, 0.4 and 0.7 V the model agrees with the transistors within 0.026 mV at every channel (model_agreement).
+
+| Corner | Code | Lowest (uV) | Highest (uV) |
+|---|---|---|---|
+| tt | 31 | 70.5 | 89.6 |
+| ss_cold | 34 | -91.7 | -14.3 |
+| ff_hot | 29 | 69.5 | 139.6 |
+
+The error is the residual after trim (within half a trim step of 0.22 to 0.26 mV) plus the buffer's static error over the range and the leakage drop on the source. Nominal devices leave +78, -62 and +138 uV at 0.4 V, so the curves sit apart by offsets that any mismatch draw moves within the same half step.
 
 ## T channel against a single switch
 
