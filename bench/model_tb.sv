@@ -1,4 +1,4 @@
-// Calibration and settled output of the real-number model at one corner.
+// Calibration and settled output of the real-number model at one corner, or its error over the input range.
 
 `timescale 1ns / 1ps
 
@@ -8,6 +8,10 @@ module model_tb;
   localparam int CAL_CHANNEL = 5;
   localparam real RELEASE_NS = 3200.0;
   localparam real SETTLE_NS = 20000.0;
+  localparam int SWEEP_POINTS = 61;
+  localparam real SWEEP_FIRST_V = 0.1;
+  localparam real SWEEP_STEP_V = 0.01;
+  localparam real SWEEP_DWELL_NS = 5000.0;
 
   real levels[3] = '{0.1, 0.4, 0.7};
   real supply = 1.8;
@@ -55,6 +59,19 @@ module model_tb;
     rst_n = 1'b1;
     wait (cal_done === 1'b1);
     $display("code = %0d", dut.trim);
+
+    // SWEEP OF CHANNEL 0
+    // The other inputs sit at 0.4 V, and each step is small enough to settle in its dwell.
+    if ($test$plusargs("sweep")) begin
+      sel = 3'd0;
+      for (int k = 0; k < CHANNELS; k++) inputs[k] = 0.4;
+      for (int point = 0; point < SWEEP_POINTS; point++) begin
+        inputs[0] = SWEEP_FIRST_V + SWEEP_STEP_V * point;
+        #(SWEEP_DWELL_NS);
+        $display("point %.4f %.9e", inputs[0], out);
+      end
+      $finish;
+    end
 
     // SETTLED OUTPUT
     // Seven channels sit at the other end of the range, as in the transistor run.

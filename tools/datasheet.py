@@ -336,12 +336,12 @@ def collect_model(folders):
         work = OUT / "model_sweep" / folder.name
         work.mkdir(parents=True, exist_ok=True)
         image = work / "sweep.vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "model_sweep_tb",
-                                "-o", str(image), "bench/model_sweep_tb.sv", "model/bamchanmux.sv",
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "model_tb",
+                                "-o", str(image), "bench/model_tb.sv", "model/bamchanmux.sv",
                                 "rtl/bamchanmux_ctrl.sv"], capture_output=True, text=True)
         if build.returncode != 0:
             raise RuntimeError(f"model: iverilog failed at {folder.name}: {build.stderr.strip()}")
-        result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply.group(1)}"],
+        result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply.group(1)}", "+sweep"],
                                 capture_output=True, text=True)
         (work / "sweep.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:

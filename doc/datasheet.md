@@ -137,7 +137,7 @@ Drawn by tools/datasheet.py from the DS run at tt with nominal devices (extracte
 
 ![Output error of the model over the input range](datasheet-model.png)
 
-Drawn by tools/datasheet.py from the DS run, with the real-number model. The model bench is run at each corner first, which sets the model's parameters from block runs of the transistors, and bench/model_sweep_tb.sv then calibrates the model through the control logic and steps channel 0 from 0.1 to 0.7 V in 10 mV, 5 us a step, from 10 kohm with the other inputs at 0.4 V. The record is too long for the transistors. At 0.1, 0.4 and 0.7 V the model agrees with the transistors within 0.026 mV at every channel (model_agreement).
+Drawn by tools/datasheet.py from the DS run, with the real-number model. The model bench is run at each corner first, which sets the model's parameters from block runs of the transistors, and bench/model_tb.sv (with +sweep) then calibrates the model through the control logic and steps channel 0 from 0.1 to 0.7 V in 10 mV, 5 us a step, from 10 kohm with the other inputs at 0.4 V. The record is too long for the transistors. At 0.1, 0.4 and 0.7 V the model agrees with the transistors within 0.026 mV at every channel (model_agreement).
 
 | Corner | Code | Lowest (uV) | Highest (uV) |
 |---|---|---|---|
