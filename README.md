@@ -23,7 +23,7 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit fc6040e, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner. A second CI run the same way on commit 235dedf, after a change to .ci/run and the coupling script, printed the same figures.
+The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit b0b2c34, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner. The analog rows read the same as in the CI runs on commits fc6040e and 235dedf, before the model, the logic bench and the flow were added.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -40,18 +40,30 @@ The figures were printed by the `signoff run` inside `.ci/run` on a clean clone 
 | phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 71.9 | 76.6 | 67.3 | schematic, extracted array | met |
 | bias_startup (us) | at most 20 | 10.0 | 9.5 | 7.0 | schematic | met |
 | supply_current while scanning (uA) | at most 360 | 106.5 | | | schematic, extracted array | met |
+| model_agreement, settled output, model against transistors (mV) | at most 0.1 | 0.0115 | 0.0264 | 0.0204 | model; schematic, extracted array | met, both sides at codes 31, 34 and 29 |
+| logic_bench, failed checks in Icarus and Verilator | at most 0 | 0 | | | model and RTL | met |
+| logic_reset, unknown outputs after reset in Icarus | at most 0 | 0 | | | model and RTL | met |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 9.1636, 0.6003 | | | routed logic, the flow's extraction | met |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 9.6549, 0.1595 | | | routed logic, the flow's extraction | met |
+| flow_violations | at most 0 | 0 | | | routed logic | met |
 | follower_range, own row, error at 0.05 and 0.75 V against 0.4 V (uV) | at most 70 | 23.7 | 62.3 | 237.4 | schematic, extracted array | missed at ff_hot, pending |
 | follower_static, own stretch row, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 11.5 | 47.4 | 68.7 | schematic, extracted array | missed at ff_hot |
 | offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | schematic, extracted array | missed, pending |
-| model_agreement | at most 0.1 mV | | | | | pending, model not built |
-| logic_bench, logic_reset | 0 | 0, 0 | | | model and control logic in Icarus and Verilator | met in `signoff sim` on commit 03b4ba8, not yet in a CI run |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (ns), flow_violations | at least 0, at most 0 violations | 9.1636, 0.6003, 9.6549, 0.1595, 0 | | | routed logic, the flow's extraction | met in `signoff sim` on commit 6e637c4, not yet in a CI run |
+
+The logic rows and the flow rows have no analog corner, and signoff prints them at tt.
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen (248 devices and 19 ports), and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
 
-The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification that has its bench is met. The rows and parts still to be built, and the follower_range misses, are in signoff/pending, which CI prints. Both planted circuit and layout faults were caught: the Miller capacitor at a quarter of its area drops phase_margin to 19.3 deg, and an input wire of channel 0 in the metal3 track beside mx lifts xtalk to -51.5 dB (both at ff_hot). The real-number model, the logic benches, the OpenROAD flow and the logic and model faults are not built yet. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`.
+The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification is met, and only the project's own follower_range row fails. It stands in signoff/pending with the stretch misses and the crossings at which follower_range misses, and CI prints that list. The four planted faults were caught, each at every corner where its row runs:
 
-At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification is met as well, with the extracted array (doc/crossings.md).
+| Fault | Patch | Caught by | Worst figure |
+|---|---|---|---|
+| miller_quarter | the Miller capacitor at a quarter of its area | phase_margin | 19.3 deg at ff_hot |
+| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -51.5 dB at ff_hot |
+| trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 8.86 mV at ff_hot, the transistors' search runs to a rail |
+| decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
+
+At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification is met as well, with the extracted array (doc/crossings.md). The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`.
 
 ## Control logic layout
 
@@ -191,7 +203,7 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 16 minutes on 8 cores in CI before the flow bench was added, which runs the flow once (about 75 s on at most two cores).
+`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 22 min 34 s on 8 cores in CI.
 
 Other targets:
 
