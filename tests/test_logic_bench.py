@@ -122,21 +122,16 @@ class ToolRuns(unittest.TestCase):
     def test_exit_status_fails(self):
         with tempfile.TemporaryDirectory() as work:
             with self.assertRaises(logic_bench.BenchError):
-                logic_bench.run([sys.executable, "-c", "import sys; sys.exit(3)"], Path(work), "run.log", 60)
-
-    def test_hung_tool_fails(self):
-        with tempfile.TemporaryDirectory() as work:
-            with self.assertRaises(logic_bench.BenchError):
-                logic_bench.run([sys.executable, "-c", "import time; time.sleep(30)"], Path(work), "run.log", 0.5)
+                logic_bench.run([sys.executable, "-c", "import sys; sys.exit(3)"], Path(work), "run.log")
 
     def test_missing_tool_fails(self):
         with tempfile.TemporaryDirectory() as work:
             with self.assertRaises(logic_bench.BenchError):
-                logic_bench.run(["nokit-simulator"], Path(work), "run.log", 60)
+                logic_bench.run(["nokit-simulator"], Path(work), "run.log")
 
     def test_output_kept(self):
         with tempfile.TemporaryDirectory() as work:
-            text = logic_bench.run([sys.executable, "-c", "print('failures = 0')"], Path(work), "run.log", 60)
+            text = logic_bench.run([sys.executable, "-c", "print('failures = 0')"], Path(work), "run.log")
             self.assertEqual(text, "failures = 0\n")
             self.assertEqual((Path(work) / "run.log").read_text(), text)
 

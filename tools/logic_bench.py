@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -21,11 +20,6 @@ CASES = (
     "channel_walk",
     "input_out_of_range",
 )
-
-# A Verilator build takes about 20 s on one core and each run a few seconds,
-# so these bounds only stop a hung tool.
-BUILD_SECONDS = 600
-RUN_SECONDS = 300
 
 CASE_LINE = re.compile(r"^case (\w+) failures = (\d+)$")
 TOTAL_LINE = re.compile(r"^failures = (\d+)$")
@@ -89,22 +83,13 @@ def total_failures(counts):
     return sum(counts[name] for name in SIMULATORS)
 
 
-def run(command, work, log_name, seconds):
-    # Each tool gets a process group of its own, so a hung Verilator build
-    # is stopped with its make and compiler.
+def run(command, work, log_name):
     log = work / log_name
     with open(log, "w") as output:
         try:
-            process = subprocess.Popen(command, cwd=work, stdout=output, stderr=subprocess.STDOUT,
-                                       start_new_session=True)
+            status = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT).returncode
         except OSError as error:
             raise BenchError(f"{command[0]} did not start: {error}")
-        try:
-            status = process.wait(timeout=seconds)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise BenchError(f"{command[0]} did not finish within {seconds} s, see {log}")
     text = log.read_text(errors="replace")
     if status != 0:
         sys.stderr.write("\n".join(text.splitlines()[-30:]) + "\n")
@@ -119,8 +104,8 @@ def sources(bench):
 def icarus(work, bench, top):
     image = f"{top}.vvp"
     run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image] + sources(bench), work,
-        f"{top}_iverilog.log", BUILD_SECONDS)
-    return run(["vvp", "-n", image], work, f"{top}_icarus.log", RUN_SECONDS)
+        f"{top}_iverilog.log")
+    return run(["vvp", "-n", image], work, f"{top}_icarus.log")
 
 
 def verilator(work, bench, top):
@@ -129,8 +114,8 @@ def verilator(work, bench, top):
     folder = work / "verilator"
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", top,
          "--Mdir", str(folder), "-o", top] + sources(bench), work,
-        f"{top}_verilator_build.log", BUILD_SECONDS)
-    return run([str(folder / top)], work, f"{top}_verilator.log", RUN_SECONDS)
+        f"{top}_verilator_build.log")
+    return run([str(folder / top)], work, f"{top}_verilator.log")
 
 
 def main(argv):

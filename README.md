@@ -141,7 +141,7 @@ The comparator's offset comes from an operating point of the blocks in the calib
 
 ## Logic bench
 
-The control logic is checked inside the real-number model by bench/logic_tb.sv, which runs unchanged in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing -Wall`, one build job). The reset is checked by bench/reset_tb.sv in Icarus. tools/logic_bench.py builds and runs all three in its work folder (signoff's run folder in CI) and prints two figures: logic.failures, the failed checks of Icarus and Verilator added together, and logic.x_outputs. A failed build or run, a missing, repeated or garbled count line, a case without its line, or a tool that runs past its bound (600 s to build, 300 s to run) stops the command with a non-zero status and no figure.
+The control logic is checked inside the real-number model by bench/logic_tb.sv, which runs unchanged in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing -Wall`, one build job). The reset is checked by bench/reset_tb.sv in Icarus. tools/logic_bench.py builds and runs all three in its work folder (signoff's run folder in CI) and prints two figures: logic.failures, the failed checks of Icarus and Verilator added together, and logic.x_outputs. A failed build or run, a missing, repeated or garbled count line, or a case without its line stops the command with a non-zero status and no figure.
 
     make logic                                           # into build/logic
     signoff sim signoff/bamchanmux.toml logic -j 1       # as CI runs it
@@ -235,6 +235,7 @@ The whole circuit's benches simulate the array's extraction (capacitance only, M
 |---|---|
 | cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
 | rtl/ | the control logic in SystemVerilog |
+| model/ | the real-number timed model of the whole IP in SystemVerilog |
 | bench/ | one ngspice deck a row of the specification, the logic bench and the reset test in SystemVerilog, and the model's bench |
 | layout/ | the Magic script that draws tarray |
 | flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |
