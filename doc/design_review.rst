@@ -127,7 +127,7 @@ Before the array was drawn and before the model, logic and flow were started, th
      - Two more CI corners add about 44 calibration-length runs, and the extracted array, model bench, flow and Verilator builds add the rest, an estimated 29 to 34 minutes against the 30-minute aim.
      - Moderate
      - CI is timed once the array is drawn, and a crossing becomes a CI corner only against that timing.
-     - The CI run on commit fc6040e with the extracted array took 16 min 22 s on 8 cores (design notes, run times). Every row of the specification is met at all nine crossings, so none became a CI corner.
+     - The CI run on commit fc6040e with the extracted array took 16 min 22 s on 8 cores (design notes, run times). Every row of the specification is met at all nine crossings, so none became a CI corner. With the model bench, the logic bench, the flow and four faults, the CI run on commit b0b2c34 took 22 min 34 s, and five corners would pass the 30-minute aim by the plan's 5.5 minutes a corner.
    * - R15
      - Verilator with --timing stops on three width warnings in the control logic. cal_done rises on the 69th rising edge after reset release in Icarus, where the plan says 70 cycles. A reset test that starts rst_n low through a declaration initialiser gives Icarus no falling edge.
      - Moderate
