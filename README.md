@@ -214,7 +214,7 @@ Other targets:
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures |
 | `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures |
 | `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
-| `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch) on 3 cores in about 14 min, types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
+| `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), and the model's output error over the input range, on 3 cores in 16 min 26 s (commit 4f28f2f), types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
 
 ## Layout
 
