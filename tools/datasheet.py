@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_bench  # noqa: E402
+
 CONFIG = "datasheet/bamchanmux.toml"
 OUT = Path("build/datasheet")
 DOC = Path("doc")
@@ -309,7 +312,6 @@ def collect_topology(folders):
     return temps, shift, crossings(temps, shift["tee"], shift["single"])
 
 
-# TABLES
 # MODEL OVER THE INPUT RANGE
 # The model bench leaves each corner's parameters in its run folder, and the
 # sweep bench calibrates the model with them and steps channel 0.
@@ -335,21 +337,12 @@ def collect_model(folders):
             raise RuntimeError(f"model: no parameters or supply in {folder}")
         work = OUT / "model_sweep" / folder.name
         work.mkdir(parents=True, exist_ok=True)
-        image = work / "sweep.vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "model_tb",
-                                "-o", str(image), "bench/model_tb.sv", "model/bamchanmux.sv",
-                                "rtl/bamchanmux_ctrl.sv"], capture_output=True, text=True)
-        if build.returncode != 0:
-            raise RuntimeError(f"model: iverilog failed at {folder.name}: {build.stderr.strip()}")
-        result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply.group(1)}", "+sweep"],
-                                capture_output=True, text=True)
-        (work / "sweep.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise RuntimeError(f"model: vvp failed at {folder.name}")
-        model[folder.name] = read_model_sweep(result.stdout)
+        text = model_bench.simulate_model(folder, supply.group(1), Path.cwd(), work, "+sweep")
+        model[folder.name] = read_model_sweep(text)
     return model
 
 
+# TABLES
 def tables(rmax, gmin_check, xtalk, settle, cal, topology, model):
     lines = ["## Largest source resistance, gmin 1e-15", "",
              "| Process | vdd (V) | " + " | ".join(f"{temp:g} C" for temp in TEMPERATURES) + " | limiting end at 105 C |",

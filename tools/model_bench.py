@@ -195,7 +195,6 @@ def block_deck(header, netlist, cells, temperature_c):
     lines += set_code(2 ** TRIM_BITS - 1)
     lines += follower_point("error_code63", COMMON_MODE, STIFF_OHMS)
     lines += set_code(MID_CODE)
-    lines += follower_point("error_mid", COMMON_MODE, STIFF_OHMS)
 
     # COMPARATOR IN CALIBRATION
     # Every channel off, SP and SN on vref, SF open and Cc out, as in the search.
@@ -254,19 +253,18 @@ def block_deck(header, netlist, cells, temperature_c):
     return "\n".join(lines)
 
 
-BLOCK_NAMES = (
+# Every operating point prints its figure beside valid_<figure>
+BLOCK_POINTS = (
     tuple(f"error_{level_name(level)}" for level in LEVELS)
     + tuple(f"loaded_{level_name(level)}" for level in LEVELS)
-    + tuple(f"valid_error_{level_name(level)}" for level in LEVELS)
-    + tuple(f"valid_loaded_{level_name(level)}" for level in LEVELS)
-    + ("floor", "ceiling", "error_code0", "error_code63", "error_mid", "valid_error_mid")
-    + ("trip_mid", "valid_trip_mid", "trip_out", "open_gain", "open_unity")
+    + ("floor", "ceiling", "error_code0", "error_code63", "trip_mid")
     + tuple(f"trip_code{code}" for code in CAL_STEP_CODES)
-    + tuple(f"valid_trip_code{code}" for code in CAL_STEP_CODES)
-    + ("mx_pole_stiff", "mx_pole_loaded", "buffer_pole")
 )
-
-
+BLOCK_NAMES = (
+    BLOCK_POINTS
+    + tuple(f"valid_{name}" for name in BLOCK_POINTS)
+    + ("trip_out", "open_gain", "open_unity", "mx_pole_stiff", "mx_pole_loaded", "buffer_pole")
+)
 
 
 def switching_deck(header, netlist, cells):
@@ -483,6 +481,13 @@ def settled_deck(header, netlist, cells, top, code):
 OUTPUT_NAMES = tuple(output_name(channel, level) for level in LEVELS for channel in range(CHANNELS))
 
 
+def require_valid(values, names):
+    """Fail on any point whose check RC shows a transient operating point."""
+    invalid = [name for name in names if values[f"valid_{name}"] < 0.5]
+    if invalid:
+        raise ValueError("operating point not found: " + ", ".join(invalid))
+
+
 # MODEL RUN
 def parameter_overrides(parameters):
     lines = [f".{name}({value:.9e})," for name, value in parameters.items()]
@@ -490,23 +495,30 @@ def parameter_overrides(parameters):
     return "\n".join(lines) + "\n"
 
 
-def run_model(parameters, supply_v, root, run_dir):
-    (run_dir / "model_parameters.svh").write_text(parameter_overrides(parameters))
-    image = run_dir / "model_tb.vvp"
+def simulate_model(include_dir, supply_v, root, work, *plusargs):
+    """Build bench/model_tb.sv with the parameters in include_dir and run it in Icarus."""
+    work = Path(work).resolve()
+    image = work / "model_tb.vvp"
     sources = [root / "bench" / "model_tb.sv", root / "model" / "bamchanmux.sv",
                root / "rtl" / "bamchanmux_ctrl.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(run_dir), "-s", "model_tb",
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(include_dir), "-s", "model_tb",
                             "-o", str(image)] + [str(source) for source in sources],
                            capture_output=True, text=True)
-    (run_dir / "model_build.log").write_text(build.stdout + build.stderr)
+    (work / "model_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
-        raise RuntimeError(f"iverilog failed on the model bench, see {run_dir / 'model_build.log'}")
-    result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply_v}"], cwd=run_dir,
+        raise RuntimeError(f"iverilog failed on the model bench, see {work / 'model_build.log'}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply_v}", *plusargs], cwd=work,
                             capture_output=True, text=True)
-    (run_dir / "model_run.log").write_text(result.stdout + result.stderr)
+    (work / "model_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"vvp failed on the model bench with code {result.returncode}")
+        raise RuntimeError(f"vvp failed on the model bench with code {result.returncode}, "
+                           f"see {work / 'model_run.log'}")
     return result.stdout
+
+
+def run_model(parameters, supply_v, root, run_dir):
+    (run_dir / "model_parameters.svh").write_text(parameter_overrides(parameters))
+    return simulate_model(run_dir, supply_v, root, run_dir)
 
 
 def largest_difference_mv(model_outputs, transistor_outputs):
@@ -559,9 +571,7 @@ def main():
 
     try:
         blocks = parse_results(run_ngspice(block_deck(header, netlist, cells, temperature_c), "blocks", run_dir), BLOCK_NAMES)
-        invalid = [name for name in BLOCK_NAMES if name.startswith("valid_") and blocks[name] < 0.5]
-        if invalid:
-            raise ValueError("operating point not found: " + ", ".join(invalid))
+        require_valid(blocks, BLOCK_POINTS)
         timing = parse_results(run_ngspice(switching_deck(header, netlist, cells), "switching", run_dir),
                                SWITCHING_NAMES)
         parameters = model_parameters(blocks, timing, temperature_c, supply_v)
@@ -573,9 +583,7 @@ def main():
         settled = parse_results(run_ngspice(settled_deck(header, netlist, cells, top, code),
                                             "settled", run_dir),
                                 OUTPUT_NAMES + tuple(f"valid_{name}" for name in OUTPUT_NAMES))
-        invalid = [name for name in OUTPUT_NAMES if settled[f"valid_{name}"] < 0.5]
-        if invalid:
-            raise ValueError("operating point not found: " + ", ".join(invalid))
+        require_valid(settled, OUTPUT_NAMES)
         transistors = {name: settled[name] for name in OUTPUT_NAMES}
         error_mv = largest_difference_mv({name: model[name] for name in OUTPUT_NAMES}, transistors)
     except (RuntimeError, ValueError, OSError) as problem:
