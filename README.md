@@ -23,7 +23,7 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit c13f90c, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner. A CI run the same way on commit b0b2c34, before the logic bench lost its wall-clock bounds, printed the same figures, and the analog rows read the same as in the CI runs on commits fc6040e and 235dedf, before the model, the logic bench and the flow were added.
+The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit 88adbb7, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner. CI runs the same way on commits c13f90c and b0b2c34, before the last changes to the model bench and the logic bench's runner, printed the same figures, and the analog rows read the same as in the CI runs on commits fc6040e and 235dedf, before the model, the logic bench and the flow were added.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -203,7 +203,7 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 19 min 40 s on 8 cores in CI on commit c13f90c, and 22 min 34 s on commit b0b2c34.
+`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 18 min 56 s on 8 cores in CI on commit 88adbb7, 19 min 40 s on c13f90c and 22 min 34 s on b0b2c34.
 
 Other targets:
 

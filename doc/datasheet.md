@@ -53,7 +53,7 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Model against the transistors | settled output at every channel and at 0.1, 0.4 and 0.7 V, each side at its own trim code, three corners | | 0.0115 | 0.0264 | mV | model, and schematic with the extracted array, CI |
 
 The runs are:
-- CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit c13f90c (the project's Results table gives every figure by corner). The CI run on commit 235dedf, before the model was added, printed the same analog figures.
+- CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit 88adbb7 (the project's Results table gives every figure by corner). The CI run on commit 235dedf, before the model was added, printed the same analog figures.
 - DS: `make datasheet` on commit 4f28f2f on 2026-12-25, which runs tools/datasheet.py. The figures are its tables in build/datasheet/tables.md. An earlier run on commit f27c4f6, before the model's sweep was added, drew the same PNGs byte for byte.
 
 Outside the input range the buffer's error grows. At 0.05 V and ff_hot it is 237 uV against 0.4 V, and the project's own row of 70 uV at 0.05 and 0.75 V is missed there and at five crossings. The follower static error at ff_hot (68.7 uV) misses its own 50 uV target, and the offset drift misses the specification's stretch limit of 5 uV/C. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.

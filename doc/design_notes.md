@@ -46,6 +46,7 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - With the array drawn, `.ci/run` on a clean clone of commit fc6040e with an empty HOME took 16 min 22 s on 8 cores on 2026-12-25. Of that, the whole circuit's spec check took 13 min 39 s, its two fault reruns 2 min 35 s, and the checks of the array's own configuration (DRC, LVS, extraction and the ron row) 13 s. The crossings need no CI corner, because every row of the specification is met at all nine. Each added corner would cost about 5.5 min by the plan's count, and the model bench, the flow and the Verilator builds are still to come, so the three corners stay. A second run on commit 235dedf took 14 min 4 s and printed the same figures.
 - With the model bench, the logic bench, the flow and their two faults, `.ci/run` on a clean clone of commit b0b2c34 with an empty HOME took 22 min 34 s on 8 cores on 2026-12-25. The whole circuit's spec check took 15 min 8 s and its four fault reruns 7 min 19 s. The model bench took 296, 272 and 178 s at tt, ss_cold and ff_hot, the logic bench 36 s and the flow bench 92 s. The fault that crosses the trim outputs reruns the model bench at all three corners, and it is most of the faults' time.
 - A second run the same way on commit c13f90c took 19 min 40 s (spec check 13 min 37 s, faults 5 min 56 s) and printed the same figures.
+- A third run on commit 88adbb7, after the model bench checks every block operating point and drops its repeated 0.4 V point, took 18 min 56 s (spec check 12 min 49 s, faults 6 min) and printed the same figures.
 - `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
 ## Switch array layout
