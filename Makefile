@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main flow logic test unit signoff crossings datasheet clean
+.PHONY: all rtl layout layout-png main flow logic test unit signoff crossings scan-mismatch datasheet clean
 
 all: rtl layout
 
@@ -30,7 +30,7 @@ doc/tarray.png: $(LAYOUT) tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@ 1200
 
 # Calibrate and scan at the typical corner, printing the figures
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) scan --corner tt
 
 # The stock OpenROAD flow on the control logic, from an empty folder each time
@@ -71,6 +71,11 @@ crossings: rtl layout
 	echo >> build/crossings-table.md
 	python3 tools/crossings_table.py build/crossings-cal/spec >> build/crossings-table.md
 	! grep -qv '^0$$' build/crossings.status
+
+# The scan on five mismatch draws with signoff's fixed seeds at the two
+# extreme corners, outside CI
+scan-mismatch: rtl layout
+	signoff sim $(CONFIG) scan --corner ss_cold,ff_hot --samples 5 -j 4 --out build/scan-mismatch
 
 # The datasheet's sweeps on the extracted array, outside CI. The plots need
 # matplotlib for the system Python, which apt-get installs when it is missing.

@@ -1,8 +1,14 @@
-bamchanmux buffer as a follower over 0.05 to 0.75 V, static error against 0.4 V
+bamchanmux buffer as a follower over 0.05 to 0.75 V, static error and trim at codes 0, 32 and 63
 
 .include cells/bamchanmux.spice
 
-.param vselected=0.4
+.param vselected=0.4 code=32
+.param bit0={code - 2 * floor(code / 2)}
+.param bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)}
+.param bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit4={floor(code / 16) - 2 * floor(code / 32)}
+.param bit5={floor(code / 32)}
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -31,12 +37,21 @@ rin5 source5 in5 10k
 rin6 source6 in6 10k
 rin7 source7 in7 10k
 
+* TRIM CODE
+* Held as the logic's output cells would hold it.
+vt0 d_t0 0 {vdd * bit0}
+vt1 d_t1 0 {vdd * bit1}
+vt2 d_t2 0 {vdd * bit2}
+vt3 d_t3 0 {vdd * bit3}
+vt4 d_t4 0 {vdd * bit4}
+vt5 d_t5 0 {vdd * bit5}
+
 * DEVICE
-* Normal operation: channel 3 on, SP, cal and eq low, trim code 32.
+* Normal operation: channel 3 on, SP, cal and eq low.
 xdut vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 + vss vss vss vdd vss vss vss vss
 + vss vss vss
-+ vss vss vss vss vss vdd
++ d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
 + cmp bamchanmux_core
 
 * sampler
@@ -54,11 +69,15 @@ set num_threads=1
 save v(out) v(in3) v(check)
 
 * SWEEP
-* Levels in this order: 0.05, 0.1, 0.4, 0.7, 0.75 V. The options follow each
-* reset, which drops those set in this block.
+* Code 32 at 0.05, 0.1, 0.4, 0.7 and 0.75 V, then codes 0 and 63 at 0.1,
+* 0.4 and 0.7 V. The options follow each reset, which drops those set in
+* this block.
+set codes = ( 32 32 32 32 32 0 0 0 63 63 63 )
+set levels = ( 0.05 0.1 0.4 0.7 0.75 0.1 0.4 0.7 0.1 0.4 0.7 )
 set opplots = ( )
-foreach level 0.05 0.1 0.4 0.7 0.75
-  alterparam vselected=$level
+foreach point 1 2 3 4 5 6 7 8 9 10 11
+  alterparam code=$codes[$point]
+  alterparam vselected=$levels[$point]
   reset
   option reltol=1e-6 vntol=1e-9 abstol=1e-15
   op
@@ -67,7 +86,7 @@ foreach level 0.05 0.1 0.4 0.7 0.75
   set opplots = ( $opplots $curplot )
 end
 
-let difference = vector(5) * 0
+let difference = vector(11) * 0
 let invalid = 0
 let run = 0
 foreach opplot $opplots
@@ -79,7 +98,7 @@ end
 
 * FIGURES
 * Signed errors at each level for the record, magnitudes for the rows.
-if invalid < 0.5 and run > 4
+if invalid < 0.5 and run > 10
   let error_005_uv = (difference[0] - difference[2]) * 1e6
   let error_010_uv = (difference[1] - difference[2]) * 1e6
   let error_070_uv = (difference[3] - difference[2]) * 1e6
@@ -95,6 +114,48 @@ if invalid < 0.5 and run > 4
   let offset_040_uv = difference[2] * 1e6
   print error_005_uv error_010_uv error_070_uv error_075_uv offset_040_uv
   print error_uv static_uv
+
+* Trim window at 0.4 V: the offsets at codes 0 and 63 must lie on either
+* side of zero, and the nearer one to zero sets the window.
+  let code0_mv = difference[6] * 1e3
+  let code63_mv = difference[9] * 1e3
+  let high_mv = code0_mv
+  let low_mv = code63_mv
+  if code63_mv gt code0_mv
+    let high_mv = code63_mv
+    let low_mv = code0_mv
+  end
+  let window_mv = high_mv
+  if -low_mv lt window_mv
+    let window_mv = -low_mv
+  end
+  print code0_mv code63_mv window_mv
+
+* Trim tracking: the shift of each half of the code range at 0.1 and
+* 0.7 V against its shift at 0.4 V. A pair offset of 2.9 mV (three sigma)
+* trimmed at 0.4 V leaves that ratio's error at the range ends.
+  let down_010 = difference[1] - difference[5]
+  let down_040 = difference[2] - difference[6]
+  let down_070 = difference[3] - difference[7]
+  let up_010 = difference[8] - difference[1]
+  let up_040 = difference[9] - difference[2]
+  let up_070 = difference[10] - difference[3]
+  let track_down_010_uv = 2900 * (down_010 / down_040 - 1)
+  let track_down_070_uv = 2900 * (down_070 / down_040 - 1)
+  let track_up_010_uv = 2900 * (up_010 / up_040 - 1)
+  let track_up_070_uv = 2900 * (up_070 / up_040 - 1)
+  print track_down_010_uv track_down_070_uv track_up_010_uv track_up_070_uv
+  let track_uv = abs(track_down_010_uv)
+  if abs(track_down_070_uv) gt track_uv
+    let track_uv = abs(track_down_070_uv)
+  end
+  if abs(track_up_010_uv) gt track_uv
+    let track_uv = abs(track_up_010_uv)
+  end
+  if abs(track_up_070_uv) gt track_uv
+    let track_uv = abs(track_up_070_uv)
+  end
+  print track_uv
 else
   echo "follower: an operating point did not converge, no figure"
 end

@@ -39,5 +39,5 @@ xstc pc su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * OUTPUTS
 * No cascode here: at ss_cold the opamp's diode leaves ibop at only 0.36 V.
 xop ibop ng vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=8 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ 5.0 uA at tt, saturated down to 0.25 V
-xod ibdac ng vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=16 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ long channel, 0.296 uA at tt
+xod ibdac ng vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ long channel, 0.82 uA at tt
 .ends bias

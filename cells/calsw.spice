@@ -26,8 +26,9 @@ xsnn inn cal vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xsnp inn calb vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the input gate only
 
 * SF, OUTPUT TO INVERTING INPUT
-* Inside the loop. W/L of 8 keeps its pole with the input gate above ten
-* times GBW at 0.7 V, ss_cold and 1.62 V.
-xsfn out sf_on inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8, carries the signal
+* Inside the loop. Its pole with the input gate lies above ten times GBW at
+* 0.7 V, ss_cold and 1.62 V. The NMOS is wider, because its thermal noise
+* adds at the input.
+xsfn out sf_on inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16, carries the signal
 xsfp out sf_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8, near 0.7 V at high supply
 .ends calsw

@@ -3,45 +3,115 @@
 .subckt opamp vdd vss inp inn out fp fn ibias cal eq vref
 
 * BIAS DISTRIBUTION
-* The bias cell sinks 5 uA from ibias. Low-threshold PMOS keep the pin and
-* the tail's drain clear of the rails at ss_cold and 1.62 V.
-xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA reference
-xpsink vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA to the fold bias
-xpcas vcasn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA to the cascode bias
-xprep vg2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA to the output replica
-xnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of a fold sink
-xncas vcasn vcasn casx vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode density over 5, folds sit just above the sinks' saturation
-xncasb casx vcasn vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ sink density, in triode
-xnrep vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ second stage at 1/8, its gate bias
+* The bias cell sinks 5 uA from ibias. The mirrors are long, low-density lvt
+* devices, so the tail keeps its current near the top of the input range at
+* ss_cold and 1.62 V. The gate line is filtered, because the bias cell's
+* noise would otherwise reach the output through the tail and the sinks.
+xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA reference
+xrfp ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, a pole near 40 kHz with the mirror gates
+xpsink vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the sink bias
+xpcas vcasn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the cascode bias
+xprep vg2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the output replica
+xpsref nsref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the output source bias
+
+* sink bias, a third of a sink with three degeneration units
+xnbias vbn vbn nb0 vss sky130_fd_pr__nfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrnb0 nb0 nb1 vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrnb1 nb1 nb2 vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrnb2 nb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm with the sink gates and xcfn
+xcfn0 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF each
+xcfn1 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfn2 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfn3 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode bias
+* A diode at a fifth of the cascode's density over three degeneration
+* units carries 5 uA, the drop of one unit at the sink's 15 uA. The folds
+* then sit one sink saturation voltage above the degeneration.
+xncas vcasn vcasn cs0 vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrcs0 cs0 cs1 vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrcs1 cs1 cs2 vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrcs2 cs2 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
+
+* load cascode bias, a diode at a tenth of the cascode's density over a
+* replica of the load degeneration
+xncasp vcasp nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
+xpcbias vcasp vcasp pcr vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xrpcb vdd pcr vss sky130_fd_pr__res_high_po w=1.41 l=80
+
+* output replica, the driver's density at 5 uA, sets the level of eq
+xnrep vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* output source bias
+* The output source is short and dense, so it has a gate line of its own
+* with its own filter.
+xnsref nsref nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsmir psd nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpsdiode psd psd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixteenth of the output source
+xrfs psd sgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm
+xcfs0 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF each
+xcfs1 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfs2 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfs3 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfs4 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfs5 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * INPUT PAIR
-* The n-well sits on the common source, so the pair sees no body effect and
-* its well capacitance is bootstrapped.
-xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
-xinp fp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1.25 ad=58 as=58 pd=400.6 ps=400.6 $ 250 um2 for 1.5 mV, wide for weak inversion
-xinn fn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1.25 ad=58 as=58 pd=400.6 ps=400.6 $ 250 um2 for 1.5 mV, wide for weak inversion
+* The n-well sits on vdd. The body effect then lifts the common source most
+* at the bottom of the range, where the pair needs room above the folds.
+xtail tail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=4 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 20 uA
+xinp fp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=800.58 ps=800.58 $ 500 um2, weak inversion
+xinn fn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=800.58 ps=800.58 $ 500 um2, weak inversion
 
 * FOLD
-xsinkp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 uA, wide for 0.1 V of headroom, large for matching
-xsinkn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 uA, wide for 0.1 V of headroom, large for matching
-xcasp o1 vcasn fp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, 5 uA
-xcasn mir vcasn fn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, 5 uA
-xloadn mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard Vt matches twice as well, keeps its pole near 9 MHz
-xloadp o1 mir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 mV of offset
+* Degenerated sinks: each unit drops about 0.09 V at 15 uA, and the
+* resistor rather than the device sets the sinks' noise and matching.
+xsinkp fp vbnf sp vss sky130_fd_pr__nfet_01v8 w=96 l=6 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 15 uA
+xsinkn fn vbnf sn vss sky130_fd_pr__nfet_01v8 w=96 l=6 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 15 uA
+xrsp sp vss vss sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm
+xrsn sn vss vss sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm
+xcasp o1 vcasn fp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
+xcasn mir vcasn fn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
+
+* load mirror
+* A low-voltage cascode holds both mirror devices at the same drain voltage,
+* so the 0.4 to 0.8 V between o1 and mir at tt and ff_hot leaves little
+* systematic offset.
+xloadn lnc mir ln vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt leaves the cascodes room at ss_cold
+xloadp lpc mir lp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrln vdd ln vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 19 kohm, about 0.1 V
+xrlp vdd lp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 19 kohm, about 0.1 V
+xpcasn mir vcasp lnc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasp o1 vcasp lpc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT STAGE
-xdrive out o1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ weak inversion, gain at 0.1 V and 105 C
-xsource out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 uA
+* The output noise of the stage is about gamma kT over its load, so the
+* block adds 10.8 pF of its own to the sampler's 2 pF.
+xdrive out o1 vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ weak inversion, about 100 uA at tt
+xsource out sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ about 100 uA at tt
+xcout0 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF units
+xcout1 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout2 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout3 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout4 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcout5 out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * COMPENSATION
 * In calibration both plates leave the loop and are held at their follower
 * voltages at 0.4 V, so the stage decides as a bare comparator and Cc
-* returns with the right charge.
-xcc ccout ccin sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, loop crosses near 2.7 MHz
-xccon_n ccout calb out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8, sets the zero with Cc
-xccon_p ccout cal out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8
-xcion_n ccin calb o1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8
-xcion_p ccin cal o1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8
+* returns with the right charge. Cc is six 1.8 pF units, and the loop
+* crosses at 1.9 to 3.0 MHz over the corners.
+xcc0 ccout ccin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc1 ccout ccin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2 ccout ccin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 ccout ccin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc4 ccout ccin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc5 ccout ccin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccon_n ccout calb out vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 64, its thermal noise reaches out
+xccon_p ccout cal out vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcion_n ccin calb o1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 64
+xcion_p ccin cal o1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcoref_n ccout cal vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate only
 xcoref_p ccout calb vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate only
 xciref_n ccin cal vg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate only

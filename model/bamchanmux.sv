@@ -6,9 +6,9 @@ module bamchanmux #(
     // SOURCES AND CHANNELS
     parameter real SOURCE_OHMS        = 10.0e3,     // resistance of the source on every input
     parameter real CHANNEL_OHMS       = 2.04e3,     // selected T channel, input to mx
-    parameter real MX_FARADS          = 0.421e-12,  // everything on mx in follower operation
+    parameter real MX_FARADS          = 0.894e-12,  // everything on mx in follower operation
     parameter real TURN_ON_NS         = 19.1,       // on<k> edge to the channel conducting
-    parameter real TURN_OFF_NS        = 0.59,       // on<k> edge to the channel open
+    parameter real TURN_OFF_NS        = 0.63,       // on<k> edge to the channel open
 
     // LEAKAGE DRAWN FROM THE SELECTED SOURCE
     parameter real LEAK_LOW_A         = -0.948e-12, // with the input at 0.1 V
@@ -19,23 +19,23 @@ module bamchanmux #(
     parameter real TEMPERATURE_C      = 27.0,
 
     // STATIC ERROR OF THE FOLLOWER, STIFF SOURCE
-    parameter real OFFSET_V           = -0.147e-3,  // at 0.4 V and the middle code, before trim
-    parameter real GAIN_ERROR         = -31.8e-6,   // slope of the error against the input, V/V
-    parameter real BOW_PER_V          = 22.0e-6,    // curvature of the error, V/V^2
-    parameter real TRIM_STEP_V        = -0.225e-3,  // change of the offset per code
-    parameter real OUT_FLOOR_V        = 0.95e-3,    // output with the input at 0 V
-    parameter real OUT_CEILING_V      = 1.72,       // output with the input at the supply
+    parameter real OFFSET_V           = -0.357e-3,  // at 0.4 V and the middle code, before trim
+    parameter real GAIN_ERROR         = -37.7e-6,   // slope of the error against the input, V/V
+    parameter real BOW_PER_V          = -4.66e-6,   // curvature of the error, V/V^2
+    parameter real TRIM_STEP_V        = -0.268e-3,  // change of the offset per code
+    parameter real OUT_FLOOR_V        = 1.10e-3,    // output with the input at 0 V
+    parameter real OUT_CEILING_V      = 1.80,       // output with the input at the supply
 
     // OPEN-LOOP COMPARATOR IN CALIBRATION
-    parameter real CAL_OFFSET_V       = -39.8e-6,   // input-referred at the middle code, half-unit cell on fn
-    parameter real CAL_STEP_V         = -0.224e-3,  // change of that offset per code
-    parameter real OPEN_GAIN          = 50.6e3,     // V/V at the read-out threshold
-    parameter real OPEN_UNITY_HZ      = 31.0e6,
-    parameter real READ_THRESHOLD_V   = 0.799,      // out at which the NAND2 read-out turns
+    parameter real CAL_OFFSET_V       = -227e-6,    // input-referred at the middle code, half-unit cell on fn
+    parameter real CAL_STEP_V         = -0.268e-3,  // change of that offset per code
+    parameter real OPEN_GAIN          = 139.5e3,    // V/V at the read-out threshold
+    parameter real OPEN_UNITY_HZ      = 19.3e6,
+    parameter real READ_THRESHOLD_V   = 0.798,      // out at which the NAND2 read-out turns
 
     // DYNAMICS
-    parameter real SLEW_V_PER_US      = 1.85,
-    parameter real BUFFER_POLE_HZ     = 3.72e6,     // closed-loop pole of the follower, out over mx
+    parameter real SLEW_V_PER_US      = 0.761,
+    parameter real BUFFER_POLE_HZ     = 4.02e6,     // closed-loop pole of the follower, out over mx
     parameter real TIME_STEP_NS       = 2.0,
 
     // RANGE

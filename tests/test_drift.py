@@ -42,7 +42,7 @@ class SimulatorOutput(unittest.TestCase):
         "offset_reference = 1.000000e-04",
         "offset_cold = -3.400000e-05",
         "offset_hot = 2.560000e-04",
-    ])
+    ] + [f"{name} = 1.000000e+00" for name in drift.CHECK_NAMES])
 
     def test_reads_every_value(self):
         values = drift.parse_results(self.GOOD)
@@ -64,6 +64,18 @@ class SimulatorOutput(unittest.TestCase):
     def test_not_a_number_fails(self):
         with self.assertRaises(ValueError):
             drift.parse_results(self.GOOD.replace("2.560000e-04", "nan"))
+
+    def test_every_point_valid(self):
+        self.assertEqual(drift.failed_points(drift.parse_results(self.GOOD)), [])
+
+    def test_failed_point_named(self):
+        text = self.GOOD.replace("valid_offset_cold = 1.000000e+00", "valid_offset_cold = 0.000000e+00")
+        self.assertEqual(drift.failed_points(drift.parse_results(text)), ["offset_cold"])
+
+    def test_missing_check_fails(self):
+        text = "\n".join(line for line in self.GOOD.splitlines() if "valid_keep3" not in line)
+        with self.assertRaises(ValueError):
+            drift.parse_results(text)
 
     def test_empty_output_fails(self):
         with self.assertRaises(ValueError):

@@ -22,6 +22,9 @@ SUPPLIES = [1.62, 1.98]
 LEVELS = ["0.1", "0.7"]
 COLOURS = ["#1f4e99", "#c0392b", "#2e8b57", "#8e44ad", "#d68910"]
 
+BUFFER_CORNERS = ["tt", "ff_hot", "ss_cold"]
+COMMON_MODE_SPAN_V = 0.6
+
 # SWEEPS
 # Each is one signoff sim call: bench, corners and --at settings.
 SWEEPS = {
@@ -32,6 +35,8 @@ SWEEPS = {
     "cal": ("cal_trace", ["tt"], []),
     "topology": ("topology", ["tt"], ["leak_gmin=1e-15"]),
     "model": ("model", ["tt", "ss_cold", "ff_hot"], []),
+    "noise": ("noise", BUFFER_CORNERS, ["sourcenoise=0,1"]),
+    "buffer": ("buffer", BUFFER_CORNERS, []),
 }
 MODEL_POINTS = 61
 
@@ -342,7 +347,59 @@ def collect_model(folders):
     return model
 
 
+# BUFFER
+def collect_noise(folders):
+    """{corner: {source noise 0 or 1: (out_uv, in_nv, [(frequency, out density)])}}."""
+    noise = {}
+    for folder in folders:
+        match = re.fullmatch(r"(\w+?)_sourcenoise_([01])", folder.name)
+        if not match:
+            raise ValueError(f"noise: run folder {folder.name} names no corner and source noise")
+        figures = read_figures((folder / "run.log").read_text(), ["valid", "out_uv", "in_nv"])
+        if figures["valid"] < 0.5:
+            raise ValueError(f"{folder}: no true operating point")
+        spectrum = [(row[0], row[1]) for row in read_columns(folder / "noise_spectrum.txt", 4)]
+        noise.setdefault(match.group(1), {})[int(match.group(2))] = (figures["out_uv"], figures["in_nv"], spectrum)
+    for corner in BUFFER_CORNERS:
+        if sorted(noise.get(corner, {})) != [0, 1]:
+            raise ValueError(f"noise: runs with and without source noise missing at {corner}")
+    return noise
+
+
+def collect_buffer(folders):
+    buffer = {}
+    names = ["valid_open", "open_loop_db", "gbw_mhz", "valid_low", "offset_low_uv", "valid_high",
+             "offset_high_uv", "rise_v_per_us", "fall_v_per_us", "slew_v_per_us"]
+    for folder in folders:
+        figures = read_figures((folder / "run.log").read_text(), names)
+        if min(figures[name] for name in names if name.startswith("valid")) < 0.5:
+            raise ValueError(f"{folder}: no true operating point")
+        shift_uv = abs(figures["offset_high_uv"] - figures["offset_low_uv"])
+        figures["cmrr_db"] = 20 * math.log10(COMMON_MODE_SPAN_V * 1e6 / max(shift_uv, 1e-9))
+        buffer[folder.name] = figures
+    if sorted(buffer) != sorted(BUFFER_CORNERS):
+        raise ValueError(f"buffer: runs at {sorted(buffer)} where {BUFFER_CORNERS} are needed")
+    return buffer
+
+
 # TABLES
+def buffer_tables(noise, buffer):
+    lines = ["## Buffer", "",
+             "| Corner | GBW (MHz) | slew rate (V/us) | open-loop gain at 0.4 V (dB) | CMRR over 0.1 to 0.7 V (dB) |",
+             "|---|---|---|---|---|"]
+    for corner in BUFFER_CORNERS:
+        figures = buffer[corner]
+        lines.append(f"| {corner} | {figures['gbw_mhz']:.3g} | {figures['slew_v_per_us']:.3g} | "
+                     f"{figures['open_loop_db']:.1f} | {figures['cmrr_db']:.1f} |")
+    lines += ["", "## Buffer noise, 10 Hz to 1 GHz", "",
+              "| Corner | at out, source noiseless (uV rms) | at out, 10 kohm source noise included (uV rms) | "
+              "input-referred at 100 kHz (nV/rtHz) |", "|---|---|---|---|"]
+    for corner in BUFFER_CORNERS:
+        quiet, loud = noise[corner][0], noise[corner][1]
+        lines.append(f"| {corner} | {quiet[0]:.1f} | {loud[0]:.1f} | {quiet[1]:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
 def tables(rmax, gmin_check, xtalk, settle, cal, topology, model):
     lines = ["## Largest source resistance, gmin 1e-15", "",
              "| Process | vdd (V) | " + " | ".join(f"{temp:g} C" for temp in TEMPERATURES) + " | limiting end at 105 C |",
@@ -495,6 +552,24 @@ def plots(rmax, xtalk, settle, cal, topology, model):
     save(figure, "datasheet-model.png")
 
 
+def noise_plot(noise):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5.6, 3.4))
+    for colour, corner in zip(COLOURS, BUFFER_CORNERS):
+        for style, source in (("-", 0), ("--", 1)):
+            total, _, spectrum = noise[corner][source]
+            label = f"{corner}, {'with' if source else 'without'} source noise, {total:.0f} uV rms"
+            axes.loglog([point for point, _ in spectrum], [value * 1e9 for _, value in spectrum], style,
+                        color=colour, label=label)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise density at out (nV/rtHz)")
+    axes.set_title("Buffer as a follower, channel at 0.4 V on 10 kohm, 2 pF at out, code 32", fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet-noise.png")
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(DOC / name, dpi=90)
@@ -520,10 +595,13 @@ def main(arguments):
     cal = collect_cal(folders["cal"])
     topology = collect_topology(folders["topology"])
     model = collect_model(folders["model"])
-    text = tables(rmax, gmin_check, xtalk, settle, cal, topology, model)
+    noise = collect_noise(folders["noise"])
+    buffer = collect_buffer(folders["buffer"])
+    text = tables(rmax, gmin_check, xtalk, settle, cal, topology, model) + "\n" + buffer_tables(noise, buffer)
     (OUT / "tables.md").write_text(text)
     sys.stdout.write(text)
     plots(rmax, xtalk, settle, cal, topology, model)
+    noise_plot(noise)
 
 
 if __name__ == "__main__":

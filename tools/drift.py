@@ -15,7 +15,9 @@ COMMON_MODE = 0.4
 SOURCE_OHMS = 10e3
 
 DECISION_NAMES = tuple(f"keep{bit}" for bit in reversed(range(TRIM_BITS)))
-RESULT_NAMES = DECISION_NAMES + ("offset_reference", "offset_cold", "offset_hot")
+OFFSET_NAMES = ("offset_reference", "offset_cold", "offset_hot")
+CHECK_NAMES = tuple(f"valid_{name}" for name in DECISION_NAMES + OFFSET_NAMES)
+RESULT_NAMES = DECISION_NAMES + OFFSET_NAMES + CHECK_NAMES
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -34,6 +36,11 @@ def trim_code(values):
         if values[f"keep{bit}"] > 0.5:
             code += 2 ** bit
     return code
+
+
+def failed_points(values):
+    """Points whose check RC did not read 1 V, so a transient fallback stood in for the op."""
+    return [name[len("valid_"):] for name in CHECK_NAMES if values[name] < 0.5]
 
 
 def parse_results(text, names=RESULT_NAMES):
@@ -76,7 +83,9 @@ def deck(header, netlist, top, cells):
         "",
         "vsupply vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vvref vref 0 {COMMON_MODE}",
+        f"vvref vref_source 0 {COMMON_MODE}",
+        "rvref vref_source vref 1k",
+        "cvref vref 0 10p",
         f"vsource source 0 {COMMON_MODE}",
     ]
     for channel in range(CHANNELS):
@@ -101,6 +110,11 @@ def deck(header, netlist, top, cells):
         f"+ {trims} cmp bamchanmux_core",
         "cload out 0 2p",
         "",
+        "* operating point check",
+        "vcheck check_source 0 1",
+        "rcheck check_source check 1meg",
+        "ccheck check 0 1",
+        "",
         ".control",
         "set num_threads=1",
         f"option temp={REFERENCE_TEMP:g}",
@@ -115,8 +129,9 @@ def deck(header, netlist, top, cells):
         lines += [
             f"alter vt{bit} dc=$&supply",
             "op",
+            f"let valid_keep{bit} = v(check) gt 0.999",
             f"let keep{bit} = v(cmp) lt supply / 2",
-            f"print keep{bit}",
+            f"print valid_keep{bit} keep{bit}",
             "if v(cmp) ge supply / 2",
             f"  alter vt{bit} dc=0",
             "end",
@@ -127,12 +142,16 @@ def deck(header, netlist, top, cells):
         "alter vcal dc=0",
         "alter vsp dc=0",
         "alter von dc=$&supply",
-        "op",
-        "let offset_reference = v(out) - v(xcore.mx)",
-        "print offset_reference",
     ]
-    for temp, name in zip(OTHER_TEMPS, ("offset_cold", "offset_hot")):
-        lines += [f"option temp={temp:g}", "op", f"let {name} = v(out) - v(xcore.mx)", f"print {name}"]
+    temps = (REFERENCE_TEMP,) + OTHER_TEMPS
+    for temp, name in zip(temps, OFFSET_NAMES):
+        lines += [
+            f"option temp={temp:g}",
+            "op",
+            f"let valid_{name} = v(check) gt 0.999",
+            f"let {name} = v(out) - v(xcore.mx)",
+            f"print valid_{name} {name}",
+        ]
     lines += [
         ".endc",
         ".end",
@@ -176,6 +195,9 @@ def main():
         values = parse_results(result.stdout)
     except ValueError as problem:
         sys.exit(f"drift: {problem}, see {log_path}")
+    failed = failed_points(values)
+    if failed:
+        sys.exit(f"drift: no operating point at {', '.join(failed)}, see {log_path}")
     offsets = {
         REFERENCE_TEMP: values["offset_reference"],
         OTHER_TEMPS[0]: values["offset_cold"],

@@ -30,6 +30,7 @@ CAL_STEP_CODES = (24, 40)                         # either side of the middle, f
 # edge in ns) of each channel.
 SWITCHING_EDGES = {0: ((1, 0, 100.0),), 1: ((0, 1, 300.0),)}
 EDGE_NS = 0.5
+SETTLE_NS = 2500.0                                # out passes 0.55 V 0.75 us after channel 1 closes at ss_cold
 INJECTION_NS = 5.0
 CURRENT_ONSET_A = 1e-6
 
@@ -292,7 +293,7 @@ def switching_deck(header, netlist, cells):
         ".control",
         "set num_threads=1",
         "save v(mx) v(out) i(vsource1)",
-        f"tran 0.1n {on_at + 700:g}n",
+        f"tran 0.1n {on_at + SETTLE_NS:g}n",
         f"meas tran before find v(mx) at={off_at - 1:g}n",
         f"meas tran after find v(mx) at={off_at + INJECTION_NS:g}n",
         "let midway = (before + after) / 2",

@@ -11,12 +11,12 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 # UNIT CURRENT SOURCE
 # Two long devices in series, 40 um2 of gate, hold the units to about 1.5 %
-# one sigma at 9.25 nA.
+# one sigma at 25.7 nA.
 UNIT = (1.0, 20.0)
 UNIT_STACK = 2
 # The reference is made of whole unit stacks, because a wide device at this
 # length carries a different current density from a narrow one.
-REFERENCE_UNITS = 32  # 0.296 uA from the bias sets a 9.25 nA unit
+REFERENCE_UNITS = 32  # 0.82 uA from the bias sets a 25.7 nA unit
 HALF_STACK = 4  # twice the unit's length gives half its current
 
 # GATE BUFFER
@@ -72,7 +72,7 @@ def netlist():
         lines += ["", f"* BIT {k}, {2 ** k} UNITS"]
         for unit in range(2 ** k):
             lines += stack(f"u{k}_{unit}_", "vdd", f"d{k}", "gate", UNIT_STACK, UNIT,
-                           "unit, 9.25 nA" if unit == 0 else None)
+                           "unit, 25.7 nA" if unit == 0 else None)
         lines += steer(f"sw{k}", f"d{k}", f"tb{k}", f"t{k}")
 
     lines += ["", "* HALF UNIT",
