@@ -58,7 +58,7 @@ test: unit signoff
 # bench of a run its mismatch draws. The tables are written even when a row
 # misses, and the target then fails with signoff's status.
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_passlow,ff_hot_passhigh
-CROSSING_BENCHES := scan stability psrr startup leak settle xtalk follower
+CROSSING_BENCHES := scan stability psrr startup leak settle xtalk follower noise
 CROSSING_CORES ?= 4
 
 crossings: rtl layout

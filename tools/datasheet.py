@@ -35,7 +35,7 @@ SWEEPS = {
     "cal": ("cal_trace", ["tt"], []),
     "topology": ("topology", ["tt"], ["leak_gmin=1e-15"]),
     "model": ("model", ["tt", "ss_cold", "ff_hot"], []),
-    "noise": ("noise", BUFFER_CORNERS, ["sourcenoise=0,1"]),
+    "noise": ("noise_curve", BUFFER_CORNERS, ["sourcenoise=0,1"]),
     "buffer": ("buffer", BUFFER_CORNERS, []),
 }
 MODEL_POINTS = 61
