@@ -179,5 +179,68 @@ class ModelSweep(unittest.TestCase):
             datasheet.read_model_sweep(self.sweep_text(bad=True))
 
 
+class BufferFigures(unittest.TestCase):
+    def noise_folder(self, root, name, out_uv, valid="1"):
+        folder = Path(root) / name
+        folder.mkdir()
+        (folder / "run.log").write_text(f"valid = {valid}\nout_uv = {out_uv}\nin_nv = 17.5\n")
+        (folder / "noise_spectrum.txt").write_text(
+            "".join(f" {f:.6e} {1e-7 / (1 + f / 1e6):.6e} {f:.6e} 0\n" for f in (10.0, 1e3, 1e5, 1e7)))
+        return folder
+
+    def test_folders_as_signoff_names_them(self):
+        with tempfile.TemporaryDirectory() as root:
+            folders = [self.noise_folder(root, f"{corner}_sourcenoise_{source}.0", 40 + 10 * source)
+                       for corner in datasheet.BUFFER_CORNERS for source in (1, 0)]
+            noise = datasheet.collect_noise(folders)
+        self.assertEqual(noise["ff_hot"][0][0], 40.0)
+        self.assertEqual(noise["ff_hot"][1][0], 50.0)
+        self.assertEqual(noise["tt"][0][1], 17.5)
+        self.assertEqual(noise["tt"][0][2][2][0], 1e5)
+        self.assertAlmostEqual(noise["tt"][0][2][2][1], 1e-7 / 1.1, delta=1e-13)
+
+    def test_missing_source_run_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            folders = [self.noise_folder(root, f"{corner}_sourcenoise_0.0", 40) for corner in datasheet.BUFFER_CORNERS]
+            with self.assertRaises(ValueError):
+                datasheet.collect_noise(folders)
+
+    def test_failed_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            folders = [self.noise_folder(root, f"{corner}_sourcenoise_{source}.0", 40,
+                                         valid="0" if corner == "ss_cold" and source else "1")
+                       for corner in datasheet.BUFFER_CORNERS for source in (0, 1)]
+            with self.assertRaises(ValueError):
+                datasheet.collect_noise(folders)
+
+    def buffer_folder(self, root, corner, low_uv, high_uv, valid="1"):
+        folder = Path(root) / corner
+        folder.mkdir()
+        (folder / "run.log").write_text(
+            f"valid_open = 1\nopen_loop_db = 101.7\ngbw_mhz = 2.37\nvalid_low = 1\noffset_low_uv = {low_uv}\n"
+            f"valid_high = {valid}\noffset_high_uv = {high_uv}\nrise_v_per_us = 1.14\nfall_v_per_us = 1.12\n"
+            "slew_v_per_us = 1.12\n")
+        return folder
+
+    def test_cmrr_from_the_offsets_in_either_order(self):
+        with tempfile.TemporaryDirectory() as root:
+            folders = [self.buffer_folder(root, "tt", -340, -400), self.buffer_folder(root, "ff_hot", -400, -340),
+                       self.buffer_folder(root, "ss_cold", -200, -200.6)]
+            buffer = datasheet.collect_buffer(folders)
+        # 60 uV over a 0.6 V span is 1e-4, 80 dB; 0.6 uV is 120 dB
+        self.assertAlmostEqual(buffer["tt"]["cmrr_db"], 80.0, places=6)
+        self.assertAlmostEqual(buffer["ff_hot"]["cmrr_db"], 80.0, places=6)
+        self.assertAlmostEqual(buffer["ss_cold"]["cmrr_db"], 120.0, places=3)
+
+    def test_failed_operating_point_or_missing_corner_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            folders = [self.buffer_folder(root, "tt", -340, -400, valid="0"), self.buffer_folder(root, "ff_hot", -400, -340),
+                       self.buffer_folder(root, "ss_cold", -200, -201)]
+            with self.assertRaises(ValueError):
+                datasheet.collect_buffer(folders)
+            with self.assertRaises(ValueError):
+                datasheet.collect_buffer(folders[1:])
+
+
 if __name__ == "__main__":
     unittest.main()

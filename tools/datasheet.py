@@ -352,7 +352,8 @@ def collect_noise(folders):
     """{corner: {source noise 0 or 1: (out_uv, in_nv, [(frequency, out density)])}}."""
     noise = {}
     for folder in folders:
-        match = re.fullmatch(r"(\w+?)_sourcenoise_([01])", folder.name)
+        # signoff names the folder after the corner and the setting as a float: tt_sourcenoise_1.0
+        match = re.fullmatch(r"(\w+?)_sourcenoise_([01])(?:\.0)?", folder.name)
         if not match:
             raise ValueError(f"noise: run folder {folder.name} names no corner and source noise")
         figures = read_figures((folder / "run.log").read_text(), ["valid", "out_uv", "in_nv"])
