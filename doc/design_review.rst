@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it.
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20.
 
 First review
 ------------
@@ -18,18 +18,18 @@ First review
    * - R1
      - At ss_cold and 1.62 V a standard PMOS pair stops following near 0.5 V. An lvt pair on a plain NMOS mirror load loses the bottom of the range at its fast corner and 105 C.
      - Serious
-     - lvt PMOS pair with its well on the common source, folded into NMOS cascodes whose sources sit near 0.2 V.
-     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner, the follower rows over 0.05 to 0.75 V, and the crossings run. The scan is met at every CI corner and crossing. follower_range is missed at ff_hot and at five crossings, at 0.05 V and 105 C or at 0.75 V and -40 C, and stands in the open list with its figures.
+     - lvt PMOS pair folded into NMOS cascodes whose sources sit near 0.2 V. Its well was first on the common source and is now on vdd (review of the buffer for release, R17).
+     - The scan rows, whose dwells reach 0.1 and 0.7 V at every corner, the follower rows over 0.05 to 0.75 V, and the crossings run. The scan and follower_range are met at every CI corner and crossing: 16.07, 9.95 and 18.93 uV at tt, ss_cold and ff_hot against 70 uV (the CI run on commit f01b717), and at most 42.6 uV at the crossings (fs_hot).
    * - R2
      - A keep-or-clear search leaves up to a full step of residual, and the step grows to 0.31 mV at 105 C. With a 74 dB comparator the offset reaches 0.68 mV at ff_hot.
      - Serious
      - A half-unit DAC cell that is on only in calibration, more than 90 dB of open-loop gain, and DAC units matched to 1.5 %.
-     - offset_cal over 20 draws at each corner, and offset_untrimmed for the trim range.
+     - offset_cal over 20 draws at each corner, and offset_untrimmed for the trim range. No row gates the open-loop gain. The datasheet's buffer deck measures it at 0.4 V outside CI: 101.7, 103.2 and 97.9 dB at tt, ss_cold and ff_hot.
    * - R3
      - At the ends of the range the gain error and common-mode error add to the offset, giving 0.79 mV against 0.67 mV at ff_hot.
      - Serious
      - A budget per level, with a CMRR target of 76 dB and a static error target of 50 uV at 0.1 and 0.7 V.
-     - function_typical and function_corners, whose scan visits eight levels.
+     - function_typical and function_corners, whose scan visits eight levels. The static error target is the stretch row follower_static: 11.74, 7.59 and 15.91 uV at tt, ss_cold and ff_hot (the CI run on commit f01b717), and at most 18.7 uV at the crossings (fs_hot). No row gates the CMRR. The datasheet's buffer deck gives it from the offsets at 0.1 and 0.7 V outside CI: 88.5, 92.2 and 88.9 dB at tt, ss_cold and ff_hot.
    * - R4
      - 0.1 fF from an aggressor to mx gives -77 dB at 0.4 V, and the 0.7 V case was never run.
      - Serious
@@ -44,7 +44,7 @@ First review
      - A weak-inversion pair slews at 4 pi n UT GBW, about 1 V/us at 3 MHz, so the settling margin was overstated.
      - Moderate
      - GBW of 4 MHz at ss_cold and a slew rate of at least 1.2 V/us.
-     - The settle row.
+     - The settle row: 1.06, 1.39 and 0.91 us at tt, ss_cold and ff_hot against 2 us (the CI run on commit f01b717), and at most 1.495 us at the crossings (sf_cold). Neither target is met at every corner by the built buffer, and neither is a row. The loop crosses at 2.37, 1.88 and 2.99 MHz at tt, ss_cold and ff_hot, and the slew rate is 1.12, 0.71 and 1.63 V/us, the slower edge at each (datasheet's buffer deck, outside CI). The settling time carries the consequence, and it is met.
    * - R7
      - At ss_cold, 1.62 V and 0.7 V a unit-size SF puts a pole near 21 MHz and costs 23 degrees.
      - Moderate
@@ -138,3 +138,38 @@ Before the array was drawn and before the model, logic and flow were started, th
      - Moderate
      - The scan and cal benches declare their mV figures as printed.
      - function_corners and offset_cal in CI, and the scan at the crossings.
+
+Review of the buffer for release
+--------------------------------
+
+Before the buffer is drawn, the follower mend, the noise, the trim and the drift were worked against the built circuit by .noise, operating points at the trim's end codes, and the calibration's reading of the nominal draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - At sf_cold the trim's effect at 0.7 V was 9.9 % larger than at 0.4 V, because the tail lost current near the top of the range. A 3-sigma pair offset (2.9 mV) calibrated at 0.4 V then errs by about 0.29 mV at 0.7 V, and no row saw it.
+     - Serious
+     - Long, low-density lvt current sources (the tail W=256, L=4) on one filtered gate line, so the tail keeps its current over the range.
+     - The own row trim_tracking on the follower deck at codes 0, 32 and 63 and 0.1, 0.4 and 0.7 V, at most 0.16 mV: 73.7, 126.3 and 63.3 uV at tt, ss_cold and ff_hot (the CI run on commit f01b717), and at most 141.4 uV at the crossings (ss_cold_passlow). The scan on five fixed-seed mismatch draws at ss_cold and ff_hot outside CI: the worst of the ten draws is 0.1245 mV at ff_hot and 0.1234 mV at ss_cold, against 0.67 mV (`make scan-mismatch` on commit 43ff3af, 2026-12-25).
+   * - R18
+     - .noise of the top gave 171, 194 and 152 uV rms at tt, ff_hot and ss_cold against half an LSB (70 uV), and an ideal filter on every bias line left 132 uV at tt.
+     - Serious
+     - A kit RC filter on each bias line, degenerated fold sinks, a wider pair, wider Cc switches and SF, and 10.8 pF of the block's own at out. The IP's figure leaves out the source's noise, which the datasheet gives beside it.
+     - The own row noise on the noise deck (.noise of the continuous-time follower, 10 Hz to 1 GHz), which lists its five largest contributors: 50.0, 41.5 and 61.2 uV rms at tt, ss_cold and ff_hot (the CI run on commit f01b717), and at most 62.7 uV at the crossings (ff_hot_low). Two recorded attempts (design notes, buffer for release).
+   * - R19
+     - At fs_cold codes 63 and 0 spanned -5.80 to +5.46 mV at 0.4 V, 3.64 sigma of a 1.5 mV offset.
+     - Moderate
+     - The unit current raised with gm1 (25.7 nA at tt) through a wider DAC output in the bias cell.
+     - The own row trim_window, at least 6.0 mV on each side of code 32: 8.23, 7.37 and 9.06 mV at tt, ss_cold and ff_hot (the CI run on commit f01b717), and at least 7.16 mV at the crossings (ff_cold).
+   * - R20
+     - The nominal draw's correction is at most about 0.6 mV, so a CTAT share set on it would mostly cancel the systematic term, not the pair's random share.
+     - Moderate
+     - The systematic term first. The load mirror's low-voltage cascode brought the offset before trim at 0.4 V to -0.357 mV at tt.
+     - offset_drift on 20 draws at tt: 3.90 uV/C worst of 20 draws against the stretch limit of 5 uV/C (the CI run on commit f01b717). With the stretch limit met, neither longer fold sinks nor a CTAT share was built, so the 3 mV series source that would set it was not run.

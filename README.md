@@ -23,47 +23,57 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit 88adbb7, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows are the worst of 20 fixed-seed mismatch draws at each corner. CI runs the same way on commits c13f90c and b0b2c34, before the last changes to the model bench and the logic bench's runner, printed the same figures, and the analog rows read the same as in the CI runs on commits fc6040e and 235dedf, before the model, the logic bench and the flow were added.
+The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit f01b717, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. The rows marked own are the project's own, beyond the specification, and they gate like its rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical, scan error (mV) | at most 0.67 | 0.078 | | | schematic, extracted array | met |
-| function_corners, scan error (mV) | at most 0.67 | 0.078 | 0.070 | 0.135 | schematic, extracted array | met |
-| offset_cal, offset after calibration (mV) | at most 0.6 | 0.173 | 0.154 | 0.166 | schematic, extracted array | met |
-| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.74 | 3.35 | 2.55 | schematic, extracted array | reported |
+| function_typical, scan error (mV) | at most 0.67 | 0.091 | | | schematic, extracted array | met |
+| function_corners, scan error (mV) | at most 0.67 | 0.091 | 0.050 | 0.018 | schematic, extracted array | met |
+| offset_cal, offset after calibration (mV) | at most 0.6 | 0.139 | 0.115 | 0.146 | schematic, extracted array | met |
+| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.58 | 2.48 | 2.80 | schematic, extracted array | reported |
 | cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | schematic, extracted array | met |
+| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 3.90 | | | schematic, extracted array | met |
 | leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.76 | 1.36 | 2.38 | extracted array | met |
-| settle, 0.6 V channel change (us) | at most 2 | 0.53 | 0.865 | 0.395 | extracted array | met |
-| xtalk, 10 MHz (dB) | at most -80 | -149.6 | -148.7 | -146.1 | extracted array | met |
-| xtalk_stretch (dB) | stretch, at most -90 | -149.6 | -148.7 | -146.1 | extracted array | met |
-| psrr, 100 kHz (dB) | at least 36 | 54.6 | 51.0 | 56.7 | schematic, extracted array | met |
-| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 71.9 | 76.6 | 67.3 | schematic, extracted array | met |
-| bias_startup (us) | at most 20 | 10.0 | 9.5 | 7.0 | schematic | met |
-| supply_current while scanning (uA) | at most 360 | 106.5 | | | schematic, extracted array | met |
-| model_agreement, settled output, model against transistors (mV) | at most 0.1 | 0.0115 | 0.0264 | 0.0204 | model; schematic, extracted array | met, both sides at codes 31, 34 and 29 |
+| settle, 0.6 V channel change (us) | at most 2 | 1.06 | 1.39 | 0.91 | extracted array | met |
+| xtalk, 10 MHz (dB) | at most -80 | -153.7 | -154.7 | -150.3 | extracted array | met |
+| xtalk_stretch (dB) | stretch, at most -90 | -153.7 | -154.7 | -150.3 | extracted array | met |
+| psrr, 100 kHz (dB) | at least 36 | 46.0 | 45.0 | 46.6 | schematic, extracted array | met |
+| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 65.0 | 69.0 | 60.7 | schematic, extracted array | met |
+| bias_startup (us) | at most 20 | 10.0 | 9.86 | 7.14 | schematic | met |
+| supply_current while scanning (uA) | at most 360 | 193.9 | | | schematic, extracted array | met |
+| model_agreement, settled output, model against transistors (mV) | at most 0.1 | 0.0090 | 0.0108 | 0.0151 | model; schematic, extracted array | met, both sides at codes 31, 31 and 30 |
 | logic_bench, failed checks in Icarus and Verilator | at most 0 | 0 | | | model and RTL | met |
 | logic_reset, unknown outputs after reset in Icarus | at most 0 | 0 | | | model and RTL | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 9.1636, 0.6003 | | | routed logic, the flow's extraction | met |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 9.6549, 0.1595 | | | routed logic, the flow's extraction | met |
 | flow_violations | at most 0 | 0 | | | routed logic | met |
-| follower_range, own row, error at 0.05 and 0.75 V against 0.4 V (uV) | at most 70 | 23.7 | 62.3 | 237.4 | schematic, extracted array | missed at ff_hot, pending |
-| follower_static, own stretch row, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 11.5 | 47.4 | 68.7 | schematic, extracted array | missed at ff_hot |
-| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 8.47 | | | schematic, extracted array | missed, pending |
+| follower_range, own, error at 0.05 and 0.75 V against 0.4 V (uV) | at most 70 | 16.1 | 9.95 | 18.9 | schematic, extracted array | met |
+| follower_static, own stretch, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 11.7 | 7.59 | 15.9 | schematic, extracted array | met |
+| trim_window, own, codes 0 and 63 at 0.4 V, smaller side (mV) | at least 6.0 | 8.23 | 7.37 | 9.06 | schematic, extracted array | met |
+| trim_tracking, own, error at 0.1 and 0.7 V of a 2.9 mV offset trimmed at 0.4 V (uV) | at most 160 | 73.7 | 126.3 | 63.3 | schematic, extracted array | met |
+| noise, own, at out, 10 Hz to 1 GHz, source noiseless (uV rms) | at most 70 | 50.0 | 41.5 | 61.2 | schematic, extracted array | met |
 
 The logic rows and the flow rows have no analog corner, and signoff prints them at tt.
 
-The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen (248 devices and 19 ports), and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
+Two commands do the whole set-up on a fresh machine:
 
-The verdict of the whole circuit is SIGNOFF OPEN. Every row of the specification is met, and only the project's own follower_range row fails. It stands in signoff/pending with the stretch misses and the crossings at which follower_range misses, and CI prints that list. The four planted faults were caught, each at every corner where its row runs:
+    make main     # builds the logic and the array's layout, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
+    .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
+
+`make main` on a fresh clone of commit 0325b38 with an empty HOME ended with status 0 and printed scan.error_mv = 0.0914 at tt. The whole `.ci/run` took 28 min 21 s on 8 cores on commit f01b717.
+
+The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen, and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
+
+The verdict of the whole circuit is SIGNOFF PASS: every row of the specification and every own row is met at the three corners, and signoff/pending is empty. The four planted faults were caught, each at every corner where its row runs:
 
 | Fault | Patch | Caught by | Worst figure |
 |---|---|---|---|
-| miller_quarter | the Miller capacitor at a quarter of its area | phase_margin | 19.3 deg at ff_hot |
-| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -51.5 dB at ff_hot |
-| trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 8.86 mV at ff_hot, the transistors' search runs to a rail |
+| miller_quarter | each of the six Miller capacitor units at a quarter of its area | phase_margin | 14.7 deg at ff_hot |
+| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -56.5 dB at ff_hot |
+| trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
 | decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
 
-At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification is met as well, with the extracted array (doc/crossings.md). The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`.
+At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification and every own row is met as well, with the extracted array (doc/crossings.md). The scan on five fixed-seed mismatch draws at ss_cold and at ff_hot (`make scan-mismatch`) reads at most 0.125 mV. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`, the noise spectrum and the buffer's GBW, slew rate, open-loop gain and CMRR.
 
 ## Control logic layout
 
@@ -120,14 +130,14 @@ The model's equations:
 | follower | out settles to `mx + OFFSET_V + TRIM_STEP_V * (code - 32) + GAIN_ERROR * (mx - 0.4) + BOW_PER_V * (mx - 0.4)^2`, clipped to OUT_FLOOR_V and OUT_CEILING_V, with one pole at BUFFER_POLE_HZ and a slew limit of SLEW_V_PER_US |
 | comparator in calibration | out moves from READ_THRESHOLD_V towards `READ_THRESHOLD_V + OPEN_GAIN * vd` with the time constant `OPEN_GAIN / (2 pi OPEN_UNITY_HZ)`, where `vd = (mx - vref) + CAL_OFFSET_V + CAL_STEP_V * (code - 32)`; eq sets it back to READ_THRESHOLD_V, and cmp is low while out is above READ_THRESHOLD_V |
 
-The defaults are the block figures of the typical corner (tt, 1.8 V, 27 C, nominal devices), from the model bench's run at tt (`signoff sim signoff/bamchanmux.toml model --corner tt --samples 0` on commit 860881d, blocks as schematics with the extracted array). The model bench sets every parameter from block runs at its corner, except TIME_STEP_NS, the range limits and LEAK_DOUBLING_C, whose 12 C comes from the datasheet's leakage sweeps between 85 and 105 C. A chip simulation at another corner can take the parameters from that bench's record of the corner (model_parameters.txt in its run folder).
+The defaults are the block figures of the typical corner (tt, 1.8 V, 27 C, nominal devices), from the model bench's run at tt (`signoff sim signoff/bamchanmux.toml model --corner tt --samples 0` on commit 0325b38, blocks as schematics with the extracted array; the CI run on commit f01b717 printed the same parameters). The model bench sets every parameter from block runs at its corner, except TIME_STEP_NS, the range limits and LEAK_DOUBLING_C, whose 12 C comes from the datasheet's leakage sweeps between 85 and 105 C. A chip simulation at another corner can take the parameters from that bench's record of the corner (model_parameters.txt, and model_parameters.svh as a parameter list, in its run folder).
 
 The model leaves out the following, and a chip simulation that depends on one of them needs the transistors:
-- Mismatch. The defaults are nominal devices, with a systematic offset of -0.147 mV before trim at tt. A sample of the chip can be modelled by moving OFFSET_V and CAL_OFFSET_V together.
-- Offset drift. TEMPERATURE_C moves only the leakage, while the transistors' trimmed offset drifts by up to 8.5 uV/C (offset_drift, 20 draws at tt).
-- Supply rejection, noise, the bias start-up and the first 16 cycles after reset. vdd only clips the comparator and raises a warning outside 1.62 to 1.98 V.
-- mx while no channel conducts. The model holds it, while the extracted array takes 28 to 36 mV of charge injection from the switch that opens and then droops (about 0.3 mV/ns at tt). The ADC must not convert with en low.
-- The second pole of the buffer and any ringing. The phase margin is at least 67 deg.
+- Mismatch. The defaults are nominal devices, with a systematic offset of -0.357 mV before trim at tt. A sample of the chip can be modelled by moving OFFSET_V and CAL_OFFSET_V together.
+- Offset drift. TEMPERATURE_C moves only the leakage, while the transistors' trimmed offset drifts by up to 3.9 uV/C (offset_drift, 20 draws at tt).
+- Supply rejection, noise (50 uV rms at out at tt, datasheet), the bias start-up and the first 16 cycles after reset. vdd only clips the comparator and raises a warning outside 1.62 to 1.98 V.
+- mx while no channel conducts. The model holds it, while the extracted array takes 12.5 to 19.9 mV of charge injection from the switch that opens (model bench at ss_cold and ff_hot, CI) and then droops, by about 0.3 mV/ns at tt as measured before the buffer's rework (not measured since). The ADC must not convert with en low.
+- The second pole of the buffer and any ringing. The phase margin is at least 60.7 deg at the CI corners and 60.2 deg at the crossings.
 - Errors outside 0.1 to 0.7 V. The static error is a parabola through the figures at 0.1, 0.4 and 0.7 V, and the model counts and warns once each time the selected input leaves that range (range_warnings).
 - One source resistance serves every input.
 
@@ -177,7 +187,7 @@ reset_tb drives rst_n low 1 ns in from an initial block, releases it after three
 
 The command took 29 s of wall time on one core: 19 s for the Verilator build, 8.6 s for logic_tb in Icarus, 0.2 s for the Verilator run and 0.6 s for reset_tb. CI runs it once more for the logic fault.
 
-The planted logic fault (tests/faults/decision_inverted.patch) clears the bit on trial where it should keep it. On a copy of commit 03b4ba8 with the patch applied, the same command printed failures = 1924 (962 in each simulator) and x_outputs = 0, and every calibration that prints its code ended at 0 or 63, on the wrong side of its expected code. This was checked with `signoff sim` on the patched copy. signoff's own fault check has not been run on it yet.
+The planted logic fault (tests/faults/decision_inverted.patch) clears the bit on trial where it should keep it. On a copy of commit 03b4ba8 with the patch applied, the same command printed failures = 1924 (962 in each simulator) and x_outputs = 0, and every calibration that prints its code ended at 0 or 63, on the wrong side of its expected code. This was checked with `signoff sim` on the patched copy. In the CI run on commit f01b717, signoff's own fault check applied the patch and logic_bench failed with 1924 failed checks.
 
 Verilator lints the bench, the model and the RTL clean with -Wall, with one waiver. The case module, logic_case, shares the file of logic_tb, so DECLFILENAME is switched off around it.
 
@@ -198,12 +208,7 @@ Verilator lints the bench, the model and the RTL clean with -Wall, with one waiv
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
-Two commands do the whole set-up on a fresh machine:
-
-    make main     # builds the logic, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
-    .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
-
-`make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 18 min 56 s on 8 cores in CI on commit 88adbb7, 19 min 40 s on c13f90c and 22 min 34 s on b0b2c34.
+The two commands of the set-up are given under Results. `make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 28 min 21 s on 8 cores in CI on commit f01b717 (design notes, run times).
 
 Other targets:
 
@@ -214,7 +219,8 @@ Other targets:
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures |
 | `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures |
 | `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
-| `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), and the model's output error over the input range, on 3 cores in 16 min 26 s (commit 4f28f2f), types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
+| `make scan-mismatch` | runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot into build/scan-mismatch, outside CI, on 4 cores in 14 min |
+| `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), the model's output error over the input range, the buffer's noise with and without the source's, and its GBW, slew rate, open-loop gain and CMRR, on 3 cores in 24 min (commit 43ff3af), types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
 
 ## Layout
 

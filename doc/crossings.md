@@ -18,7 +18,7 @@ Note that in this kit's parameter files the section named sf has the faster NMOS
 
 ## Run
 
-`make crossings CROSSING_CORES=7` ran on commit 8c1c895 on 2026-12-25 and took 16 min on 7 cores. It runs `signoff sim crossings/bamchanmux.toml` with the benches scan, stability, psrr, startup, leak, settle, xtalk and follower at the nine crossings, then cal alone with two fixed-seed mismatch draws at each (`--samples 2`). The array tarray is its Magic extraction (capacitance only) and the other blocks are their schematics, with kit device models and junction areas. signoff calls such a mix "the schematic" in its status, because four of the five blocks are schematics. The leak row sets 105 C and both supplies at every crossing, as in CI, so a cold crossing runs as its process and passives at 105 C.
+`make crossings CROSSING_CORES=5` ran on commit 43ff3af on 2026-12-25 and took 19 min on 5 cores, the build of the logic and the layout included, with the datasheet's sweeps on the other three. It runs `signoff sim crossings/bamchanmux.toml` with the benches scan, stability, psrr, startup, leak, settle, xtalk, follower and noise at the nine crossings, then cal alone with two fixed-seed mismatch draws at each (`--samples 2`). The array tarray is its Magic extraction (capacitance only) and the other blocks are their schematics, with kit device models and junction areas. signoff calls such a mix "the schematic" in its status, because four of the five blocks are schematics. The leak row sets 105 C and both supplies at every crossing, as in CI, so a cold crossing runs as its process and passives at 105 C. Both commands of the target ended with status 0.
 
 ## Figures
 
@@ -26,40 +26,32 @@ The tables were typed out by tools/crossings_table.py from signoff's spec/values
 
 | Row | Unit | Limit | ss_hot | ff_hot_low | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_passlow | ff_hot_passhigh | Signoff's status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| leak_shift | uV | at most 70 | 1.355 / 1.355 | 2.373 / 2.375 | 2.373 / 2.375 | 2.941 / 2.94 | 2.941 / 2.94 | 1.171 / 1.171 | 1.171 / 1.171 | 1.355 / 1.355 | 2.373 / 2.375 | met on the schematic |
-| settle | us | at most 2 | 0.755 | 0.425 | 0.445 | 0.975 | 0.42 | 0.44 | 0.815 | 0.455 | 0.71 | met on the schematic |
-| xtalk | dB | at most -80 | -145.1 | -142.9 | -150 | -154.5 | -146 | -141.1 | -145.3 | -142.1 | -153.3 | met on the schematic |
-| psrr | dB | at least 36 | 51.58 | 52.78 | 57.42 | 49.16 | 56.35 | 54.43 | 52.39 | 51.76 | 54.49 | met on the schematic |
-| phase_margin | deg | at least 55 | 76.13 | 70.4 | 66.9 | 75.74 | 67.98 | 71.83 | 75.65 | 72.29 | 73.02 | met on the schematic |
-| bias_startup | us | at most 20 | 8.86 | 8.76 | 10 | 9.62 | 7.18 | 9.24 | 8.6 | 9.74 | 10.02 | met on the schematic |
-| supply_current | uA | at most 360 | 99.56 | 134.1 | 119.2 | 73.26 | 146.3 | 111.4 | 102.4 | 109.9 | 107.2 | met on the schematic |
-| function_typical | mV | at most 0.67 | 0.1689 | 0.1905 | 0.01156 | 0.06561 | 0.08813 | 0.08473 | 0.1492 | 0.05053 | 0.1101 | met on the schematic |
-| function_corners | mV | at most 0.67 | 0.1689 | 0.1905 | 0.01156 | 0.06561 | 0.08813 | 0.08473 | 0.1492 | 0.05053 | 0.1101 | met on the schematic |
-| xtalk_stretch | dB | at most -90 (stretch) | -145.1 | -142.9 | -150 | -154.5 | -146 | -141.1 | -145.3 | -142.1 | -153.3 | met on the schematic (stretch) |
-| follower_range | uV | at most 70 | 36.13 | 127.5 | 23.41 | 91.88 | 64.9 | 32.71 | 230.9 | 80.8 | 274.9 | missed on the schematic |
-| follower_static | uV | at most 50 (stretch) | 11.66 | 34.59 | 15.57 | 66.47 | 35.85 | 26.86 | 51.99 | 58 | 69.86 | missed on the schematic (stretch) |
+| leak_shift | uV | at most 70 | 1.355 / 1.355 | 2.373 / 2.375 | 2.373 / 2.375 | 2.941 / 2.941 | 2.941 / 2.941 | 1.171 / 1.171 | 1.171 / 1.171 | 1.355 / 1.355 | 2.373 / 2.375 | met on the schematic |
+| settle | us | at most 2 | 1.29 | 0.955 | 0.87 | 1.495 | 0.885 | 0.865 | 1.32 | 0.87 | 1.34 | met on the schematic |
+| xtalk | dB | at most -80 | -152.7 | -148.6 | -152.6 | -159.1 | -149.6 | -146.4 | -153.2 | -146.7 | -158.8 | met on the schematic |
+| psrr | dB | at least 36 | 44.63 | 45.4 | 46.77 | 45.04 | 46.15 | 45.61 | 45.25 | 45.07 | 46.52 | met on the schematic |
+| phase_margin | deg | at least 55 | 65.15 | 60.2 | 63.55 | 68.19 | 60.3 | 63.64 | 64.94 | 64.15 | 65.21 | met on the schematic |
+| bias_startup | us | at most 20 | 9.06 | 8.88 | 10 | 10 | 7.38 | 9.34 | 8.74 | 9.9 | 10.02 | met on the schematic |
+| supply_current | uA | at most 360 | 182.2 | 243.5 | 214.9 | 134.1 | 264.1 | 200.9 | 187.5 | 196.9 | 195.1 | met on the schematic |
+| function_typical | mV | at most 0.67 | 0.06059 | 0.1138 | 0.1302 | 0.0454 | 0.1214 | 0.002441 | 0.03679 | 0.06637 | 0.06064 | met on the schematic |
+| function_corners | mV | at most 0.67 | 0.06059 | 0.1138 | 0.1302 | 0.0454 | 0.1214 | 0.002441 | 0.03679 | 0.06637 | 0.06064 | met on the schematic |
+| xtalk_stretch | dB | at most -90 (stretch) | -152.7 | -148.6 | -152.6 | -159.1 | -149.6 | -146.4 | -153.2 | -146.7 | -158.8 | met on the schematic (stretch) |
+| follower_range | uV | at most 70 | 18.08 | 19.28 | 17.98 | 11.24 | 27.18 | 12.44 | 42.6 | 9.682 | 21.13 | met on the schematic |
+| follower_static | uV | at most 50 (stretch) | 12.41 | 15.66 | 15.09 | 8.718 | 14.74 | 10.2 | 18.69 | 6.837 | 17.76 | met on the schematic (stretch) |
+| trim_window | mV | at least 6 | 9.034 | 9.327 | 7.155 | 7.59 | 9.197 | 7.237 | 8.777 | 7.524 | 8.7 | met on the schematic |
+| trim_tracking | uV | at most 160 | 74.17 | 71.62 | 99.46 | 136.8 | 61.15 | 119.1 | 69.39 | 141.4 | 61.67 | met on the schematic |
+| noise | uV | at most 70 | 55.18 | 62.73 | 45.48 | 41.41 | 61.21 | 47.13 | 54.97 | 47.17 | 53.22 | met on the schematic |
 
 | Row | Unit | Limit | ss_hot | ff_hot_low | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_passlow | ff_hot_passhigh | Signoff's status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset_cal | mV | at most 0.6 | 0.07881 / 0.1258 | 0.08369 / 0.1692 | 0.111 / 0.02588 | 0.07523 / 0.136 | 0.1144 / 0.02085 | 0.0423 / 0.1095 | 0.06579 / 0.01736 | 0.0285 / 0.01147 | 0.03878 / 0.0967 | met on the schematic |
-| offset_untrimmed | mV | none (stretch) | 1.585 / 1.965 | 1.423 / 1.75 | 1.518 / 2.087 | 2.333 / 2.074 | 0.9264 / 2.217 | 2.02 / 1.654 | 1.498 / 1.946 | 2.179 / 1.701 | 0.8044 / 2.534 | measured on the schematic (stretch) |
+| offset_cal | mV | at most 0.6 | 0.01628 / 0.03769 | 0.1265 / 0.005675 | 0.01305 / 0.07431 | 0.04563 / 0.03255 | 0.09247 / 0.04076 | 0.08448 / 0.03554 | 0.09396 / 0.1118 | 0.06814 / 0.003021 | 0.04068 / 0.03358 | met on the schematic |
+| offset_untrimmed | mV | none (stretch) | 0.2374 / 0.9074 | 0.4086 / 1.141 | 0.2318 / 1.023 | 0.07749 / 0.9094 | 0.3657 / 1.156 | 0.15 / 0.8687 | 0.4333 / 1.06 | 0.07307 / 0.942 | 0.4124 / 1.045 | measured on the schematic (stretch) |
 | cal_time | us | at most 100 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | met on the schematic |
 
-An earlier run on commit 3032c17 had tarray as its schematic with estimated wire loads and a 0.03 fF allowance from each input to mx. It met the same rows, with crosstalk of -95.5 to -108.2 dB and settling 5 ns shorter at every crossing (one step of the deck's time grid). Every other figure was within 0.1 % of the tables above.
+The earlier run on commit 8c1c895, before the buffer was reworked for release, met the same rows of the specification. In this run the buffer's larger output node and its filtered bias lines lengthen settling (at most 1.495 us at sf_cold, against 0.975 us then), lower the supply rejection (at least 44.6 dB, against 49.2 dB) and the phase margin (at least 60.2 degrees, against 66.9), and raise the supply current (at most 264.1 uA, against 146.3 uA). Each stays within its limit.
 
 ## Misses
 
-Every row of the specification is met at every crossing. The misses are our own row follower_range, on the buffer's static error at 0.05 and 0.75 V against 0.4 V, at five crossings, and the stretch row follower_static (0.1 and 0.7 V) at four. Both also miss at the CI corner ff_hot. The causes are in the design notes (section Crossings, follower sweep and gmin) and come from the buffer's first stage.
+None. Every row of the specification and every row of the project's own is met at every crossing, and so are the stretch rows follower_static and xtalk_stretch. The rows nearest their limits are the phase margin at ff_hot_low and sf_hot (60.2 and 60.3 degrees against 55), trim_tracking at ss_cold_passlow and sf_cold (141.4 and 136.8 uV against 160), and the noise at ff_hot_low and sf_hot (62.7 and 61.2 uV against 70). The noise row leaves the source's noise out, as in CI.
 
-- At 105 C and 0.05 V the input pair leaves saturation (ff_hot_low, fs_hot and ff_hot_passhigh). At fs_hot the fast lvt pair has only 0.05 V across it, and the error is largest at ff_hot_passhigh (274.9 uV).
-- At -40 C, 1.62 V and 0.75 V the tail source is squeezed (sf_cold and ss_cold_passlow).
-
-No mend is local and clear, because each would move the stability, the trim step and the calibration, so the misses stand in the pending list with their figures. The scan, which calibrates and then reads eight levels from 0.1 to 0.7 V, stays at or below 0.19 mV at every crossing, against the specification's 0.67 mV.
-
-No crossing was made a CI corner, because no row of the specification misses at any of them.
-
-## Other observations
-
-- With `--samples 2`, signoff also runs every other bench of the same command with two mismatch draws and prints them without judging them. In the run on commit 3032c17 those draws took 32 of its 58 minutes on 4 cores, so cal now runs in a command of its own. In them the follower's error at the range ends reached 124 to 224 uV at the cold crossings and 130 to 1015 uV at the hot ones (worst at fs_hot). The follower deck holds trim code 32 and does not calibrate.
-- Those extra leak runs were made at the crossing's own temperature, not at the row's 105 C, and at sf_cold and ss_cold_passlow (-40 C) they lost the operating point at gmin 1e-15, which the deck's check caught. The leak row itself runs at 105 C only.
-- The scan at ff_cold printed 0.0116 mV and one cal draw at ss_cold_passlow 0.0115 mV. Both sit in the band that signoff reads as a missing unit prefix, and both were judged as printed because the scan and cal benches declare their mV figures in as_printed.
+No crossing was made a CI corner, because no row misses at any of them.

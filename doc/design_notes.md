@@ -47,7 +47,8 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - With the model bench, the logic bench, the flow and their two faults, `.ci/run` on a clean clone of commit b0b2c34 with an empty HOME took 22 min 34 s on 8 cores on 2026-12-25. The whole circuit's spec check took 15 min 8 s and its four fault reruns 7 min 19 s. The model bench took 296, 272 and 178 s at tt, ss_cold and ff_hot, the logic bench 36 s and the flow bench 92 s. The fault that crosses the trim outputs reruns the model bench at all three corners, and it is most of the faults' time.
 - A second run the same way on commit c13f90c took 19 min 40 s (spec check 13 min 37 s, faults 5 min 56 s) and printed the same figures.
 - A third run on commit 88adbb7, after the model bench checks every block operating point and drops its repeated 0.4 V point, took 18 min 56 s (spec check 12 min 49 s, faults 6 min) and printed the same figures.
-- `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
+- With the buffer for release (the noise bench, the follower deck at three trim codes and the larger buffer), `.ci/run` on a clean clone of commit f01b717 with an empty HOME took 28 min 21 s on 8 cores on 2026-12-25. The whole circuit's spec check took 20 min 54 s and its four fault reruns 7 min 19 s, of which the crossed trim outputs took 438 s. The run is within the 30 minutes with 1 min 39 s to spare, so a further CI bench or corner needs time taken from elsewhere first.
+- `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. `make crossings CROSSING_CORES=5` took 19 min on 5 cores on commit 43ff3af, with the noise bench. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
 ## Switch array layout
 
@@ -92,6 +93,23 @@ The budget of the plan is at most 0.03 fF from each aggressor input to mx, the s
   - At -40 C, 1.62 V and the top of the range the tail source is squeezed. At sf_cold and 0.75 V it has 0.23 V across it, its gm/gds falls from 66 at 0.4 V to 20, and the tail current drops by 9 %. With o1 0.30 V from the mirror node, the change of fold currents shows as +92 uV.
   - Both causes come from the 0.3 V between o1 and the mirror node at the hot and cold corners, which sets a systematic first-stage imbalance, together with the pair or the tail leaving saturation. A mend needs the mirror node to track o1 over process and temperature, or more room for the pair at the fold, and each touches stability, the trim step and the calibration, so none is chosen yet. The row is listed as pending with its figure, and no limit was changed.
 
+## Buffer for release
+
+The buffer was reworked for its follower range, its trim, its noise and its drift before it is drawn. Unless a line says otherwise, the figures come from `signoff sim` of the named deck at tt, ff_hot and ss_cold on 2026-12-25, with the blocks as schematics and the extracted array, on the tree of the commit that brought the noise row.
+
+- **Follower range, first attempt.** On a copy, the pair's n-well went from the common source to vdd and the cascode bias diode to a tenth of the cascode's density (W=0.8). follower_range read 15.8, 26.2 and 20.4 uV at tt, ff_hot and ss_cold and at most 38.7 uV at the crossings, with phase margins of 72.8 and 79.8 degrees at ff_hot and ss_cold. The body effect lifts the common source most at the bottom of the range, which gives the pair the room above the folds that it lacked at 105 C. The final buffer keeps the well on vdd, and the cascode bias diode is at a fifth of the density over the sinks' degeneration (below).
+- **Tail current lost at the top of the range (R17).** The trim's effect at 0.7 V was up to 9.9 % larger than at 0.4 V at sf_cold, because the tail source ran out of headroom near the top of the range and lost current. The PMOS current sources are now long, low-density lvt devices (W=64, L=4 for each 5 uA, the tail W=256, L=4) on one filtered gate line, so the tail keeps its overdrive small at ss_cold and 1.62 V. The follower deck now also runs codes 0 and 63 at 0.1, 0.4 and 0.7 V. The error left at the range ends by a 2.9 mV pair offset trimmed at 0.4 V (trim_tracking) is 73.7, 63.3 and 126.3 uV, against 0.16 mV.
+- **Trim window (R19).** The unit current rose from 9.25 to 25.7 nA at tt, because gm1 grew with the noise work (below), and the bias cell's DAC output (xod) went from W=1.88 to W=4.5 at L=16, 0.82 uA at tt. Codes 0 and 63 then span +8.23 to -8.67 mV at tt, +9.06 to -9.98 mV at ff_hot and +7.37 to -7.51 mV at ss_cold, so trim_window reads 8.23, 9.06 and 7.37 mV against 6.0 mV. With a narrower xod the window at ff_cold was 6.12 mV (`make crossings` on a scratch tree), too close to the limit, and xod was widened to its present size.
+- **Noise, first attempt: the bias lines (R18).** The buffer with the follower mend gave 168 uV rms at tt on the noise deck (source noiseless), and the bias lines were the largest share. Each bias line now has a kit filter: 300 kohm of res_high_po into the mirror gates for the PMOS line, 300 kohm and four 0.8 pF NMOS capacitors for the sinks, and an own filtered line for the output source. That brought tt to 130 uV, where the fold sinks, xdrive and the Cc switches led.
+- **Noise, second attempt: gm of the sinks, the pair and the output node.** The fold sinks carry 6 kohm of res_high_po degeneration (about 0.09 V at 15 uA), so the resistor and not the device sets their noise and matching. The pair went to W=400, L=1.25 (500 um2, weak inversion) for more gm1. The Cc switches went to W/L 64, SF's NMOS to W/L 16, and Cc to six 1.8 pF MIM units. The block adds 10.8 pF at out (six units), because the output stage's noise is about gamma kT over its load, and xdrive is the largest single contributor. The row reads 50.0, 61.2 and 41.5 uV rms at tt, ff_hot and ss_cold against 70 uV. The five largest contributors at tt are xdrive (24.2 uV), the two halves of the pair (14.5 uV each), the output source (12.6 uV) and one sink's degeneration resistor (12.5 uV) (post.log of the noise run). The loop crosses at 1.9 to 3.0 MHz over the corners with 60.7 to 69.0 degrees of margin, settling takes 1.06, 0.91 and 1.39 us, and the supply current while scanning is 193.9 uA at tt. The third attempt that the plan allows was not needed for noise.
+- **Model and transistors one code apart.** With the noise work done and the plain load mirror, model_agreement missed at tt: the model ended at code 29 and the transistors at 30, and model.error_mv read 0.284 mV. The comparator's offset in calibration at the nominal draw fell 1.6 uV from a code boundary (CAL_OFFSET_V of -0.538 mV against a step of -0.268 mV), so the two searches could decide the last bit either way. The cause was a systematic offset of the first stage from the drain voltages of the load mirror (o1 and the mirror node 0.4 to 0.8 V apart). A low-voltage PMOS cascode on the load mirror (W=8, L=1, its gate from a diode at a tenth of the density over a replica of the load degeneration) holds both drains alike. The offset before trim at 0.4 V fell to -0.357 mV at tt, CAL_OFFSET_V to -0.227 mV, and both sides end at code 31 at tt with model.error_mv at 0.009 mV. The ff_hot run had agreed before (28 on both sides).
+- **Comments that no longer held.** Three comments of the old opamp file were wrong after the mend: the folds "just above the sinks' saturation" (3 mV of margin), "0.1 V of headroom", and the well "on the common source". The file was rewritten with the new sizes, and its comments give the reasons that now hold.
+- **Slew rate and GBW against R6.** R6 planned 4 MHz of GBW at ss_cold and 1.2 V/us of slew. The datasheet's buffer deck gives GBW (loop crossing into 2 pF) of 2.37 MHz at tt and a slew rate of 1.12 V/us at tt. Neither is a row, and the settle row is met with 0.6 us of margin at ss_cold.
+- **Scan on mismatch draws.** `make scan-mismatch` runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot. On commit 43ff3af (2026-12-25, 14 min on 4 cores) the worst of the ten is 0.1245 mV at ff_hot and 0.1234 mV at ss_cold, against 0.67 mV, and the nominal draws read 0.0179 and 0.0497 mV. The supply current while scanning reads 140.0 to 146.8 uA at ss_cold and 263.6 to 271.2 uA at ff_hot over the draws.
+- **Planted fault after the new Cc.** Cc is now six MIM units, so the planted fault (tests/faults/miller_quarter.patch) draws each of the six at a quarter of its area (15 by 15 um). On a patched copy the stability deck gave 22.8 degrees at tt (`signoff sim`, 2026-12-25), against 55 degrees, and in the CI run on commit f01b717 signoff's fault check read 14.7 to 29.1 degrees over the three corners.
+- **Model bench switching window at ss_cold.** With the larger output node the buffer slews more slowly, and the model bench's switching run at ss_cold failed: out passed its low mark 553 ns after channel 1 closed and had not reached its high mark when the 700 ns window ended (it does at 1055 ns). The window is now 2500 ns, and the run reads a slew of 0.60, 0.76 and 1.03 V/us at ss_cold, tt and ff_hot (`signoff sim` of the model bench at the three corners, 2026-12-25).
+- **Drift (R20).** The plan's order starts with the systematic term. With the load cascode that term is smaller at every corner, and the drift row reads 3.90 uV/C worst of 20 draws at tt (the CI run on commit f01b717, 0.40 uV/C at best), within the stretch limit of 5 uV/C, so neither longer fold sinks nor a CTAT share in the unit current was built. tools/drift.py now drives vref through 1 kohm and 10 pF as the other decks do, and it carries the check RC and stops with a named point when an operating point fails.
+
 ## OpenROAD flow on the control logic
 
 The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow's own extraction).
@@ -108,6 +126,8 @@ The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow
 - **Six digits from echo.** `echo $&vout` prints six significant digits, 1 uV on a 0.7 V output, which is coarser than the shifts at low source resistance. The deck now forms the shift against the stiff source's plot and echoes that.
 - **Operating point lost at 10 Gohm.** At ss, 105 C and 1.62 V, with the selected channel at 0.1 V, the leakage pulls the input 1.2 V away through 10 Gohm, and that operating point failed (check RC at 0). The figure needs only the first crossing of 73 uV, so each end now stops after the first step whose shift passes 10 mV. The crossing is found before that, because near 73 uV the shift is linear in the source resistance and a decade step raises it about ten times. The same run then ends at 100 Mohm with every point valid.
 - **Extracted array below -30 C.** The DC temperature sweep of the switch comparison loses the operating point of the extracted array at -35 and -40 C at gmin 1e-15 S, while the single-switch array alone converges down to -40 C (hand runs of a copy of the tt run deck). itl1 and itl2 of 1000 or 5000 reach -35 C at best and never -40 C, and rshunt fails from -30 C at 1e15 ohm and from -35 C at 1e16 ohm. The sweep now runs from 125 C down, each point starting from the last, and stops at -30 C. The datasheet's source resistance runs start at 25 C and are not affected.
+- **A row judging the datasheet's noise sweep.** The datasheet runs the noise deck with and without the source's noise. Run as the bench that the noise row reads, the run with the source's noise at ff_hot (70.27 uV) failed that row, and `signoff sim` ended with status 1, which stopped `make datasheet` (first run on commit 0325b38 with the Makefile of 43ff3af, 2026-12-25). The row leaves the source's noise out by design, so the datasheet now runs the same deck under a bench name that no row reads (noise_curve).
+- **Run folders named with a float.** signoff names a run folder after its --at setting as a float (tt_sourcenoise_1.0), and the noise reader expected tt_sourcenoise_1, so the second `make datasheet` (commit 43ff3af) stopped after all its runs. The reader takes both forms and has tests, and the tables and plots were then drawn from the same runs with `tools/datasheet.py --draw` (commit f01b717).
 
 ## Model bench
 
