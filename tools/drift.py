@@ -20,6 +20,15 @@ CHECK_NAMES = tuple(f"valid_{name}" for name in DECISION_NAMES + OFFSET_NAMES)
 RESULT_NAMES = DECISION_NAMES + OFFSET_NAMES + CHECK_NAMES
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# 1 V through 1 Mohm into 1 F reads 1 V only in a true DC solution, not in the
+# transient operating point that ngspice falls back to when every method fails.
+CHECK_RC = (
+    "* operating point check",
+    "vcheck check_source 0 1",
+    "rcheck check_source check 1meg",
+    "ccheck check 0 1",
+)
+
 
 def offset_drift_uv_per_c(offsets):
     """Worse of the two slopes from the reference temperature, in uV/C."""
@@ -38,9 +47,9 @@ def trim_code(values):
     return code
 
 
-def failed_points(values):
+def failed_points(values, names=DECISION_NAMES + OFFSET_NAMES):
     """Points whose check RC did not read 1 V, so a transient fallback stood in for the op."""
-    return [name[len("valid_"):] for name in CHECK_NAMES if values[name] < 0.5]
+    return [name for name in names if values[f"valid_{name}"] < 0.5]
 
 
 def parse_results(text, names=RESULT_NAMES):
@@ -110,10 +119,7 @@ def deck(header, netlist, top, cells):
         f"+ {trims} cmp bamchanmux_core",
         "cload out 0 2p",
         "",
-        "* operating point check",
-        "vcheck check_source 0 1",
-        "rcheck check_source check 1meg",
-        "ccheck check 0 1",
+        *CHECK_RC,
         "",
         ".control",
         "set num_threads=1",

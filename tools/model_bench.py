@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drift import STANDARD_CELLS, parse_results, standard_cells  # noqa: E402
+from drift import CHECK_RC, STANDARD_CELLS, failed_points, parse_results, standard_cells  # noqa: E402
 
 CHANNELS = 8
 TRIM_BITS = 6
@@ -116,10 +116,7 @@ def block_netlist(switching=False):
         "cwout out 0 20f",
         "cwinn inn 0 10f",
         "",
-        "* operating point check",
-        "vcheck check_source 0 1",
-        "rcheck check_source check 1meg",
-        "ccheck check 0 1",
+        *CHECK_RC,
     ]
     return lines
 
@@ -452,10 +449,7 @@ def settled_deck(header, netlist, cells, top, code):
         f"+ {trims} cmp bamchanmux_core",
         "cload out 0 2p",
         "",
-        "* operating point check",
-        "vcheck check_source 0 1",
-        "rcheck check_source check 1meg",
-        "ccheck check 0 1",
+        *CHECK_RC,
         "",
         "* At the kit's default gmin the leakage at 105 C reads about 10 % low,",
         "* a few tenths of a microvolt on 10 kohm, and the cold corner converges.",
@@ -484,7 +478,7 @@ OUTPUT_NAMES = tuple(output_name(channel, level) for level in LEVELS for channel
 
 def require_valid(values, names):
     """Fail on any point whose check RC shows a transient operating point."""
-    invalid = [name for name in names if values[f"valid_{name}"] < 0.5]
+    invalid = failed_points(values, names)
     if invalid:
         raise ValueError("operating point not found: " + ", ".join(invalid))
 
