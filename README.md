@@ -60,7 +60,7 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic and the array's layout, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make main` on a fresh clone of commit a09b993 with an empty HOME ended with status 0 after 194 s and printed scan.error_mv = 0.0914 at tt. The whole `.ci/run` took 28 min 21 s on 8 cores on commit f01b717.
+`make main` on a fresh clone of commit f5b7691 with an empty HOME ended with status 0 after 143 s and printed scan.error_mv = 0.0914 at tt. The whole `.ci/run` took 28 min 21 s on 8 cores on commit f01b717, and 27 min 56 s on a clean clone of commit f5b7691 on 2026-12-25, where it ended in SIGNOFF PASS for both and printed the same worst figures and the same four fault figures as the table gives.
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen, and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
 
@@ -208,7 +208,7 @@ Verilator lints the bench, the model and the RTL clean with -Wall, with one waiv
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
-The two commands of the set-up are given under Results. `make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 28 min 21 s on 8 cores in CI on commit f01b717 (design notes, run times).
+The two commands of the set-up are given under Results. `make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 28 min 21 s on 8 cores in CI on commit f01b717 and 27 min 56 s on commit f5b7691 (design notes, run times).
 
 Other targets:
 

@@ -47,7 +47,7 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - With the model bench, the logic bench, the flow and their two faults, `.ci/run` on a clean clone of commit b0b2c34 with an empty HOME took 22 min 34 s on 8 cores on 2026-12-25. The whole circuit's spec check took 15 min 8 s and its four fault reruns 7 min 19 s. The model bench took 296, 272 and 178 s at tt, ss_cold and ff_hot, the logic bench 36 s and the flow bench 92 s. The fault that crosses the trim outputs reruns the model bench at all three corners, and it is most of the faults' time.
 - A second run the same way on commit c13f90c took 19 min 40 s (spec check 13 min 37 s, faults 5 min 56 s) and printed the same figures.
 - A third run on commit 88adbb7, after the model bench checks every block operating point and drops its repeated 0.4 V point, took 18 min 56 s (spec check 12 min 49 s, faults 6 min) and printed the same figures.
-- With the buffer for release (the noise bench, the follower deck at three trim codes and the larger buffer), `.ci/run` on a clean clone of commit f01b717 with an empty HOME took 28 min 21 s on 8 cores on 2026-12-25. The whole circuit's spec check took 20 min 54 s and its four fault reruns 7 min 19 s, of which the crossed trim outputs took 438 s. The run is within the 30 minutes with 1 min 39 s to spare, so a further CI bench or corner needs time taken from elsewhere first.
+- With the buffer for release (the noise bench, the follower deck at three trim codes and the larger buffer), `.ci/run` on a clean clone of commit f01b717 with an empty HOME took 28 min 21 s on 8 cores on 2026-12-25. The whole circuit's spec check took 20 min 54 s and its four fault reruns 7 min 19 s, of which the crossed trim outputs took 438 s. The run is within the 30 minutes with 1 min 39 s to spare, so a further CI bench or corner needs time taken from elsewhere first. On a clean clone of commit f5b7691 (the model bench sharing the drift bench's check RC) `.ci/run` took 27 min 56 s: the whole circuit's spec check 17 min 57 s and its fault reruns 9 min 53 s, with the same worst figures; the split differs from the run on commit f01b717 (spec 1254 s, faults 439 s), and the cause of that was not looked into; the total differs by 25 s.
 - `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. `make crossings CROSSING_CORES=5` took 19 min on 5 cores on commit 43ff3af, with the noise bench. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
 ## Switch array layout
