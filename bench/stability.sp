@@ -29,7 +29,7 @@ rin7 other_source in7 10k
 * CORE, NORMAL OPERATION, TRIM CODE 32
 xarray vdd vss mx in0 in1 in2 in3 in4 in5 in6 in7 vss vss vss vss vss vdd vss vss tarray
 xbias vdd vss ibop ibdac bias
-xbuffer vdd vss mx inn out fp fn ibop vss vss vref opamp
+xbuffer vdd vss mx inn out fp fn ibop vss vss vref vss opamp
 xtrim vdd vss ibdac fp fn vss vss vss vss vss vdd vss trimdac
 xswitch vdd vss mx inn_sf out vref vss vss calsw
 xcmp out vss vss vss vdd vdd cmp sky130_fd_sc_hd__nand2_1

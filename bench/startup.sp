@@ -15,7 +15,7 @@ vsense ibop_load ibop 0
 vvref vref_source 0 0.4
 rvref vref_source vref 1k
 cvref vref 0 10p
-xbuffer vdd vss vref out out fp fn ibop_load vss vss vref opamp
+xbuffer vdd vss vref out out fp fn ibop_load vss vss vref vss opamp
 xtrim vdd vss ibdac fp fn vss vss vss vss vss vdd vss trimdac
 cload out 0 2p
 

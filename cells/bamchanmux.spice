@@ -29,7 +29,7 @@ xbt5 d_t5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_1
 * analog blocks
 xarray vdd vss mx in0 in1 in2 in3 in4 in5 in6 in7 on0 on1 on2 on3 on4 on5 on6 on7 tarray
 xbias vdd vss ibop ibdac bias
-xbuffer vdd vss mx inn out fp fn ibop cal eq vref opamp
+xbuffer vdd vss mx inn out fp fn ibop cal eq vref vss opamp
 xtrim vdd vss ibdac fp fn t0 t1 t2 t3 t4 t5 cal trimdac
 xswitch vdd vss mx inn out vref sp cal calsw
 

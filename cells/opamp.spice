@@ -1,6 +1,6 @@
 * Two-stage Miller buffer amplifier, folded lvt PMOS input, trim at the fold
 
-.subckt opamp vdd vss inp inn out fp fn ibias cal eq vref
+.subckt opamp vdd vss inp inn out fp fn ibias cal eq vref bypass
 
 * BIAS DISTRIBUTION
 * The bias cell sinks 5 uA from ibias. The mirrors are long, low-density lvt
@@ -9,6 +9,8 @@
 * noise would otherwise reach the output through the tail and the sinks.
 xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA reference
 xrfp ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, a pole near 40 kHz with the mirror gates
+xbpn ibias bypass pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpp ibias bypassb pgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsink vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the sink bias
 xpcas vcasn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the cascode bias
 xprep vg2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the output replica
@@ -20,6 +22,7 @@ xrnb0 nb0 nb1 vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrnb1 nb1 nb2 vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrnb2 nb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm with the sink gates and xcfn
+xbnn vbn bypass vbnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfn0 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF each
 xcfn1 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcfn2 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -50,6 +53,8 @@ xnsref nsref nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xnsmir psd nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsdiode psd psd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixteenth of the output source
 xrfs psd sgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm
+xbsn psd bypass sgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp psd bypassb sgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfs0 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF each
 xcfs1 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcfs2 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -128,4 +133,6 @@ xicaln calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xicalp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xieqn eqb eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xieqp eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xibpn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xibpp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends opamp

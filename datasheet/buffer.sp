@@ -19,7 +19,7 @@ vinput mx 0 dc {vin} pulse({vin} {vin + vstep} 1u 1n 1n 4u 10u)
 
 * BUFFER, NORMAL OPERATION, TRIM CODE 32
 xbias vdd vss ibop ibdac bias
-xbuffer vdd vss mx inn out fp fn ibop vss vss vref opamp
+xbuffer vdd vss mx inn out fp fn ibop vss vss vref vss opamp
 xtrim vdd vss ibdac fp fn vss vss vss vss vss vdd vss trimdac
 xswitch vdd vss mx inn_sf out vref vss vss calsw
 cwout out vss 20f

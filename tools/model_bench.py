@@ -108,7 +108,7 @@ def block_netlist(switching=False):
         "vhalf half 0 {vdd/2}",
         f"xarray vdd vss mx {inputs} {enables} tarray",
         "xbias vdd vss ibop ibdac bias",
-        "xbuffer vdd vss inp inn out fp fn ibop cal eq vref opamp",
+        "xbuffer vdd vss inp inn out fp fn ibop cal eq vref vss opamp",
         f"xtrim vdd vss ibdac fp fn {trims} cal trimdac",
         "xswitch vdd vss mx inn out vref sp cal calsw",
         "xcmp out cal vss vss vdd vdd cmp sky130_fd_sc_hd__nand2_1",
