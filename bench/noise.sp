@@ -51,18 +51,27 @@ ccheck check 0 1
 .control
 set num_threads=1
 op
-let valid = v(check) gt 0.999
-print valid
+let invalid = v(check) lt 0.999
+set operating_point = $curplot
 noise v(out) vsource3 dec 20 10 1g 1
-let out_uv = onoise_total * 1e6
-print out_uv
+set integrated = $curplot
 print all > noise_parts.txt
 
 * SPECTRUM
 * Twenty points a decade from 10 Hz put 100 kHz at index 80.
 setplot previous
-let in_nv = inoise_spectrum[80] * 1e9
-print in_nv
 wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
+
+* A failed operating point falls back to a short transient without an
+* error, so the figures are printed only when the check RC reads 1 V.
+let out_uv = {$integrated}.onoise_total * 1e6
+let in_nv = inoise_spectrum[80] * 1e9
+let failed = {$operating_point}.invalid
+if failed lt 0.5
+  print out_uv
+  print in_nv
+else
+  echo "noise: the operating point did not converge, no figure"
+end
 .endc
 .end

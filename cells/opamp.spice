@@ -7,10 +7,13 @@
 * devices, so the tail keeps its current near the top of the input range at
 * ss_cold and 1.62 V. The gate line is filtered, because the bias cell's
 * noise would otherwise reach the output through the tail and the sinks.
+* Each filtered line has a switch across its resistor, closed by bypass
+* from reset to the start of calibration, so the lines start with the bias
+* cell instead of 300 kohm later (20 to 30 us at ss_cold).
 xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA reference
-xrfp ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, a pole near 40 kHz with the mirror gates
-xbpn ibias bypass pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpp ibias bypassb pgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfp ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 71 kHz at tt, 79 kHz at ss_cold
+xbpn ibias bypass pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its opening kick stays inside the 1 % band
+xbpp ibias bypassb pgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, the line sits 0.8 V below vdd at ss_cold
 xpsink vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the sink bias
 xpcas vcasn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the cascode bias
 xprep vg2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the output replica
@@ -21,26 +24,31 @@ xnbias vbn vbn nb0 vss sky130_fd_pr__nfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58
 xrnb0 nb0 nb1 vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrnb1 nb1 nb2 vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrnb2 nb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm with the sink gates and xcfn
+xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 69 kHz at tt, 64 kHz at ss_cold
 xbnn vbn bypass vbnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcfn0 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF each
+xcfn0 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inverted at every corner, about 0.7 pF each
 xcfn1 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcfn2 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcfn3 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode bias
-* A diode at a fifth of the cascode's density over three degeneration
-* units carries 5 uA, the drop of one unit at the sink's 15 uA. The folds
-* then sit one sink saturation voltage above the degeneration.
-xncas vcasn vcasn cs0 vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* A diode at about a seventh of the cascode's density over four
+* degeneration units carries 5 uA. Four units at 5 uA drop 30 mV more than
+* a sink's unit at 15 uA, and the density adds a little more, so the sinks
+* keep 55 to 70 mV above their saturation voltage over the corners.
+xncas vcasn vcasn cs0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrcs0 cs0 cs1 vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrcs1 cs1 cs2 vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrcs2 cs2 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrcs2 cs2 cs3 vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrcs3 cs3 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
 
-* load cascode bias, a diode at a tenth of the cascode's density over a
-* replica of the load degeneration
+* load cascode bias
+* A diode at a twentieth of the cascode's density over a replica of the
+* load degeneration. The lvt loads have only 0.26 V of threshold at ff_hot,
+* so the cascodes are wide to keep their saturation voltage low, and the
+* diode side's cascode keeps its room between the load's gate and drain.
 xncasp vcasp nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
-xpcbias vcasp vcasp pcr vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xpcbias vcasp vcasp pcr vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xrpcb vdd pcr vss sky130_fd_pr__res_high_po w=1.41 l=80
 
 * output replica, the driver's density at 5 uA, sets the level of eq
@@ -52,15 +60,13 @@ xnrep vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.5
 xnsref nsref nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsmir psd nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsdiode psd psd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixteenth of the output source
-xrfs psd sgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm
+xrfs psd sgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 62 kHz at tt, 53 kHz at ss_cold
 xbsn psd bypass sgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsp psd bypassb sgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcfs0 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF each
-xcfs1 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcfs2 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcfs3 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcfs4 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcfs5 vdd sgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfs0 sgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ MIM, since a PMOS here sits in depletion
+xcfs1 sgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfs2 sgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfs3 sgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * INPUT PAIR
 * The n-well sits on vdd. The body effect then lifts the common source most
@@ -83,12 +89,12 @@ xcasn mir vcasn fn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 * A low-voltage cascode holds both mirror devices at the same drain voltage,
 * so the 0.4 to 0.8 V between o1 and mir at tt and ff_hot leaves little
 * systematic offset.
-xloadn lnc mir ln vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt leaves the cascodes room at ss_cold
-xloadp lpc mir lp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadn lnc mir ln vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt leaves the fold cascodes room at ss_cold
+xloadp lpc mir lp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrln vdd ln vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 19 kohm, about 0.1 V
 xrlp vdd lp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 19 kohm, about 0.1 V
-xpcasn mir vcasp lnc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcasp o1 vcasp lpc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasn mir vcasp lnc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpcasp o1 vcasp lpc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * OUTPUT STAGE
 * The output noise of the stage is about gamma kT over its load, so the
