@@ -58,8 +58,10 @@ save v(out) v(check)
 * A reset re-reads the deck and drops every option set in this block, so the
 * options are set again after each reset. The default gmin of 1e-12 S across
 * each junction adds 15 to 25 pA to the selected channel, as much as the
-* leakage itself below 85 C.
-set leak_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 )
+* leakage itself below 85 C. Newton gets 500 iterations, because at ss,
+* 105 C and 1.62 V the default 100 fell through gmin and source stepping to
+* a transient operating point.
+set leak_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 itl1=500 )
 
 * SELECTED CHANNEL LOW, OTHERS HIGH
 alterparam vselected=0.1
