@@ -122,7 +122,7 @@ class Table(unittest.TestCase):
         self.assertIn("| tt | 41.3 (xsinkp) | 93.0 (xloadn) | 100.0 (xtail) | 71.4 | 60.6 | 259.8 |", lines)
         self.assertIn("| ff_hot | 100.0 (xtail) | 100.0 (xtail) | 35.5 (xcasp) | 71.4 | 60.6 | 259.8 |", lines)
         self.assertIn("The smallest margin read is 35.5 mV, xcasp at ff_hot and 0.7 V.", lines)
-        self.assertIn("Every margin is at least 30 mV.", lines)
+        self.assertIn("Every margin read is at least 30 mV.", lines)
 
     def test_worst_device_in_either_order(self):
         for first, second in ((-6.0, 9.0), (9.0, -6.0)):
@@ -141,12 +141,22 @@ class Table(unittest.TestCase):
             text, failures = self.table(logs, ["ss_cold", "tt"])
             corner = "ss_cold" if first < second else "tt"
             self.assertIn(f"The smallest margin read is 9.0 mV, xsinkn at {corner} and 0.1 V.", text)
-            self.assertEqual(len(failures), 2)
+            self.assertEqual(failures, [f"ss_cold: xsinkn has {first:.1f} mV at 0.1 V, below 30 mV",
+                                        f"tt: xsinkn has {second:.1f} mV at 0.1 V, below 30 mV"])
 
     def test_margin_below_limit_fails(self):
         text, failures = self.table({"tt": log_text(figures(changes={"margin_070_xsinkp_mv": 29.9}))}, ["tt"])
-        self.assertEqual(failures, ["tt: xsinkp at 0.7 V has 29.9 mV, below 30 mV"])
-        self.assertIn("- tt: xsinkp at 0.7 V has 29.9 mV, below 30 mV", text)
+        self.assertEqual(failures, ["tt: xsinkp has 29.9 mV at 0.7 V, below 30 mV"])
+        self.assertIn("| tt | xsinkp 29.9 at 0.7 V |", text)
+
+    def test_every_device_below_limit_at_its_worst_level(self):
+        changes = {"margin_010_xpcasn_mv": -49.5, "margin_040_xpcasn_mv": -44.9,
+                   "margin_040_xsinkp_mv": -5.9, "margin_070_xsinkp_mv": -6.8}
+        text, failures = self.table({"ff_hot": log_text(figures(changes=changes))}, ["ff_hot"])
+        self.assertEqual(failures, ["ff_hot: xpcasn has -49.5 mV at 0.1 V, below 30 mV",
+                                    "ff_hot: xsinkp has -6.8 mV at 0.7 V, below 30 mV"])
+        self.assertIn("| ff_hot | xpcasn -49.5 at 0.1 V, xsinkp -6.8 at 0.7 V |", text)
+        self.assertIn("| ff_hot | -49.5 (xpcasn) | -44.9 (xpcasn) | -6.8 (xsinkp) | 71.4 | 60.6 | 259.8 |", text)
 
     def test_margin_at_limit_passes(self):
         _, failures = self.table({"tt": log_text(figures(margin=30.0))}, ["tt"])
@@ -157,7 +167,7 @@ class Table(unittest.TestCase):
         del values["margin_040_xtail_mv"]
         text, failures = self.table({"tt": log_text(values)}, ["tt"])
         self.assertIn("| tt | 100.0 (xtail) | missing | 100.0 (xtail) | 71.4 | 60.6 | 259.8 |", text)
-        self.assertEqual(failures, ["tt: margin_040_xtail_mv missing"])
+        self.assertEqual(failures, ["tt: margin_040_xtail_mv missing", "tt: xsinkp has 12.0 mV at 0.4 V, below 30 mV"])
 
     def test_missing_run_fails(self):
         text, failures = self.table({"tt": log_text(figures())}, ["tt", "ff_hot"])

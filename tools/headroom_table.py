@@ -89,30 +89,48 @@ def smallest(figures, tag):
     return min(margins, key=lambda entry: entry[0])
 
 
+def below_limit(figures):
+    """Each device below the limit at its worst level read, smallest margin first."""
+    worst = {}
+    for tag, level in LEVELS.items():
+        for device in DEVICES:
+            margin = figures.get(f"margin_{tag}_{device}_mv")
+            if margin is not None and margin < LIMIT_MV and (device not in worst or margin < worst[device][0]):
+                worst[device] = (margin, level)
+    return sorted((margin, device, level) for device, (margin, level) in worst.items())
+
+
 def table(runs):
-    """The markdown table and the list of failures."""
-    failures = []
+    """The markdown tables and the list of failures."""
+    problems = []
+    misses = []
     worst = None
     header = ["Corner"] + [f"{level}, mV" for level in LEVELS.values()] + [f"{line}, kHz" for line in LINES]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    for corner, (figures, problems) in runs.items():
-        failures += [f"{corner}: {problem}" for problem in problems]
+    miss_lines = ["| Corner | Devices below the limit, at their worst level (mV) |", "|---|---|"]
+    for corner, (figures, corner_problems) in runs.items():
+        problems += [f"{corner}: {problem}" for problem in corner_problems]
         cells = [corner]
-        for tag in LEVELS:
+        for tag, level in LEVELS.items():
             entry = smallest(figures, tag)
             if entry is None:
                 cells.append("missing")
                 continue
             margin, device = entry
             cells.append(f"{margin:.1f} ({device})")
-            if margin < LIMIT_MV:
-                failures.append(f"{corner}: {device} at {LEVELS[tag]} has {margin:.1f} mV, below {LIMIT_MV:g} mV")
             if worst is None or margin < worst[0]:
-                worst = (margin, corner, LEVELS[tag], device)
+                worst = (margin, corner, level, device)
         for line in LINES:
             pole = figures.get(f"pole_{line}_khz")
             cells.append("missing" if pole is None else f"{pole:.1f}")
         lines.append("| " + " | ".join(cells) + " |")
+
+        devices = below_limit(figures)
+        misses += [f"{corner}: {device} has {margin:.1f} mV at {level}, below {LIMIT_MV:g} mV"
+                   for margin, device, level in devices]
+        if devices:
+            listed = ", ".join(f"{device} {margin:.1f} at {level}" for margin, device, level in devices)
+            miss_lines.append(f"| {corner} | {listed} |")
 
     text = ["Smallest saturation margin (vds - vdsat) of the buffer's first stage at each input level, "
             f"with its device, against a limit of {LIMIT_MV:g} mV, and the pole of each filtered bias line at 0.4 V.",
@@ -123,13 +141,13 @@ def table(runs):
         margin, corner, level, device = worst
         text.append(f"The smallest margin read is {margin:.1f} mV, {device} at {corner} and {level}.")
     text.append("")
-    if failures:
-        text.append("Failures:")
-        text.append("")
-        text += [f"- {failure}" for failure in failures]
-    else:
-        text.append(f"Every margin is at least {LIMIT_MV:g} mV.")
-    return "\n".join(text) + "\n", failures
+    if misses:
+        text += miss_lines + [""]
+    elif worst is not None:
+        text += [f"Every margin read is at least {LIMIT_MV:g} mV.", ""]
+    if problems:
+        text += ["Values that could not be read:", ""] + [f"- {problem}" for problem in problems] + [""]
+    return "\n".join(text), problems + misses
 
 
 def main(arguments):
