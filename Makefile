@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main flow logic test unit signoff crossings scan-mismatch datasheet clean
+.PHONY: all rtl layout layout-png main flow logic test unit signoff crossings headroom scan-mismatch datasheet clean
 
 all: rtl layout
 
@@ -71,6 +71,22 @@ crossings: rtl layout
 	echo >> build/crossings-table.md
 	python3 tools/crossings_table.py build/crossings-cal/spec >> build/crossings-table.md
 	! grep -qv '^0$$' build/crossings.status
+
+# Saturation margins of the buffer's first stage and the poles of its bias
+# line filters at all twelve corners, outside CI. The deck reads device
+# operating points, which signoff gives only on the schematic. The table is
+# written even when a margin misses, and the target then fails.
+HEADROOM_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
+HEADROOM_CORES ?= 4
+
+headroom:
+	rm -rf build/headroom build/headroom.status
+	mkdir -p build
+	{ signoff sim crossings/headroom.toml headroom --schematic --samples 0 --corner $(HEADROOM_CORNERS) \
+		-j $(HEADROOM_CORES) --out build/headroom; echo $$? > build/headroom.status; } 2>&1 | tee build/headroom.log
+	python3 tools/headroom_table.py build/headroom > build/headroom-table.md; echo $$? >> build/headroom.status
+	cat build/headroom-table.md
+	test "$$(tr -d '\n' < build/headroom.status)" = 00
 
 # The scan on five mismatch draws with signoff's fixed seeds at the two
 # extreme corners, outside CI
