@@ -219,6 +219,7 @@ Other targets:
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures |
 | `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures |
 | `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
+| `make headroom` | reads vds - vdsat of the buffer's first-stage devices at 0.1, 0.4 and 0.7 V and the poles of its three filtered bias lines at the three CI corners and the nine crossings, on the schematic and outside CI, on HEADROOM_CORES cores (4 by default), and types out build/headroom-table.md; it fails on a margin below 30 mV and on any value that is missing, unparsed or taken from a failed operating point |
 | `make scan-mismatch` | runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot into build/scan-mismatch, outside CI, on 4 cores in 14 min |
 | `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), the model's output error over the input range, the buffer's noise with and without the source's, and its GBW, slew rate, open-loop gain and CMRR, on 3 cores in 24 min (commit 43ff3af), types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
 
@@ -245,9 +246,9 @@ The whole circuit's benches simulate the array's extraction (capacitance only, M
 | bench/ | one ngspice deck a row of the specification, the logic bench and the reset test in SystemVerilog, and the model's bench |
 | layout/ | the Magic script that draws tarray |
 | flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |
-| tools/ | the flow script, the logic bench, the model bench, the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture, the crossings tables and the datasheet's sweeps and plots |
+| tools/ | the flow script, the logic bench, the model bench, the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture, the crossings and headroom tables and the datasheet's sweeps and plots |
 | tests/ | unit tests of the scripts, and the planted faults |
 | signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
-| crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration |
+| crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration, and the headroom deck with its own configuration on top of it |
 | datasheet/ | the configuration and decks of the datasheet's sweeps, which add four process corners to the sign-off configuration |
 | doc/ | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout picture |

@@ -55,3 +55,31 @@ The earlier run on commit 8c1c895, before the buffer was reworked for release, m
 None. Every row of the specification and every row of the project's own is met at every crossing, and so are the stretch rows follower_static and xtalk_stretch. The rows nearest their limits are the phase margin at ff_hot_low and sf_hot (60.2 and 60.3 degrees against 55), trim_tracking at ss_cold_passlow and sf_cold (141.4 and 136.8 uV against 160), and the noise at ff_hot_low and sf_hot (62.7 and 61.2 uV against 70). The noise row leaves the source's noise out, as in CI.
 
 No crossing was made a CI corner, because no row misses at any of them.
+
+## Headroom
+
+The headroom deck (crossings/headroom.sp) holds the core in normal operation as the psrr bench does, with channel 5 on a 10 kohm source, a 2 pF load and trim code 32. It reads vds - vdsat of the eleven first-stage devices of the buffer from operating points at 0.1, 0.4 and 0.7 V on the selected input. At 0.4 V an AC current into the buffer's bias pin gives the pole of each filtered bias line, from the ratio of the line to its diode-side node (pgate to ibias, vbnf to vbn, sgate to psd). The kit's models give a PMOS's vds and vdsat as positive magnitudes, and magnitudes are taken for both types. The output driver is left out, because its drain is the output itself. The deck reads devices, which signoff gives only on the schematic, so it has a configuration of its own (crossings/headroom.toml) that includes the crossings, and no row in CI.
+
+`make headroom` ran on commit 34d4b36 with 4 cores and took 37 s of wall time and 134 s of CPU time, or 75 s and 182 s while other jobs loaded the machine. Every operating point passed its check. The target ended with status 2, because margins fall below the 30 mV limit at every corner:
+
+| Corner | 0.1 V (mV) | 0.4 V (mV) | 0.7 V (mV) | pgate (kHz) | vbnf (kHz) | sgate (kHz) |
+|---|---|---|---|---|---|---|
+| tt | 10.5 (xsinkp) | 9.4 (xsinkp) | 8.3 (xsinkp) | 71.4 | 60.6 | 259.8 |
+| ss_cold | 22.9 (xsinkp) | 21.6 (xsinkp) | 19.8 (xsinkp) | 79.1 | 56.2 | 270.5 |
+| ff_hot | -49.5 (xpcasn) | -44.9 (xpcasn) | -40.2 (xpcasn) | 67.2 | 65.8 | 252.4 |
+| ss_hot | 5.3 (xsinkp) | 4.2 (xsinkp) | 2.9 (xsinkp) | 60.5 | 53.6 | 206.5 |
+| ff_hot_low | -41.4 (xpcasn) | -36.6 (xpcasn) | -31.4 (xpcasn) | 67.3 | 65.5 | 253.3 |
+| ff_cold | 15.2 (xsinkp) | 14.2 (xsinkp) | 13.2 (xsinkp) | 83.9 | 68.6 | 313.2 |
+| sf_cold | 16.4 (xsinkp) | 15.1 (xsinkp) | 13.0 (xsinkp) | 79.7 | 53.2 | 264.2 |
+| sf_hot | -4.5 (xsinkp) | -5.5 (xsinkp) | -6.6 (xsinkp) | 74.6 | 68.3 | 252.9 |
+| fs_cold | 22.3 (xsinkp) | 21.2 (xsinkp) | 20.1 (xsinkp) | 82.4 | 72.2 | 315.4 |
+| fs_hot | -94.4 (xpcasn) | -89.6 (xpcasn) | -84.6 (xpcasn) | 54.5 | 51.8 | 198.2 |
+| ss_cold_passlow | 22.2 (xsinkn) | 20.9 (xsinkn) | 18.9 (xsinkn) | 96.9 | 74.6 | 349.2 |
+| ff_hot_passhigh | -20.9 (xpcasn) | -16.1 (xpcasn) | -11.2 (xpcasn) | 54.3 | 49.3 | 194.7 |
+
+Each margin cell is the smallest of the eleven devices at that level. We read the run as follows:
+
+- The fold sinks xsinkp and xsinkn sit at the edge of saturation at every corner, from -6.8 mV (xsinkp at ff_hot, 0.7 V) to 23.2 mV. At 0.4 V xsinkp reads -5.9, 9.4 and 21.6 mV at ff_hot, tt and ss_cold.
+- The diode-side load cascode xpcasn is in triode at the four hot corners with a fast PMOS (ff_hot, ff_hot_low, fs_hot and ff_hot_passhigh), by up to 94.4 mV at fs_hot. At ff_hot and 0.4 V its vds is 158 mV against a vdsat of 203 mV, and its gds is 15.4 uS against 1.0 uS at tt, so the reading is not an artefact of vdsat.
+- Every other device keeps at least 52.9 mV (xloadn at sf_cold and 0.7 V).
+- The pgate pole reads 54 to 97 kHz, above the 40 kHz that the buffer's netlist gives for it. The vbnf ratio levels off near 0.37 above 1 MHz, where another path reaches the line, but its -3 dB point lies well below that.
