@@ -43,12 +43,13 @@ xrcs2 cs2 cs3 vss sky130_fd_pr__res_high_po w=1.41 l=25
 xrcs3 cs3 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
 
 * load cascode bias
-* A diode at a twentieth of the cascode's density over a replica of the
-* load degeneration. The lvt loads have only 0.26 V of threshold at ff_hot,
-* so the cascodes are wide to keep their saturation voltage low, and the
-* diode side's cascode keeps its room between the load's gate and drain.
+* A diode at a 36th of the cascode's density over a replica of the load
+* degeneration. The diode side's cascode must fit between the load's gate
+* and drain, and the lvt loads have only 0.19 V of threshold at fs_hot, so
+* the cascodes are wide for a low saturation voltage. The split leaves at
+* least 38 mV to the cascode at fs_hot and 44 mV to the loads at fs_cold.
 xncasp vcasp nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
-xpcbias vcasp vcasp pcr vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xpcbias vcasp vcasp pcr vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xrpcb vdd pcr vss sky130_fd_pr__res_high_po w=1.41 l=80
 
 * output replica, the driver's density at 5 uA, sets the level of eq
@@ -89,12 +90,12 @@ xcasn mir vcasn fn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 * A low-voltage cascode holds both mirror devices at the same drain voltage,
 * so the 0.4 to 0.8 V between o1 and mir at tt and ff_hot leaves little
 * systematic offset.
-xloadn lnc mir ln vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt leaves the fold cascodes room at ss_cold
-xloadp lpc mir lp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xloadn lnc mir ln vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt leaves the fold cascodes room at ss_cold
+xloadp lpc mir lp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrln vdd ln vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 19 kohm, about 0.1 V
 xrlp vdd lp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 19 kohm, about 0.1 V
-xpcasn mir vcasp lnc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xpcasp o1 vcasp lpc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpcasn mir vcasp lnc vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpcasp o1 vcasp lpc vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
 * OUTPUT STAGE
 * The output noise of the stage is about gamma kT over its load, so the
