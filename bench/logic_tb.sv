@@ -198,6 +198,7 @@ module logic_case #(
       if (dut.cal !== (edges >= CAL_RISE_EDGE && edges < CAL_FALL_EDGE))
         fail($sformatf("cal %b after edge %0d", dut.cal, edges));
       if (dut.sp !== (edges < FIRST_CHANNEL_EDGE)) fail($sformatf("sp %b after edge %0d", dut.sp, edges));
+      if (dut.bypass !== (edges < CAL_RISE_EDGE)) fail($sformatf("bypass %b after edge %0d", dut.bypass, edges));
       if (dut.eq !== (edges >= FIRST_TRIAL_EDGE && edges < CAL_FALL_EDGE
                       && (edges - FIRST_TRIAL_EDGE) % BIT_CYCLES == 0))
         fail($sformatf("eq %b after edge %0d", dut.eq, edges));
@@ -220,6 +221,13 @@ module logic_case #(
   end
 
   always @(out) if (!rails(out)) fail($sformatf("out %g V outside the rails", out));
+
+  // Only a reset may raise bypass, even for less than a cycle. A loop, as
+  // above, because an always block would make rst_n a synchronous input.
+  initial forever begin
+    @(posedge dut.bypass);
+    if (rst_n !== 1'b0) fail("bypass rose out of reset");
+  end
 
   // CHANNEL CHANGES SEEN
   logic [CHANNELS*CHANNELS-1:0] changes;
@@ -276,6 +284,7 @@ module logic_case #(
     if (dut.cal !== 1'b0) fail("cal high in reset");
     if (dut.sp !== 1'b1) fail("sp low in reset");
     if (dut.eq !== 1'b0) fail("eq high in reset");
+    if (dut.bypass !== 1'b1) fail("bypass low in reset");
     if (dut.trim !== 6'b100000) fail($sformatf("trim %b in reset", dut.trim));
     if (dut.ctrl.cal_done !== 1'b0 || cal_done !== 1'b0) fail("cal_done high in reset");
   endtask

@@ -5,7 +5,7 @@
 module reset_tb;
 
   localparam int CHANNELS = 8;
-  localparam int OUTPUTS = 8;
+  localparam int OUTPUTS = 9;
   localparam int RESET_CYCLES = 3;
   localparam int RUN_CYCLES = 90;                // past cal_done on edge 69
 
@@ -56,10 +56,11 @@ module reset_tb;
     note(1, "ctrl.cal", $isunknown(dut.ctrl.cal));
     note(2, "ctrl.sp", $isunknown(dut.ctrl.sp));
     note(3, "ctrl.eq", $isunknown(dut.ctrl.eq));
-    note(4, "ctrl.trim", $isunknown(dut.ctrl.trim));
-    note(5, "ctrl.cal_done", $isunknown(dut.ctrl.cal_done));
-    note(6, "cal_done", $isunknown(cal_done));
-    note(7, "out", !(out >= -1.0e30 && out <= 1.0e30));
+    note(4, "ctrl.bypass", $isunknown(dut.ctrl.bypass));
+    note(5, "ctrl.trim", $isunknown(dut.ctrl.trim));
+    note(6, "ctrl.cal_done", $isunknown(dut.ctrl.cal_done));
+    note(7, "cal_done", $isunknown(cal_done));
+    note(8, "out", !(out >= -1.0e30 && out <= 1.0e30));
   endtask
 
   initial begin

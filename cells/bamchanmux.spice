@@ -56,12 +56,12 @@ acmp [cmp] [dcmp] ctrl_cmp
 * control logic
 * d_cosim maps each vector port MSB first.
 actrl [dclk drst_n dsel2 dsel1 dsel0 den dcmp]
-+ [don7 don6 don5 don4 don3 don2 don1 don0 dcal dsp deq dt5 dt4 dt3 dt2 dt1 dt0 ddone]
++ [don7 don6 don5 don4 don3 don2 don1 don0 dcal dsp deq dbypass dt5 dt4 dt3 dt2 dt1 dt0 ddone]
 + bamchanmux_ctrl
 
 * logic outputs
-aoutputs [don0 don1 don2 don3 don4 don5 don6 don7 dcal dsp deq dt0 dt1 dt2 dt3 dt4 dt5 ddone]
-+ [d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_cal d_sp d_eq d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 cal_done]
+aoutputs [don0 don1 don2 don3 don4 don5 don6 don7 dcal dsp deq dbypass dt0 dt1 dt2 dt3 dt4 dt5 ddone]
++ [d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_cal d_sp d_eq d_bypass d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 cal_done]
 + ctrl_out
 
 xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out

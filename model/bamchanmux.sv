@@ -76,6 +76,11 @@ module bamchanmux #(
   logic [TRIM_BITS-1:0] trim;
   logic cal, sp, eq, cmp;
 
+  // The model leaves out the bias start-up, so only the benches read bypass.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic bypass;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   bamchanmux_ctrl ctrl (
       .clk     (clk),
       .rst_n   (rst_n),
@@ -86,6 +91,7 @@ module bamchanmux #(
       .cal     (cal),
       .sp      (sp),
       .eq      (eq),
+      .bypass  (bypass),
       .trim    (trim),
       .cal_done(cal_done)
   );

@@ -18,6 +18,7 @@ module bamchanmux_ctrl #(
     output logic                         cal,
     output logic                         sp,
     output logic                         eq,
+    output logic                         bypass,    // shorts the bias filters until cal rises
     output logic [TRIM_BITS-1:0]         trim,
     output logic                         cal_done
 );
@@ -59,6 +60,7 @@ module bamchanmux_ctrl #(
       cal       <= 1'b0;
       sp        <= 1'b1;
       eq        <= 1'b0;
+      bypass    <= 1'b1;
       trim      <= TRIM_BITS'(1) << (TRIM_BITS - 1);
       cal_done  <= 1'b0;
     end else begin
@@ -66,9 +68,10 @@ module bamchanmux_ctrl #(
         WAIT: begin
           count <= count + 1'b1;
           if (count == 8'(WAIT_CYCLES - 1)) begin
-            state <= ARM;
-            count <= '0;
-            cal   <= 1'b1;
+            state  <= ARM;
+            count  <= '0;
+            cal    <= 1'b1;
+            bypass <= 1'b0;
           end
         end
 
