@@ -47,10 +47,10 @@ vt4 d_t4 0 {vdd * bit4}
 vt5 d_t5 0 {vdd * bit5}
 
 * DEVICE
-* Normal operation: channel 3 on, SP, cal and eq low.
+* Normal operation: channel 3 on, SP, cal, eq and bypass low.
 xdut vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 + vss vss vss vdd vss vss vss vss
-+ vss vss vss
++ vss vss vss vss
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
 + cmp bamchanmux_core
 

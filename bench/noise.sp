@@ -33,10 +33,10 @@ rin6 source6 in6 10k
 rin7 source7 in7 10k
 
 * DEVICE
-* Normal operation: channel 3 on, SP, cal and eq low, trim code 32.
+* Normal operation: channel 3 on, SP, cal, eq and bypass low, trim code 32.
 xdut vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 + vss vss vss vdd vss vss vss vss
-+ vss vss vss
++ vss vss vss vss
 + vss vss vss vss vss vdd
 + cmp bamchanmux_core
 

@@ -25,7 +25,7 @@ rin7 other_source in7 10k
 * CORE, NORMAL OPERATION, TRIM CODE 32
 * Logic levels ride on the supply, as the logic's outputs would.
 xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
-+ vss vss vss vss vss vdd vss vss vss vss vss
++ vss vss vss vss vss vdd vss vss vss vss vss vss
 + vss vss vss vss vss vdd cmp bamchanmux_core
 
 * sampler

@@ -48,10 +48,10 @@ von5 d_on5 0 pwl(0 0 {tfirst+tcq} 0 {tfirst+tcq+tedge} {vdd}
 + {tsecond+tcq} {vdd} {tsecond+tcq+tedge} 0)
 
 * DEVICE
-* Normal operation: SP, cal and eq low, trim code 32.
+* Normal operation: SP, cal, eq and bypass low, trim code 32.
 xdut vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 + vss vss d_on2 vss vss d_on5 vss vss
-+ vss vss vss
++ vss vss vss vss
 + vss vss vss vss vss vdd
 + cmp bamchanmux_core
 

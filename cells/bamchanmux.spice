@@ -4,7 +4,7 @@
 * Logic inputs arrive as rail-to-rail nodes (bridge outputs or bench sources)
 * and pass through kit buffers, as the logic's own output cells would.
 .subckt bamchanmux_core vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
-+ d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_sp d_cal d_eq
++ d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_sp d_cal d_eq d_bypass
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 cmp
 
 * interface buffers
@@ -19,6 +19,7 @@ xbon7 d_on7 vss vss vdd vdd on7 sky130_fd_sc_hd__buf_1
 xbsp d_sp vss vss vdd vdd sp sky130_fd_sc_hd__buf_1
 xbcal d_cal vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
 xbeq d_eq vss vss vdd vdd eq sky130_fd_sc_hd__buf_1
+xbbypass d_bypass vss vss vdd vdd bypass sky130_fd_sc_hd__buf_1
 xbt0 d_t0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_1
 xbt1 d_t1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_1
 xbt2 d_t2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_1
@@ -29,7 +30,7 @@ xbt5 d_t5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_1
 * analog blocks
 xarray vdd vss mx in0 in1 in2 in3 in4 in5 in6 in7 on0 on1 on2 on3 on4 on5 on6 on7 tarray
 xbias vdd vss ibop ibdac bias
-xbuffer vdd vss mx inn out fp fn ibop cal eq vref vss opamp
+xbuffer vdd vss mx inn out fp fn ibop cal eq vref bypass opamp
 xtrim vdd vss ibdac fp fn t0 t1 t2 t3 t4 t5 cal trimdac
 xswitch vdd vss mx inn out vref sp cal calsw
 
@@ -65,7 +66,7 @@ aoutputs [don0 don1 don2 don3 don4 don5 don6 don7 dcal dsp deq dbypass dt0 dt1 d
 + ctrl_out
 
 xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
-+ d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_sp d_cal d_eq
++ d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_sp d_cal d_eq d_bypass
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 cmp bamchanmux_core
 
 * BRIDGES

@@ -115,7 +115,7 @@ def deck(header, netlist, top, cells):
     inputs = " ".join(f"in{channel}" for channel in range(CHANNELS))
     lines += [
         f"xcore vdd vss {inputs} vref out",
-        f"+ {enables} d_sp d_cal d_eq",
+        f"+ {enables} d_sp d_cal d_eq vss",
         f"+ {trims} cmp bamchanmux_core",
         "cload out 0 2p",
         "",

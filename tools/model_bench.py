@@ -445,7 +445,7 @@ def settled_deck(header, netlist, cells, top, code):
     trims = " ".join(f"d_t{bit}" for bit in range(TRIM_BITS))
     lines += [
         f"xcore vdd vss {inputs} vref out",
-        f"+ {enables} d_sp d_cal d_eq",
+        f"+ {enables} d_sp d_cal d_eq vss",
         f"+ {trims} cmp bamchanmux_core",
         "cload out 0 2p",
         "",
