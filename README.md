@@ -17,7 +17,7 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
                                           ^
                                      bias (beta multiplier with start-up)
 
- clk, rst_n, sel[2:0], en --> control logic (SAR) --> on[7:0], sp, cal, eq, trim[5:0], cal_done
+ clk, rst_n, sel[2:0], en --> control logic (SAR) --> on[7:0], sp, cal, eq, bypass, trim[5:0], cal_done
                          <-- cmp (NAND2 of out and cal)
 ```
 
@@ -75,6 +75,22 @@ The verdict of the whole circuit is SIGNOFF PASS: every row of the specification
 
 At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification and every own row is met as well, with the extracted array (doc/crossings.md). The scan on five fixed-seed mismatch draws at ss_cold and at ff_hot (`make scan-mismatch`) reads at most 0.125 mV. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`, the noise spectrum and the buffer's GBW, slew rate, open-loop gain and CMRR.
 
+### Bias filter bypass
+
+Since the CI run, the buffer has gained a bypass input that closes switches across its three bias-line filters, and the control logic drives it from a register of its own (commits 6ad69af, e65c0e5 and 122884d). bypass is high in reset and falls on the rising edge that raises cal, so the filtered lines sit at their DC values while the bias starts and the filters are in place for the whole search. Every bench that wires the buffer or the core itself ties it low. The CI run has not been repeated on these commits. `signoff sim` of single benches at tt with nominal devices on commit 122884d printed these figures:
+
+| Bench | Figures at tt | Against the CI run |
+|---|---|---|
+| psrr | 45.95 dB | same |
+| leak | 1.76 uV | same |
+| follower | error 16.1 uV, static 11.7 uV, window 8.23 mV, tracking 73.7 uV | same |
+| settle, xtalk, noise | 1.06 us, -153.7 dB, 50.0 uV rms | same |
+| scan | error 0.0914 mV, supply current 193.9 uA | same |
+| model | codes 31 and 31, error 0.0090 mV | same |
+| cal | cal_done after 68.31 us, offset 0.0916 mV after trim and 0.357 mV before | the CI rows are worst of 20 draws |
+
+The offset before trim is read from 16.5 to 18.3 us, while bypass is still high. With nominal devices it moved from 0.312 mV (the same deck on commit 6ad69af) to 0.357 mV. It now equals the follower deck's operating point at code 32 (-356.96 uV), as expected once the bias lines have settled. The trim code and the offset after trim did not change. In the same calibration, saved from a copy of its run deck, the core's bypass net sits within 0.2 mV of the 1.8 V supply from 2.5 us until it falls at 18.504 us, 15.30 us after reset release and 0.5 ns before cal, and it stays below 25 uV to the end of the run at 80 us.
+
 ## Control logic layout
 
 The control logic goes through the stock OpenROAD-flow-scripts for sky130hd, from rtl/bamchanmux_ctrl.sv to a routed, filled and extracted layout. tools/flow.py runs the flow's Makefile with the design files of flow/ in a work folder of its own, which must be empty, and reads the figures of the flow bench from the flow's reports and metrics. It never calls the flow's `make lvs`, which fails as installed. Both Liberty corners are timed in one session, the kit's slow view (ss, 1.60 V, 100 C) and its fast view (ff, 1.95 V, -40 C), with a 5 % derate, early and late, on cells and nets. The timing repair after the clock tree is the flow's own, run from a post-CTS hook once the constraints are read again with the tree built, and hold is repaired with a 0.1 ns margin. The slack of each corner is taken in the final report's session on the flow's own extraction (OpenRCX), and their worst must equal the flow's metric.
@@ -84,23 +100,23 @@ The control logic goes through the stock OpenROAD-flow-scripts for sky130hd, fro
 | clk | 1 MHz, driven by a buf_2, uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | sel0 to sel2, en | input delay from 0 to 500 ns after the rising edge, driven by a buf_2 |
 | cmp, rst_n | asynchronous, at most 10 ns to every register and no hold or removal check, cmp driven by the comparator's nand2_1 |
-| on0 to on7, cal, sp, eq, trim0 to trim5, cal_done | settled within 20 ns of the rising edge, 0.02 pF load (a buf_1 and about 100 um of wire) |
+| on0 to on7, cal, sp, eq, bypass, trim0 to trim5, cal_done | settled within 20 ns of the rising edge, 0.02 pF load (a buf_1 and about 100 um of wire) |
 
 rst_n is not released through a synchroniser of the block's own. On the first rising edge after its release only count[0] and the comparator synchroniser's first stage can change, so a release inside a recovery window costs one cycle and nothing else.
 
-`make flow` on commit 6e637c4 printed these figures on 2026-12-25, and `signoff sim signoff/bamchanmux.toml flow -j 2` on the same commit printed the same ones. All five runs of the flow made so far gave these figures to the last digit.
+`make flow` on commit 122884d printed these figures, and `signoff sim signoff/bamchanmux.toml flow -j 1` on the same commit printed the same ones. The CI run on commit f01b717, before the bypass register, gave 9.1636, 0.6003, 9.6549 and 0.1595 ns.
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup_slack_slow_ns | 9.1636 | at least 0 |
-| hold_slack_slow_ns | 0.6003 | at least 0 |
-| setup_slack_fast_ns | 9.6549 | at least 0 |
-| hold_slack_fast_ns | 0.1595 | at least 0 |
+| setup_slack_slow_ns | 9.1384 | at least 0 |
+| hold_slack_slow_ns | 0.5926 | at least 0 |
+| setup_slack_fast_ns | 9.6468 | at least 0 |
+| hold_slack_fast_ns | 0.1559 | at least 0 |
 | violations | 0 | at most 0 |
 
-violations adds the detailed router's DRC errors and antenna nets to the final report's slew, capacitance and fanout violators and its setup and hold endpoint counts. The worst setup path runs from rst_n to a reset pin against its 10 ns bound, and the worst hold path is the comparator synchroniser's second stage at the fast corner. Register-to-register paths have 995.7 ns of setup slack at the slow corner.
+violations adds the detailed router's DRC errors and antenna nets to the final report's slew, capacitance and fanout violators and its setup and hold endpoint counts. The worst setup path runs from rst_n to a reset pin against its 10 ns bound, and the worst hold path is the comparator synchroniser's second stage at the fast corner. Register-to-register paths have 995.7 ns of setup slack at the slow corner (OpenSTA on the final database and its extraction).
 
-The layout holds 298 cells: 36 flip-flops, 164 logic gates, 8 clock tree cells, 40 buffers added by the flow (9 of them for hold) and 50 tap cells, with 2194.6 um2 of cell area on a die of 67.2 um by 67.2 um (54.5 % of the core), and 368 fill cells. One run of `make flow` took 72 to 76 s of wall time and about 80 s of user CPU on this machine, of which detailed routing took 19 s, and the `signoff sim` of the bench took 84 s.
+The layout holds 301 cells: 37 flip-flops, 166 logic gates, 8 clock tree cells, 40 buffers added by the flow (8 of them for hold) and 50 tap cells, with 2238.4 um2 of cell area on a die of 67.96 um by 67.96 um (54.8 % of the core), and 391 fill cells. The run of `make flow` took 69 s of wall time and 77 s of user CPU on this machine, of which detailed routing took 18.5 s, and the `signoff sim` of the bench took 68 s.
 
 ## Real-number model
 
@@ -135,7 +151,7 @@ The defaults are the block figures of the typical corner (tt, 1.8 V, 27 C, nomin
 The model leaves out the following, and a chip simulation that depends on one of them needs the transistors:
 - Mismatch. The defaults are nominal devices, with a systematic offset of -0.357 mV before trim at tt. A sample of the chip can be modelled by moving OFFSET_V and CAL_OFFSET_V together.
 - Offset drift. TEMPERATURE_C moves only the leakage, while the transistors' trimmed offset drifts by up to 3.9 uV/C (offset_drift, 20 draws at tt).
-- Supply rejection, noise (50 uV rms at out at tt, datasheet), the bias start-up and the first 16 cycles after reset. vdd only clips the comparator and raises a warning outside 1.62 to 1.98 V.
+- Supply rejection, noise (50 uV rms at out at tt, datasheet), the bias start-up and the first 16 cycles after reset. bypass of ctrl is connected and moves nothing in the model. vdd only clips the comparator and raises a warning outside 1.62 to 1.98 V.
 - mx while no channel conducts. The model holds it, while the extracted array takes 12.5 to 19.9 mV of charge injection from the switch that opens (model bench at ss_cold and ff_hot, CI) and then droops, by about 0.3 mV/ns at tt as measured before the buffer's rework (not measured since). The ADC must not convert with en low.
 - The second pole of the buffer and any ringing. The phase margin is at least 60.7 deg at the CI corners and 60.2 deg at the crossings.
 - Errors outside 0.1 to 0.7 V. The static error is a parabola through the figures at 0.1, 0.4 and 0.7 V, and the model counts and warns once each time the selected input leaves that range (range_warnings).
@@ -160,10 +176,11 @@ Every case is a model instance of its own with its own reset, and the eight run 
 
 - cal is high from edge 16 until edge 65, and eq for the cycle after edge 17 and after every eighth edge from there up to 57;
 - trim holds the expected trial code after every edge, and the final code from edge 65;
+- bypass is high until edge 16 and low from there;
 - sp is high until edge 66, and from edge 66 on[7:0] is the channel that sel gives on each edge, or zero when en is low;
 - closed[7:0] equals on[7:0], and cal_done of ctrl and of the model rise on edge 69.
 
-On every change, on[7:0] must be one-hot or zero, closed[7:0] must hold at most one channel and none before edge 66, and out must lie within the rails. The model's overlaps counter must read zero at the end of each case.
+On every change, on[7:0] must be one-hot or zero, bypass may rise only while rst_n is low, closed[7:0] must hold at most one channel and none before edge 66, and out must lie within the rails. The model's overlaps counter must read zero at the end of each case.
 
 | Case | Stimulus | Checked beyond the reference |
 |---|---|---|
@@ -171,25 +188,25 @@ On every change, on[7:0] must be one-hot or zero, closed[7:0] must hold at most 
 | negative_offset | CAL_OFFSET_V of -1.43 mV | code 25 at edge 69 |
 | comparator_stuck_high | cmp forced high | code 0, cal_done on edge 69 |
 | comparator_stuck_low | cmp forced low | code 63, cal_done on edge 69 |
-| reset_in_calibration | rst_n low 250 ns after edge 40 (bit 3 on trial) for four edges | reset values of on, cal, sp, eq, trim and cal_done 1 ns after the fall, every channel open, then a whole calibration (code 35) |
+| reset_in_calibration | rst_n low 250 ns after edge 40 (bit 3 on trial) for four edges | reset values of on, cal, sp, eq, bypass, trim and cal_done 1 ns after the fall, every channel open, then a whole calibration (code 35) |
 | select_in_calibration | sel and en changed at every falling edge | no channel before edge 66, then channel 4, which sel gave on edge 66 |
 | channel_walk | every ordered pair of channels, one cycle each, then en low and en toggling | all 56 changes seen on closed[7:0], never two channels closed |
 | input_out_of_range | selected input at 0.05, 0.85, 2.5 and -0.3 V, an off input at 2.5 V | range_warnings counts each entry once and nothing from the off input, out within the rails |
 
-reset_tb drives rst_n low 1 ns in from an initial block, releases it after three cycles and runs 90 cycles with channel changes. It reads on, cal, sp, eq, trim and cal_done of ctrl, cal_done of the model and out 1 ns after every rising edge and at every falling edge, and counts the outputs ever found unknown (x or z, or out not a finite real).
+reset_tb drives rst_n low 1 ns in from an initial block, releases it after three cycles and runs 90 cycles with channel changes. It reads on, cal, sp, eq, bypass, trim and cal_done of ctrl, cal_done of the model and out 1 ns after every rising edge and at every falling edge, and counts the outputs ever found unknown (x or z, or out not a finite real).
 
-`signoff sim signoff/bamchanmux.toml logic -j 1` on commit 03b4ba8 printed these figures on 2026-12-25, from the model and the RTL. Both simulators found the same codes.
+`signoff sim signoff/bamchanmux.toml logic -j 1` on commit 122884d printed these figures, from the model and the RTL. Both simulators found the same codes.
 
 | Figure | Value | Limit |
 |---|---|---|
 | failures | 0 (Icarus 0, Verilator 0) | at most 0 |
 | x_outputs | 0 | at most 0 |
 
-The command took 29 s of wall time on one core: 19 s for the Verilator build, 8.6 s for logic_tb in Icarus, 0.2 s for the Verilator run and 0.6 s for reset_tb. CI runs it once more for the logic fault.
+The command took 34 s of wall time on one core. Its steps, timed one by one on the same commit, took 26 s for the Verilator build, 9.0 s for logic_tb in Icarus, 0.2 s for the Verilator run and 0.7 s for reset_tb. CI runs it once more for the logic fault.
 
-The planted logic fault (tests/faults/decision_inverted.patch) clears the bit on trial where it should keep it. On a copy of commit 03b4ba8 with the patch applied, the same command printed failures = 1924 (962 in each simulator) and x_outputs = 0, and every calibration that prints its code ended at 0 or 63, on the wrong side of its expected code. This was checked with `signoff sim` on the patched copy. In the CI run on commit f01b717, signoff's own fault check applied the patch and logic_bench failed with 1924 failed checks.
+The planted logic fault (tests/faults/decision_inverted.patch) clears the bit on trial where it should keep it. On a copy of commit 122884d with the patch applied, the same command printed failures = 1924 (962 in each simulator) and x_outputs = 0, and every calibration that prints its code ended at 0 or 63, on the wrong side of its expected code. This was checked with `signoff sim` on the patched copy. In the CI run on commit f01b717, signoff's own fault check applied the patch and logic_bench failed with 1924 failed checks.
 
-Verilator lints the bench, the model and the RTL clean with -Wall, with one waiver. The case module, logic_case, shares the file of logic_tb, so DECLFILENAME is switched off around it.
+Verilator lints the bench, the model and the RTL clean with -Wall, with two waivers. The case module, logic_case, shares the file of logic_tb, so DECLFILENAME is switched off around it. The model reads nothing from bypass, so UNUSEDSIGNAL is switched off around its declaration.
 
 ## Ports
 

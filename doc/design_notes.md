@@ -149,6 +149,9 @@ bench/logic_tb.sv and bench/reset_tb.sv check the control logic inside the real-
 - **Verilator lint.** With -Wall, Verilator reported SYNCASYNCNET for every signal that a continuous check waits on (on, closed, out) and that the falling-edge comparison also reads, and for rst_n. The comparison now runs as a forever loop in an initial block rather than an always block on the clock edge, and the bench lints clean apart from the DECLFILENAME waiver around logic_case, which shares the bench's file.
 - **A falling edge at time zero.** With the clock set to 0 in an initial block, Icarus sees an edge from x to 0 at time zero, and the first comparison ran before reset with every output unknown (6 failures in each of the 8 cases). The comparison now starts once rst_n is low.
 - **Counts printed too early.** Each case first printed its count when its stimulus ended, while its continuous checks ran on until the last case ended. On the planted fault the case lines added up to 499 against a total of 962 in Icarus, and the command stopped on the mismatch. Each case now prints its count from a final block.
+- **A check on a rise of bypass.** The check that bypass never rises out of reset was first an always block on bypass that also read rst_n. Verilator then reported SYNCASYNCNET for rst_n in every case, as it had for the falling-edge comparison. The check is now a forever loop that waits for a rising edge of bypass and fails it unless rst_n is low.
 - **Reset by a declaration initialiser.** A scratch copy of reset_tb with `logic rst_n = 1'b0` in place of the initial block found 7 outputs unknown (every output of ctrl and the model's cal_done, out being a real), which is the case of the design review's R15. Driving rst_n to 0 at time zero from an initial block happened to work in Icarus, but the order of processes at time zero is not defined, so the bench drives it 1 ns in.
 
 Scratch copies of the RTL and the model, each with one slip, all failed logic_tb in Icarus (failed checks in brackets): the decision inverted (962), the LSB trial skipped (700), cal_done one edge late (15), en ignored (24), a second channel on with channel 3 (52), trim left out of the reset (1117), the channel set on the last trial edge instead of the next (24), TURN_OFF_NS of 40 ns so that channels overlap (76), no count of range entries (5), and a wait of 15 cycles (212). With cal_done left out of the reset, the reset test found 2 unknown outputs (cal_done of ctrl and of the model) and logic_tb 621 failed checks.
+
+Scratch copies of the RTL of commit 122884d with a slip in bypass failed logic_tb in Icarus as well: bypass never falling (1036), low in reset (166), falling one edge late (9), and set again on the edge after cal rises (1036, the rise check failing once in each of the 8 cases). With bypass left out of the reset, the reset test found 1 unknown output (bypass of ctrl) and logic_tb 166 failed checks.
