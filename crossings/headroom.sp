@@ -25,11 +25,11 @@ rin6 other_source in6 10k
 rin7 other_source in7 10k
 
 * CORE, NORMAL OPERATION, TRIM CODE 32
-* One line a group of logic inputs: on0 to on7, then sp, cal and eq, then
-* t0 to t5.
+* One line a group of logic inputs: on0 to on7, then sp, cal, eq and bypass,
+* then t0 to t5.
 xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
 + vss vss vss vss vss vdd vss vss
-+ vss vss vss
++ vss vss vss vss
 + vss vss vss vss vss vdd
 + cmp bamchanmux_core
 
