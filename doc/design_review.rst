@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20.
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20, and the fourth a reading of the reworked buffer at its weakest corners, B1 to B4.
 
 First review
 ------------
@@ -173,3 +173,38 @@ Before the buffer is drawn, the follower mend, the noise, the trim and the drift
      - Moderate
      - The systematic term first. The load mirror's low-voltage cascode brought the offset before trim at 0.4 V to -0.357 mV at tt.
      - offset_drift on 20 draws at tt: 3.90 uV/C worst of 20 draws against the stretch limit of 5 uV/C (the CI run on commit f01b717). With the stretch limit met, neither longer fold sinks nor a CTAT share was built, so the 3 mV series source that would set it was not run.
+
+Reading of the reworked buffer
+------------------------------
+
+The reworked buffer was read again at its weakest corners with operating points and short transients, before it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss_cold the sink gate line (353 kohm on 9.9 pF) was 29 mV low 20 us after the start of a 10 us supply ramp, about a fifth of the sink current, and within 1 % only at 31 us. The start-up row read only the bias cell's output (9.86 us), and calibration started with the line still 7 mV low in the calibration deck's 2 us ramp.
+     - Serious
+     - A switch across each filter resistor, closed by ctrl's bypass output from reset until cal rises, so the lines start with the bias cell.
+     - bias_startup now reads both bias cell outputs through the deck's sources and the three filtered lines and the trim DAC's gate line through their nets, each against its 1 % band, with bypass driven as ctrl drives it: 12.66, 14.18 and 12.26 us at tt, ss_cold and ff_hot (`signoff sim`, commit 8c617d5). The planted fault bypass_swapped holds the switches open during start-up and fails the row at every corner (23.24 to 27.44 us on a patched copy). The logic bench checks bypass at every falling edge.
+   * - B2
+     - The fold sinks were in triode at ff_hot (vds 127.1 mV against vdsat 133.0 mV at 0.4 V, gm/gds 6.2) and 9 mV above vdsat at tt. The same operating points showed the load mirror's diode-side cascode in triode at ff_hot.
+     - Moderate
+     - The fold raised about 60 mV by a fourth degeneration unit and a narrower diode in the cascode bias, and the load cascode widened to 128/1 with its bias diode at a 36th of its density and the loads at 12/2.
+     - `make headroom` (outside CI, device operating points): at least 37.7 mV of vds - vdsat for every first-stage device at 0.1, 0.4 and 0.7 V, code 32, at the three corners and the nine crossings (commit 8c617d5). Three recorded attempts (design notes, buffer mended).
+   * - B3
+     - The output source's filter capacitors were standard-threshold PMOS in depletion (|Vgs| 0.37 to 0.73 V against |Vth| 0.93 to 1.17 V), about 0.18 pF each, so that line's pole sat at 263 kHz, and the pgate pole was 72 kHz rather than the 40 kHz of its comment.
+     - Moderate
+     - Four 1.8 pF MIM units on the output source's line. The comments give each line's pole at tt and ss_cold from an AC run at the operating point.
+     - `make headroom` prints the three poles at every corner: 71, 69 and 62 kHz at tt and 79, 64 and 53 kHz at ss_cold for pgate, vbnf and sgate (commit 8c617d5). The noise row: 49.8, 40.2 and 62.4 uV rms at tt, ss_cold and ff_hot (`signoff sim`, commit 8c617d5).
+   * - B4
+     - The noise deck printed its operating-point check and then the noise figure whatever the check read, so a failed operating point would still have given a figure.
+     - Moderate
+     - The figures are printed only when the check RC reads 1 V, as in the supply rejection deck.
+     - The noise row, which reads not measured without a figure. A copy with the check forced to fail printed no figure.

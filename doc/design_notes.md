@@ -110,6 +110,19 @@ The buffer was reworked for its follower range, its trim, its noise and its drif
 - **Model bench switching window at ss_cold.** With the larger output node the buffer slews more slowly, and the model bench's switching run at ss_cold failed: out passed its low mark 553 ns after channel 1 closed and had not reached its high mark when the 700 ns window ended (it does at 1055 ns). The window is now 2500 ns, and the run reads a slew of 0.60, 0.76 and 1.03 V/us at ss_cold, tt and ff_hot (`signoff sim` of the model bench at the three corners, 2026-12-25).
 - **Drift (R20).** The plan's order starts with the systematic term. With the load cascode that term is smaller at every corner, and the drift row reads 3.90 uV/C worst of 20 draws at tt (the CI run on commit f01b717, 0.40 uV/C at best), within the stretch limit of 5 uV/C, so neither longer fold sinks nor a CTAT share in the unit current was built. tools/drift.py now drives vref through 1 kohm and 10 pF as the other decks do, and it carries the check RC and stops with a named point when an operating point fails.
 
+## Buffer mended
+
+A reading of the buffer for release at its weakest corners found four faults that no row saw: late bias lines at power-up, fold sinks at the edge of saturation, filter capacitors in depletion and an ungated noise figure. The figures here come from `signoff sim` of the named deck on the tree of the commit named, blocks as schematics with the extracted array, unless a line says otherwise.
+
+- **Bias lines late at power-up.** Each filtered bias line (pgate, vbnf, sgate) charges through 300 kohm, so at ss_cold the sink line reached its 1 % band only about 30 us after the start of a 10 us supply ramp, while the start-up row read only the bias cell's output. Each filter resistor now has a small switch across it, closed by a new ctrl output, bypass, which is high from reset until the edge that raises cal. The start-up deck drives bypass as ctrl does (rst_n released at the end of the ramp, bypass falling at 26 us), reads both bias cell outputs through its sources and the three lines and the trim DAC's unit gate line through their nets, and takes each line's band as the shift that 1 % more reference current gives it in a second operating point. The row reads 12.66, 14.18 and 12.26 us at tt, ss_cold and ff_hot (commit 8c617d5), where the trim DAC's gate line is the last to settle. A copy of the deck with bypass tied low read 27.7, 33.98 and 23.24 us, and the planted swap of the switch gates (tests/faults/bypass_swapped.patch) 26.08, 27.44 and 23.24 us on a patched copy, so the row fails at every corner without the switches. The switches open inside the 1 % band, because the row runs on past 26 us.
+- **Fold sinks at the edge of saturation, first attempt.** The sinks had 9 mV above their saturation voltage at tt and -6 mV at ff_hot (operating points at 0.4 V, code 32, `--schematic`). A fourth degeneration unit under the cascode bias diode and the diode at W=0.8 raised the fold by about 100 mV, and loads at W/L 0.5 were tried at the same time for the diode-side load cascode (below). The sinks then had 99 to 105 mV, but loads of that density sat in strong inversion and lost saturation by 176 to 353 mV, and the fold cascode on the mirror side kept only 18 mV at ss_cold and 0.7 V (scratch operating-point deck at the three CI corners).
+- **Diode-side load cascode in triode, second attempt.** The same operating points showed xpcasn, the load mirror's diode-side cascode, 26 to 36 mV into triode at ff_hot. In a low-voltage cascode mirror it must fit between the load's gate and drain, and the lvt load's threshold is only 0.26 V there. Loads at W=16, L=1 made it worse (-66 mV, lvt at L=1 has no higher threshold), and standard-threshold loads gave it 687 mV but left the mirror-side fold cascode at -4 to 9 mV at ss_cold. Cascodes of 64/1, loads of 16/2, the bias diode at a twentieth of the cascode's density and the cascode bias diode at W=1.2 over four units gave every device at least 48 mV at the three CI corners. `make headroom` then found xpcasn at 18.6 mV at fs_hot (fast PMOS, 105 C).
+- **Third attempt.** The load's margin and the diode-side cascode's margin add up to about the load's threshold less the cascode's saturation voltage (0.19 V and 0.09 V at fs_hot), whatever the load's size, and the bias diode's density sets the split. A grid of load width, cascode width, bias diode width and degeneration length on copies of the headroom deck at the six tightest corners chose loads of 12/2, cascodes of 128/1 and the bias diode at 3.6/1, with the degeneration unchanged. `make headroom` on commit 8c617d5 gives at least 37.7 mV to every first-stage device at 0.1, 0.4 and 0.7 V at the three corners and the nine crossings (xpcasn at fs_hot), and the fold sinks 50.5 to 74.8 mV. The fold sits about 60 mV higher than before. follower_range moved from 18.9 to 32.8 uV at ff_hot, because the pair has less room at 0.05 V, and the phase margin from 60.7 to 62.3 degrees at ff_hot.
+- **Filter capacitors in depletion.** The output source's line was filtered by six standard-threshold PMOS capacitors with 0.37 to 0.73 V across them, below their threshold, so each gave about 0.18 pF. They are now four 1.8 pF MIM units. The poles of the three lines, from the ratio of each line to its diode node in an AC run at 0.4 V, are 71, 69 and 62 kHz at tt and 79, 64 and 53 kHz at ss_cold for pgate, vbnf and sgate (`make headroom`, commit 8c617d5). The NMOS capacitors of vbnf are inverted at every corner (0.70 to 0.72 pF each, operating point). The noise row reads 49.8, 40.2 and 62.4 uV rms at tt, ss_cold and ff_hot (commit 8c617d5).
+- **Noise figure on a failed operating point.** The noise deck printed its check and then the figure whatever the check read. It now prints out_uv and in_nv only when the check RC reads 1 V. A copy with the check made to fail printed no figure, and signoff reported the row as not measured.
+- **Leak operating point at ss, 105 C and 1.62 V.** With the mended buffer the first operating point of the leak deck fell through gmin and source stepping to a transient operating point under signoff, and the row was not measured. The same deck converged in a plain ngspice. Newton now gets 500 iterations (itl1), and the deck converges at every CI corner and supply with the same figures (1.3553 uV at ss_cold and 1.62 V).
+- **Calibration after a slow ramp.** A copy of the calibration deck with a 10 us supply ramp and rst_n released at its end, against the CI deck (2 us ramp, release at 3.2 us), on the same two mismatch draws at ss_cold (`signoff sim --samples 2`, commit bb2ff8d): the offset after calibration is 0.057431 and 0.056343 mV with the slow ramp against 0.057431 and 0.056341 mV, and the offset before trim 0.18239 and 1.25003 mV on both. The lines are settled when cal rises in both decks.
+
 ## OpenROAD flow on the control logic
 
 The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow's own extraction).
