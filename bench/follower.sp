@@ -71,7 +71,10 @@ save v(out) v(in3) v(check)
 * SWEEP
 * Code 32 at 0.05, 0.1, 0.4, 0.7 and 0.75 V, then codes 0 and 63 at 0.1,
 * 0.4 and 0.7 V. The options follow each reset, which drops those set in
-* this block.
+* this block. At ss, 105 C and 1.62 V Newton did not settle to 1 nV and
+* 1 fA at 0.05, 0.1 and 0.75 V and fell back to a transient operating point,
+* so the tolerances are 10 nV and 0.1 pA with 500 iterations. At the CI
+* corners both settings give the same figures.
 set codes = ( 32 32 32 32 32 0 0 0 63 63 63 )
 set levels = ( 0.05 0.1 0.4 0.7 0.75 0.1 0.4 0.7 0.1 0.4 0.7 )
 set opplots = ( )
@@ -79,7 +82,7 @@ foreach point 1 2 3 4 5 6 7 8 9 10 11
   alterparam code=$codes[$point]
   alterparam vselected=$levels[$point]
   reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15
+  option reltol=1e-6 vntol=1e-8 abstol=1e-13 itl1=500
   op
   let follow = v(out) - v(in3)
   let valid = v(check) gt 0.999
