@@ -121,6 +121,7 @@ A reading of the buffer for release at its weakest corners found four faults tha
 - **Filter capacitors in depletion.** The output source's line was filtered by six standard-threshold PMOS capacitors with 0.37 to 0.73 V across them, below their threshold, so each gave about 0.18 pF. They are now four 1.8 pF MIM units. The poles of the three lines, from the ratio of each line to its diode node in an AC run at 0.4 V, are 71, 69 and 62 kHz at tt and 79, 64 and 53 kHz at ss_cold for pgate, vbnf and sgate (`make headroom`, commit 8c617d5). The NMOS capacitors of vbnf are inverted at every corner (0.70 to 0.72 pF each, operating point). The noise row reads 49.8, 40.2 and 62.4 uV rms at tt, ss_cold and ff_hot (commit 8c617d5).
 - **Noise figure on a failed operating point.** The noise deck printed its check and then the figure whatever the check read. It now prints out_uv and in_nv only when the check RC reads 1 V. A copy with the check made to fail printed no figure, and signoff reported the row as not measured.
 - **Leak operating point at ss, 105 C and 1.62 V.** With the mended buffer the first operating point of the leak deck fell through gmin and source stepping to a transient operating point under signoff, and the row was not measured. The same deck converged in a plain ngspice. Newton now gets 500 iterations (itl1), and the deck converges at every CI corner and supply with the same figures (1.3553 uV at ss_cold and 1.62 V).
+- **Follower operating points at ss_hot.** In `make crossings` on commit 14f1866 the follower deck at ss_hot (ss, 105 C, 1.62 V) fell back to a transient operating point at 0.05, 0.1 and 0.75 V, and printed no figure. The mended first stage has more gain at the hot corners, now that the load cascode is saturated there. 500 iterations alone, more gmin or source steps, or 2000 iterations did not help (scratch copies of the deck at ss_hot). Tolerances of 10 nV and 0.1 pA in place of 1 nV and 1 fA, with 500 iterations, converge, and at tt, ss_cold and ff_hot they print the same figures to the last digit as the tighter ones.
 - **Calibration after a slow ramp.** A copy of the calibration deck with a 10 us supply ramp and rst_n released at its end, against the CI deck (2 us ramp, release at 3.2 us), on the same two mismatch draws at ss_cold (`signoff sim --samples 2`, commit bb2ff8d): the offset after calibration is 0.057431 and 0.056343 mV with the slow ramp against 0.057431 and 0.056341 mV, and the offset before trim 0.18239 and 1.25003 mV on both. The lines are settled when cal rises in both decks.
 
 ## OpenROAD flow on the control logic
