@@ -21,9 +21,9 @@ xpsref nsref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.5
 
 * sink bias, a third of a sink with three degeneration units
 xnbias vbn vbn nb0 vss sky130_fd_pr__nfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrnb0 nb0 nb1 vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrnb1 nb1 nb2 vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrnb2 nb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrnb0 nb0 nb1 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+xrnb1 nb1 nb2 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+xrnb2 nb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 69 kHz at tt, 64 kHz at ss_cold
 xbnn vbn bypass vbnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfn0 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inverted at every corner, about 0.7 pF each
@@ -32,15 +32,16 @@ xcfn2 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 xcfn3 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode bias
-* A diode at about a seventh of the cascode's density over four
-* degeneration units carries 5 uA. Four units at 5 uA drop 30 mV more than
-* a sink's unit at 15 uA, and the density adds a little more, so the sinks
-* keep 55 to 70 mV above their saturation voltage over the corners.
-xncas vcasn vcasn cs0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrcs0 cs0 cs1 vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrcs1 cs1 cs2 vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrcs2 cs2 cs3 vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrcs3 cs3 vss vss sky130_fd_pr__res_high_po w=1.41 l=25
+* A diode at about a sixth of the cascode's density over four degeneration
+* units carries 5 uA. Four units at 5 uA drop 20 mV more than a sink's unit
+* at 15 uA, and the density adds the rest, so the sinks keep at least 34 mV
+* above their saturation voltage at every corner. A higher fold would cost
+* the pair its room at 0.05 V at fs_hot.
+xncas vcasn vcasn cs0 vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xrcs0 cs0 cs1 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+xrcs1 cs1 cs2 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+xrcs2 cs2 cs3 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+xrcs3 cs3 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 
 * load cascode bias
 * A diode at a 36th of the cascode's density over a replica of the load
@@ -77,12 +78,13 @@ xinp fp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=8
 xinn fn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=800.58 ps=800.58 $ 500 um2, weak inversion
 
 * FOLD
-* Degenerated sinks: each unit drops about 0.09 V at 15 uA, and the
-* resistor rather than the device sets the sinks' noise and matching.
+* Degenerated sinks: each unit drops about 0.06 V at 15 uA, and the
+* resistor rather than the device sets most of the sinks' noise and
+* matching. A larger drop would lift the fold into the pair's room.
 xsinkp fp vbnf sp vss sky130_fd_pr__nfet_01v8 w=96 l=6 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 15 uA
 xsinkn fn vbnf sn vss sky130_fd_pr__nfet_01v8 w=96 l=6 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 15 uA
-xrsp sp vss vss sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm
-xrsn sn vss vss sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm
+xrsp sp vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7 $ 4 kohm
+xrsn sn vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7 $ 4 kohm
 xcasp o1 vcasn fp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 xcasn mir vcasn fn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 
