@@ -2,8 +2,10 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -502,8 +504,7 @@ def simulate_model(include_dir, supply_v, root, work, *plusargs):
     (work / "model_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog failed on the model bench, see {work / 'model_build.log'}")
-    result = subprocess.run(["vvp", "-n", str(image), f"+supply={supply_v}", *plusargs], cwd=work,
-                            capture_output=True, text=True)
+    result = run_timed(["vvp", "-n", str(image), f"+supply={supply_v}", *plusargs], "model run", cwd=work)
     (work / "model_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"vvp failed on the model bench with code {result.returncode}, "
@@ -524,12 +525,22 @@ def largest_difference_mv(model_outputs, transistor_outputs):
     return max(abs(model_outputs[name] - transistor_outputs[name]) for name in model_outputs) * 1e3
 
 
+def run_timed(command, name, **options):
+    """Run a command and print its wall and CPU time on a line that reads as no figure."""
+    start_wall = time.monotonic()
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, capture_output=True, text=True, **options)
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
+    print(f"model: {name} took {time.monotonic() - start_wall:.1f} s, {cpu:.1f} s of CPU", flush=True)
+    return result
+
+
 def run_ngspice(deck_text, name, run_dir):
     deck_path = run_dir / f"{name}.sp"
     log_path = run_dir / f"{name}.log"
     deck_path.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir,
-                            capture_output=True, text=True)
+    result = run_timed(["ngspice", "-b", str(deck_path)], name, cwd=run_dir)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} with code {result.returncode}, see {log_path}")
