@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import sys
 import unittest
@@ -127,6 +129,86 @@ class Records(unittest.TestCase):
         self.assertEqual(model_bench.other_level(0.1), 0.7)
         self.assertEqual(model_bench.other_level(0.4), 0.1)
         self.assertEqual(model_bench.other_level(0.7), 0.1)
+
+
+class SwitchingSteps(unittest.TestCase):
+    def test_grid_known_answer(self):
+        self.assertEqual(model_bench.step_grid(((1.0, 1.3), (2.0, 2.2)), 0.1), [1.0, 1.1, 1.2, 1.3, 2.0, 2.1, 2.2])
+
+    def test_grid_holds_the_fine_step_through_both_windows(self):
+        windows = model_bench.fine_windows()
+        times = model_bench.step_grid(windows, model_bench.FINE_STEP_NS)
+        self.assertEqual(times[0], windows[0][0])
+        self.assertEqual(times[-1], windows[1][1])
+        for start, end in windows:
+            inside = [time for time in times if start <= time <= end]
+            self.assertEqual((inside[0], inside[-1]), (start, end))
+            gaps = [later - earlier for earlier, later in zip(inside, inside[1:])]
+            self.assertLessEqual(max(gaps), model_bench.FINE_STEP_NS + 1e-9)
+
+    def test_grid_out_of_order_fails(self):
+        with self.assertRaises(ValueError):
+            model_bench.step_grid(((300.0, 350.0), (99.0, 106.0)), 0.1)
+        with self.assertRaises(ValueError):
+            model_bench.step_grid(((99.0, 106.0), (105.0, 110.0)), 0.1)
+        with self.assertRaises(ValueError):
+            model_bench.step_grid(((106.0, 99.0),), 0.1)
+        with self.assertRaises(ValueError):
+            model_bench.step_grid(((99.0, 106.0),), 0.0)
+
+    def test_grid_source_has_every_corner(self):
+        times = [99.25 + index * 0.1 for index in range(25)]
+        lines = model_bench.grid_source(times)
+        self.assertEqual(lines[0], "vgrid grid 0 pwl(0 0")
+        self.assertEqual(lines[-1], "+ )")
+        corners = " ".join(line.lstrip("+ ") for line in lines[1:-1]).split()
+        self.assertEqual(corners[0::2], [f"{time:g}n" for time in times])
+        self.assertEqual(set(corners[1::2]), {"0"})
+
+    def test_deck_steps_coarse_outside_the_windows(self):
+        deck = model_bench.switching_deck("header.spice", "netlist.spice", "cells.spice")
+        self.assertIn("tran 0.1n 2800.25n 0 5n\n", deck)
+        self.assertIn("vgrid grid 0 pwl(0 0\n+ 99.25n 0 99.35n 0", deck)
+
+
+class FineWindows(unittest.TestCase):
+    TIMING = {"injection_v": -0.016, "turn_off_ns": 0.63, "turn_on_ns": 19.1, "slew_v_per_us": 0.76}
+
+    def check(self, **changes):
+        model_bench.check_fine_windows(dict(self.TIMING, **changes))
+
+    def test_edges_inside_pass(self):
+        self.check()
+        self.check(turn_off_ns=-0.5, turn_on_ns=49.0)
+
+    def test_late_turn_on_fails(self):
+        with self.assertRaises(ValueError):
+            self.check(turn_on_ns=51.0)
+
+    def test_turn_off_before_the_window_fails(self):
+        with self.assertRaises(ValueError):
+            self.check(turn_off_ns=-1.5)
+
+    def test_missing_or_garbled_edge_fails(self):
+        timing = dict(self.TIMING)
+        del timing["turn_on_ns"]
+        with self.assertRaises(ValueError):
+            model_bench.check_fine_windows(timing)
+        with self.assertRaises(ValueError):
+            self.check(turn_off_ns=math.nan)
+
+
+class Timing(unittest.TestCase):
+    def test_timing_line_reads_as_no_figure(self):
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            result = model_bench.run_timed([sys.executable, "-c", "print('code = 31')"], "calibration")
+        self.assertEqual(result.stdout, "code = 31\n")
+        line = printed.getvalue()
+        self.assertRegex(line, r"^model: calibration took \d+\.\d s, \d+\.\d s of CPU\n$")
+        self.assertNotIn("=", line)
+        with self.assertRaises(ValueError):
+            model_bench.parse_results(line, ("calibration",))
 
 
 if __name__ == "__main__":

@@ -36,6 +36,17 @@ SETTLE_NS = 2500.0                                # out passes 0.55 V 0.75 us af
 INJECTION_NS = 5.0
 CURRENT_ONSET_A = 1e-6
 
+# SWITCHING STEPS
+# The run takes steps of up to COARSE_STEP_NS. In the windows where an edge
+# is read, a source with a corner every FINE_STEP_NS holds the step to that
+# or less, because ngspice lands a step on every corner of a PWL source. At
+# tt the current of channel 1 first passes 1 uA for about 0.1 ns, 0.4 ns
+# before the channel conducts, and a coarser step there reads the later edge.
+FINE_STEP_NS = 0.1
+COARSE_STEP_NS = 5.0
+TURN_OFF_WINDOW_NS = (-1.0, INJECTION_NS + 1.0)   # from the midpoint of channel 0's edge
+TURN_ON_WINDOW_NS = (0.0, 50.0)                   # turn-on is 28.7 ns at ss_cold
+
 SERVO_GAIN = -0.01                                # V of trial voltage per V on cmp
 
 TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
@@ -267,9 +278,53 @@ BLOCK_NAMES = (
 )
 
 
+def edge_midpoints():
+    """Midpoints in ns of channel 0's opening and channel 1's closing edge."""
+    return SWITCHING_EDGES[0][0][2] + EDGE_NS / 2, SWITCHING_EDGES[1][0][2] + EDGE_NS / 2
+
+
+def fine_windows():
+    off_at, on_at = edge_midpoints()
+    return ((off_at + TURN_OFF_WINDOW_NS[0], off_at + TURN_OFF_WINDOW_NS[1]),
+            (on_at + TURN_ON_WINDOW_NS[0], on_at + TURN_ON_WINDOW_NS[1]))
+
+
+def step_grid(windows, step):
+    """Times in ns, every step through each window, windows in order."""
+    if not step > 0.0:
+        raise ValueError(f"grid step of {step} ns")
+    times = []
+    for start, end in windows:
+        if not end > start or (times and not start > times[-1]):
+            raise ValueError(f"grid window from {start} to {end} ns out of order")
+        count = round((end - start) / step)
+        times += [round(start + index * step, 6) for index in range(count + 1)]
+    return times
+
+
+def grid_source(times, per_line=10):
+    """A PWL source at 0 V with a corner at each time, which ngspice takes as a breakpoint."""
+    pairs = [f"{time:g}n 0" for time in times]
+    lines = ["vgrid grid 0 pwl(0 0"]
+    for first in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[first:first + per_line]))
+    lines.append("+ )")
+    return lines
+
+
+def check_fine_windows(timing):
+    """Fail when an edge was read outside the window that holds the fine step."""
+    outside = []
+    for name, (low, high) in (("turn_off_ns", TURN_OFF_WINDOW_NS), ("turn_on_ns", TURN_ON_WINDOW_NS)):
+        value = timing.get(name, math.nan)
+        if not low < value < high:
+            outside.append(f"{name} of {value:g} ns outside {low:g} to {high:g} ns")
+    if outside:
+        raise ValueError("switching edge read with the coarse step: " + ", ".join(outside))
+
+
 def switching_deck(header, netlist, cells):
-    off_at = SWITCHING_EDGES[0][0][2] + EDGE_NS / 2
-    on_at = SWITCHING_EDGES[1][0][2] + EDGE_NS / 2
+    off_at, on_at = edge_midpoints()
     lines = [
         "bamchanmux model timing from block runs",
         f".include {header}",
@@ -287,12 +342,13 @@ def switching_deck(header, netlist, cells):
         elif line.startswith(("rin0 ", "rin1 ")):
             netlist_lines[index] = line.replace(f" {SOURCE_OHMS:g}", f" {STIFF_OHMS:g}")
     lines += netlist_lines
+    lines += grid_source(step_grid(fine_windows(), FINE_STEP_NS))
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "save v(mx) v(out) i(vsource1)",
-        f"tran 0.1n {on_at + SETTLE_NS:g}n",
+        f"tran {FINE_STEP_NS:g}n {on_at + SETTLE_NS:g}n 0 {COARSE_STEP_NS:g}n",
         f"meas tran before find v(mx) at={off_at - 1:g}n",
         f"meas tran after find v(mx) at={off_at + INJECTION_NS:g}n",
         "let midway = (before + after) / 2",
@@ -580,6 +636,7 @@ def main():
         require_valid(blocks, BLOCK_POINTS)
         timing = parse_results(run_ngspice(switching_deck(header, netlist, cells), "switching", run_dir),
                                SWITCHING_NAMES)
+        check_fine_windows(timing)
         parameters = model_parameters(blocks, timing, temperature_c, supply_v)
 
         model = parse_results(run_model(parameters, supply_v, root, run_dir), ("code",) + OUTPUT_NAMES)
