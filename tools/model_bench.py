@@ -21,7 +21,7 @@ STIFF_OHMS = 1e-3
 BLOCK_CHANNEL = 0
 CAL_CHANNEL = 5
 RELEASE_US = 3.2
-CAL_STOP_US = 75.0
+CAL_STOP_US = 72.5                                # cal_done rises on edge 69, at 71.5 us
 
 CAL_STEP_CODES = (24, 40)                         # either side of the middle, for the step in calibration
 
@@ -462,7 +462,7 @@ def calibration_deck(header, netlist, cells, top, logic):
     ]
     for bit in range(TRIM_BITS):
         lines += [
-            f"meas tran level{bit} find v(xdut.d_t{bit}) at={CAL_STOP_US}u",
+            f"meas tran level{bit} find v(xdut.d_t{bit}) when v(done)=$&supply/2 rise=1",
             f"let bit{bit} = level{bit} gt supply / 2",
             f"print bit{bit}",
         ]
