@@ -46,7 +46,8 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) v(xdut.xcore.mx) v(done)
-tran 10n 80u
+* steps of up to 25 ns, read on the 10 ns grid of linearize
+tran 10n 80u 0 25n
 linearize v(out) v(xdut.xcore.mx) v(done)
 
 * windows are time averages on the uniform grid
