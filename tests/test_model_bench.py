@@ -201,7 +201,7 @@ class FineWindows(unittest.TestCase):
 class CalibrationDeck(unittest.TestCase):
     def test_bits_read_as_cal_done_rises(self):
         deck = model_bench.calibration_deck("header.spice", "netlist.spice", "cells.spice", "top.spice", "ctrl.vvp")
-        self.assertIn("tran 10n 72.5u\n", deck)
+        self.assertIn("tran 10n 72.5u 0 25n\n", deck)
         for bit in range(model_bench.TRIM_BITS):
             self.assertIn(f"meas tran level{bit} find v(xdut.d_t{bit}) when v(done)=$&supply/2 rise=1\n", deck)
 

@@ -22,6 +22,7 @@ BLOCK_CHANNEL = 0
 CAL_CHANNEL = 5
 RELEASE_US = 3.2
 CAL_STOP_US = 72.5                                # cal_done rises on edge 69, at 71.5 us
+CAL_MAX_STEP_NS = 25.0                            # as the calibration deck of the offset rows
 
 CAL_STEP_CODES = (24, 40)                         # either side of the middle, for the step in calibration
 
@@ -455,7 +456,7 @@ def calibration_deck(header, netlist, cells, top, logic):
         ".control",
         "set num_threads=1",
         f"save v(done) {trims}",
-        f"tran 10n {CAL_STOP_US}u",
+        f"tran 10n {CAL_STOP_US}u 0 {CAL_MAX_STEP_NS:g}n",
         "meas tran done_at when v(done)=$&supply/2 rise=1",
         f"let done_us = done_at * 1e6 - {RELEASE_US}",
         "print done_us",
