@@ -24,7 +24,7 @@ xnbias vbn vbn nb0 vss sky130_fd_pr__nfet_01v8 w=32 l=6 ad=9.28 as=9.28 pd=64.58
 xrnb0 nb0 nb1 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 xrnb1 nb1 nb2 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 xrnb2 nb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 69 kHz at tt, 64 kHz at ss_cold
+xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 63 kHz at tt, 59 kHz at ss_cold
 xbnn vbn bypass vbnf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfn0 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inverted at every corner, about 0.7 pF each
 xcfn1 vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
