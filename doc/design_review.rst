@@ -196,13 +196,13 @@ The reworked buffer was read again at its weakest corners with operating points 
    * - B2
      - The fold sinks were in triode at ff_hot (vds 127.1 mV against vdsat 133.0 mV at 0.4 V, gm/gds 6.2) and 9 mV above vdsat at tt. The same operating points showed the load mirror's diode-side cascode in triode at ff_hot.
      - Moderate
-     - The fold raised about 60 mV by a fourth degeneration unit and a narrower diode in the cascode bias, and the load cascode widened to 128/1 with its bias diode at a 36th of its density and the loads at 12/2.
-     - `make headroom` (outside CI, device operating points): at least 37.7 mV of vds - vdsat for every first-stage device at 0.1, 0.4 and 0.7 V, code 32, at the three corners and the nine crossings (commit 8c617d5). Three recorded attempts (design notes, buffer mended).
+     - The sinks' degeneration from 6 to 4 kohm, and a fourth unit and a narrower diode in the cascode bias, so the sinks gained about 40 mV while the pair kept its room at 0.05 V. The load cascode widened to 128/1 with its bias diode at a 36th of its density and the loads at 12/2.
+     - `make headroom` (outside CI, device operating points): at least 34.2 mV of vds - vdsat for every first-stage device at 0.1, 0.4 and 0.7 V, code 32, at the three corners and the nine crossings (commit 819cb2b). follower_range at the crossings (doc/crossings.md). Four recorded attempts (design notes, buffer mended).
    * - B3
      - The output source's filter capacitors were standard-threshold PMOS in depletion (|Vgs| 0.37 to 0.73 V against |Vth| 0.93 to 1.17 V), about 0.18 pF each, so that line's pole sat at 263 kHz, and the pgate pole was 72 kHz rather than the 40 kHz of its comment.
      - Moderate
      - Four 1.8 pF MIM units on the output source's line. The comments give each line's pole at tt and ss_cold from an AC run at the operating point.
-     - `make headroom` prints the three poles at every corner: 71, 69 and 62 kHz at tt and 79, 64 and 53 kHz at ss_cold for pgate, vbnf and sgate (commit 8c617d5). The noise row: 49.8, 40.2 and 62.4 uV rms at tt, ss_cold and ff_hot (`signoff sim`, commit 8c617d5).
+     - `make headroom` prints the three poles at every corner: 71, 63 and 62 kHz at tt and 79, 59 and 53 kHz at ss_cold for pgate, vbnf and sgate (commit 819cb2b). The noise row in the CI run (README).
    * - B4
      - The noise deck printed its operating-point check and then the noise figure whatever the check read, so a failed operating point would still have given a figure.
      - Moderate
