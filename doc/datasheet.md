@@ -213,4 +213,5 @@ The two cross at 30.7 C. Below that the T channel leaks less (1.5 times less at 
 - The crosstalk curve was run at tt and ff_hot, the settling waveform at tt, ss_cold and ff_hot, and the calibration sequence at tt with nominal devices.
 - The comparison of the T channel with a single switch was run at tt and 1.8 V alone, from -30 to 125 C. The single-switch array is not drawn.
 - The noise and buffer sweeps were run at tt, ss_cold and ff_hot with nominal devices and no mismatch draws. No transient noise and no noise of the calibration configuration were run.
+- Every figure of this datasheet comes from runs made before the buffer's bias lines got their start-up bypass and its fold and load cascode were resized for headroom (design notes, buffer mended). The sign-off rows of the mended buffer are in the README, and the sweeps of `make datasheet` were not run again on it.
 - No figure of this datasheet was run at the nine crossings of process, supply, temperature and passives. Those runs of the sign-off benches, the noise row among them, are recorded in the crossings record.
