@@ -72,7 +72,8 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) i(vsupply) v(done)
-tran 10n 132.5u
+* steps of up to 25 ns, read on the 10 ns grid of linearize
+tran 10n 132.5u 0 25n
 linearize v(out) i(vsupply) v(done)
 
 let levels = vector(8)
