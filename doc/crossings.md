@@ -18,7 +18,7 @@ Note that in this kit's parameter files the section named sf has the faster NMOS
 
 ## Run
 
-`make crossings CROSSING_CORES=5` ran on commit 43ff3af on 2026-12-25 and took 19 min on 5 cores, the build of the logic and the layout included, with the datasheet's sweeps on the other three. It runs `signoff sim crossings/bamchanmux.toml` with the benches scan, stability, psrr, startup, leak, settle, xtalk, follower and noise at the nine crossings, then cal alone with two fixed-seed mismatch draws at each (`--samples 2`). The array tarray is its Magic extraction (capacitance only) and the other blocks are their schematics, with kit device models and junction areas. signoff calls such a mix "the schematic" in its status, because four of the five blocks are schematics. The leak row sets 105 C and both supplies at every crossing, as in CI, so a cold crossing runs as its process and passives at 105 C. Both commands of the target ended with status 0.
+`make crossings CROSSING_CORES=6` ran on commit 6b1398b on 2026-12-25, on the mended buffer (design notes, buffer mended), and took 16 min of wall time and 88 min of CPU time on 6 cores, the build of the logic and the layout included, while another job held two cores. It runs `signoff sim crossings/bamchanmux.toml` with the benches scan, stability, psrr, startup, leak, settle, xtalk, follower and noise at the nine crossings, then cal alone with two fixed-seed mismatch draws at each (`--samples 2`). The array tarray is its Magic extraction (capacitance only) and the other blocks are their schematics, with kit device models and junction areas. signoff calls such a mix "the schematic" in its status, because four of the five blocks are schematics. The leak row sets 105 C and both supplies at every crossing, as in CI, so a cold crossing runs as its process and passives at 105 C. Both commands of the target ended with status 0.
 
 ## Figures
 
@@ -27,32 +27,32 @@ The tables were typed out by tools/crossings_table.py from signoff's spec/values
 | Row | Unit | Limit | ss_hot | ff_hot_low | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_passlow | ff_hot_passhigh | Signoff's status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | leak_shift | uV | at most 70 | 1.355 / 1.355 | 2.373 / 2.375 | 2.373 / 2.375 | 2.941 / 2.941 | 2.941 / 2.941 | 1.171 / 1.171 | 1.171 / 1.171 | 1.355 / 1.355 | 2.373 / 2.375 | met on the schematic |
-| settle | us | at most 2 | 1.29 | 0.955 | 0.87 | 1.495 | 0.885 | 0.865 | 1.32 | 0.87 | 1.34 | met on the schematic |
-| xtalk | dB | at most -80 | -152.7 | -148.6 | -152.6 | -159.1 | -149.6 | -146.4 | -153.2 | -146.7 | -158.8 | met on the schematic |
-| psrr | dB | at least 36 | 44.63 | 45.4 | 46.77 | 45.04 | 46.15 | 45.61 | 45.25 | 45.07 | 46.52 | met on the schematic |
-| phase_margin | deg | at least 55 | 65.15 | 60.2 | 63.55 | 68.19 | 60.3 | 63.64 | 64.94 | 64.15 | 65.21 | met on the schematic |
-| bias_startup | us | at most 20 | 9.06 | 8.88 | 10 | 10 | 7.38 | 9.34 | 8.74 | 9.9 | 10.02 | met on the schematic |
-| supply_current | uA | at most 360 | 182.2 | 243.5 | 214.9 | 134.1 | 264.1 | 200.9 | 187.5 | 196.9 | 195.1 | met on the schematic |
-| function_typical | mV | at most 0.67 | 0.06059 | 0.1138 | 0.1302 | 0.0454 | 0.1214 | 0.002441 | 0.03679 | 0.06637 | 0.06064 | met on the schematic |
-| function_corners | mV | at most 0.67 | 0.06059 | 0.1138 | 0.1302 | 0.0454 | 0.1214 | 0.002441 | 0.03679 | 0.06637 | 0.06064 | met on the schematic |
-| xtalk_stretch | dB | at most -90 (stretch) | -152.7 | -148.6 | -152.6 | -159.1 | -149.6 | -146.4 | -153.2 | -146.7 | -158.8 | met on the schematic (stretch) |
-| follower_range | uV | at most 70 | 18.08 | 19.28 | 17.98 | 11.24 | 27.18 | 12.44 | 42.6 | 9.682 | 21.13 | met on the schematic |
-| follower_static | uV | at most 50 (stretch) | 12.41 | 15.66 | 15.09 | 8.718 | 14.74 | 10.2 | 18.69 | 6.837 | 17.76 | met on the schematic (stretch) |
-| trim_window | mV | at least 6 | 9.034 | 9.327 | 7.155 | 7.59 | 9.197 | 7.237 | 8.777 | 7.524 | 8.7 | met on the schematic |
-| trim_tracking | uV | at most 160 | 74.17 | 71.62 | 99.46 | 136.8 | 61.15 | 119.1 | 69.39 | 141.4 | 61.67 | met on the schematic |
-| noise | uV | at most 70 | 55.18 | 62.73 | 45.48 | 41.41 | 61.21 | 47.13 | 54.97 | 47.17 | 53.22 | met on the schematic |
+| settle | us | at most 2 | 1.23 | 0.89 | 0.805 | 1.38 | 0.785 | 0.81 | 1.31 | 0.81 | 1.31 | met on the schematic |
+| xtalk | dB | at most -80 | -150.6 | -146.4 | -151 | -157.2 | -147.4 | -145 | -151.2 | -145.3 | -156.6 | met on the schematic |
+| psrr | dB | at least 36 | 45.35 | 45.79 | 47.2 | 45.95 | 46.58 | 45.96 | 45.94 | 45.47 | 47.37 | met on the schematic |
+| phase_margin | deg | at least 55 | 66.5 | 61.07 | 65.04 | 69.27 | 61.64 | 65.34 | 65.62 | 65.95 | 65.33 | met on the schematic |
+| bias_startup | us | at most 20 | 11.68 | 12.42 | 12.58 | 14.92 | 12.32 | 12.88 | 12.56 | 14.06 | 12.34 | met on the schematic |
+| supply_current | uA | at most 360 | 182.8 | 244.3 | 215.4 | 134.5 | 265 | 201.3 | 188.1 | 197.4 | 195.7 | met on the schematic |
+| function_typical | mV | at most 0.67 | 0.03242 | 0.1028 | 0.09428 | 0.04139 | 0.1035 | 0.005518 | 0.146 | 0.05803 | 0.2022 | met on the schematic |
+| function_corners | mV | at most 0.67 | 0.03242 | 0.1028 | 0.09428 | 0.04139 | 0.1035 | 0.005518 | 0.146 | 0.05803 | 0.2022 | met on the schematic |
+| xtalk_stretch | dB | at most -90 (stretch) | -150.6 | -146.4 | -151 | -157.2 | -147.4 | -145 | -151.2 | -145.3 | -156.6 | met on the schematic (stretch) |
+| follower_range | uV | at most 70 | 12.87 | 14.56 | 15.28 | 12.61 | 16.91 | 12.7 | 61.35 | 9.935 | 13.58 | met on the schematic |
+| follower_static | uV | at most 50 (stretch) | 10.24 | 11.62 | 12.88 | 9.586 | 10.82 | 10.57 | 28.44 | 7.985 | 11.3 | met on the schematic (stretch) |
+| trim_window | mV | at least 6 | 9.068 | 9.433 | 7.189 | 7.588 | 9.278 | 7.233 | 8.93 | 7.513 | 8.855 | met on the schematic |
+| trim_tracking | uV | at most 160 | 74.22 | 71.68 | 99.64 | 136.9 | 61.21 | 119.4 | 69.44 | 141.6 | 61.71 | met on the schematic |
+| noise | uV | at most 70 | 56.5 | 65.48 | 46.85 | 41.39 | 63.98 | 48.36 | 56.49 | 48.1 | 54.83 | met on the schematic |
 
 | Row | Unit | Limit | ss_hot | ff_hot_low | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_passlow | ff_hot_passhigh | Signoff's status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset_cal | mV | at most 0.6 | 0.01628 / 0.03769 | 0.1265 / 0.005675 | 0.01305 / 0.07431 | 0.04563 / 0.03255 | 0.09247 / 0.04076 | 0.08448 / 0.03554 | 0.09396 / 0.1118 | 0.06814 / 0.003021 | 0.04068 / 0.03358 | met on the schematic |
-| offset_untrimmed | mV | none (stretch) | 0.2374 / 0.9074 | 0.4086 / 1.141 | 0.2318 / 1.023 | 0.07749 / 0.9094 | 0.3657 / 1.156 | 0.15 / 0.8687 | 0.4333 / 1.06 | 0.07307 / 0.942 | 0.4124 / 1.045 | measured on the schematic (stretch) |
+| offset_cal | mV | at most 0.6 | 0.0008236 / 0.04667 | 0.04576 / 0.05768 | 0.0925 / 0.03554 | 0.01384 / 0.1111 | 0.05701 / 0.005406 | 0.01326 / 0.09238 | 0.07301 / 0.01912 | 0.04418 / 0.06041 | 0.1614 / 0.1226 | met on the schematic |
+| offset_untrimmed | mV | none (stretch) | 0.2917 / 1.426 | 0.3548 / 1.485 | 0.3328 / 1.39 | 0.2621 / 1.343 | 0.3611 / 1.526 | 0.2244 / 1.27 | 0.3659 / 1.484 | 0.2003 / 1.276 | 0.4553 / 1.589 | measured on the schematic (stretch) |
 | cal_time | us | at most 100 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | met on the schematic |
 
-The earlier run on commit 8c1c895, before the buffer was reworked for release, met the same rows of the specification. In this run the buffer's larger output node and its filtered bias lines lengthen settling (at most 1.495 us at sf_cold, against 0.975 us then), lower the supply rejection (at least 44.6 dB, against 49.2 dB) and the phase margin (at least 60.2 degrees, against 66.9), and raise the supply current (at most 264.1 uA, against 146.3 uA). Each stays within its limit.
+The run on commit 43ff3af, before the mend, met the same rows. The mend moved follower_range at fs_hot from 42.6 to 61.35 uV, because the pair has less room above the fold at 0.05 V there than it had with the sinks at the edge of saturation, and the start-up row from at most 10.02 to at most 14.92 us (sf_cold), because it now reads every bias line and the trim DAC's gate line as well as the bias cell. A first run on commit 14f1866, with the fold 40 mV higher, gave follower_range 224 uV at fs_hot, and its follower deck printed no figure at ss_hot until the deck's tolerances were changed (design notes, buffer mended).
 
 ## Misses
 
-None. Every row of the specification and every row of the project's own is met at every crossing, and so are the stretch rows follower_static and xtalk_stretch. The rows nearest their limits are the phase margin at ff_hot_low and sf_hot (60.2 and 60.3 degrees against 55), trim_tracking at ss_cold_passlow and sf_cold (141.4 and 136.8 uV against 160), and the noise at ff_hot_low and sf_hot (62.7 and 61.2 uV against 70). The noise row leaves the source's noise out, as in CI.
+None. Every row of the specification and every row of the project's own is met at every crossing, and so are the stretch rows follower_static and xtalk_stretch. The rows nearest their limits are follower_range at fs_hot (61.35 uV against 70), trim_tracking at ss_cold_passlow and sf_cold (141.6 and 136.9 uV against 160), the noise at ff_hot_low and sf_hot (65.48 and 63.98 uV against 70) and the phase margin at ff_hot_low (61.07 degrees against 55). The noise row leaves the source's noise out, as in CI.
 
 No crossing was made a CI corner, because no row misses at any of them.
 
@@ -60,26 +60,27 @@ No crossing was made a CI corner, because no row misses at any of them.
 
 The headroom deck (crossings/headroom.sp) holds the core in normal operation as the psrr bench does, with channel 5 on a 10 kohm source, a 2 pF load and trim code 32. It reads vds - vdsat of the eleven first-stage devices of the buffer from operating points at 0.1, 0.4 and 0.7 V on the selected input. At 0.4 V an AC current into the buffer's bias pin gives the pole of each filtered bias line, from the ratio of the line to its diode-side node (pgate to ibias, vbnf to vbn, sgate to psd). The kit's models give a PMOS's vds and vdsat as positive magnitudes, and magnitudes are taken for both types. The output driver is left out, because its drain is the output itself. The deck reads devices, which signoff gives only on the schematic, so it has a configuration of its own (crossings/headroom.toml) that includes the crossings, and no row in CI.
 
-`make headroom` ran on commit 34d4b36 with 4 cores and took 37 s of wall time and 134 s of CPU time, or 75 s and 182 s while other jobs loaded the machine. Every operating point passed its check. The target ended with status 2, because margins fall below the 30 mV limit at every corner:
+`make headroom HEADROOM_CORES=2` ran on commit 17302ef (the circuit of commit 819cb2b) and took 85 s of wall time and 131 s of CPU time. Every operating point passed its check, every margin is at least 30 mV, and the target ended with status 0.
 
-| Corner | 0.1 V (mV) | 0.4 V (mV) | 0.7 V (mV) | pgate (kHz) | vbnf (kHz) | sgate (kHz) |
+| Corner | 0.1 V, mV | 0.4 V, mV | 0.7 V, mV | pgate, kHz | vbnf, kHz | sgate, kHz |
 |---|---|---|---|---|---|---|
-| tt | 10.5 (xsinkp) | 9.4 (xsinkp) | 8.3 (xsinkp) | 71.4 | 60.6 | 259.8 |
-| ss_cold | 22.9 (xsinkp) | 21.6 (xsinkp) | 19.8 (xsinkp) | 79.1 | 56.2 | 270.5 |
-| ff_hot | -49.5 (xpcasn) | -44.9 (xpcasn) | -40.2 (xpcasn) | 67.2 | 65.8 | 252.4 |
-| ss_hot | 5.3 (xsinkp) | 4.2 (xsinkp) | 2.9 (xsinkp) | 60.5 | 53.6 | 206.5 |
-| ff_hot_low | -41.4 (xpcasn) | -36.6 (xpcasn) | -31.4 (xpcasn) | 67.3 | 65.5 | 253.3 |
-| ff_cold | 15.2 (xsinkp) | 14.2 (xsinkp) | 13.2 (xsinkp) | 83.9 | 68.6 | 313.2 |
-| sf_cold | 16.4 (xsinkp) | 15.1 (xsinkp) | 13.0 (xsinkp) | 79.7 | 53.2 | 264.2 |
-| sf_hot | -4.5 (xsinkp) | -5.5 (xsinkp) | -6.6 (xsinkp) | 74.6 | 68.3 | 252.9 |
-| fs_cold | 22.3 (xsinkp) | 21.2 (xsinkp) | 20.1 (xsinkp) | 82.4 | 72.2 | 315.4 |
-| fs_hot | -94.4 (xpcasn) | -89.6 (xpcasn) | -84.6 (xpcasn) | 54.5 | 51.8 | 198.2 |
-| ss_cold_passlow | 22.2 (xsinkn) | 20.9 (xsinkn) | 18.9 (xsinkn) | 96.9 | 74.6 | 349.2 |
-| ff_hot_passhigh | -20.9 (xpcasn) | -16.1 (xpcasn) | -11.2 (xpcasn) | 54.3 | 49.3 | 194.7 |
+| tt | 48.0 (xsinkp) | 46.9 (xsinkp) | 45.8 (xsinkp) | 71.4 | 63.0 | 61.6 |
+| ss_cold | 56.7 (xsinkp) | 55.4 (xsinkp) | 53.6 (xsinkp) | 79.1 | 58.5 | 52.6 |
+| ff_hot | 37.8 (xsinkp) | 36.7 (xsinkp) | 35.7 (xsinkp) | 67.2 | 68.3 | 73.1 |
+| ss_hot | 47.9 (xsinkp) | 46.7 (xsinkp) | 45.4 (xsinkp) | 60.5 | 56.0 | 48.0 |
+| ff_hot_low | 37.5 (xsinkp) | 36.5 (xsinkp) | 35.4 (xsinkp) | 67.4 | 68.0 | 73.2 |
+| ff_cold | 48.2 (xsinkp) | 47.1 (xsinkp) | 46.0 (xsinkp) | 83.9 | 71.0 | 80.4 |
+| sf_cold | 46.2 (xsinkp) | 44.8 (xsinkp) | 42.6 (xsinkp) | 79.7 | 54.9 | 51.0 |
+| sf_hot | 39.1 (xsinkp) | 37.9 (xsinkp) | 36.8 (xsinkp) | 74.6 | 71.0 | 76.3 |
+| fs_cold | 57.5 (xloadn) | 52.5 (xloadn) | 46.7 (xloadn) | 82.4 | 75.2 | 82.8 |
+| fs_hot | 34.2 (xpcasn) | 39.2 (xpcasn) | 44.6 (xpcasn) | 54.5 | 54.1 | 46.1 |
+| ss_cold_passlow | 58.9 (xsinkp) | 57.7 (xsinkp) | 50.9 (xloadn) | 96.9 | 77.8 | 86.7 |
+| ff_hot_passhigh | 36.5 (xsinkp) | 35.4 (xsinkp) | 34.4 (xsinkp) | 54.3 | 51.1 | 44.6 |
 
 Each margin cell is the smallest of the eleven devices at that level. We read the run as follows:
 
-- The fold sinks xsinkp and xsinkn sit at the edge of saturation at every corner, from -6.8 mV (xsinkp at ff_hot, 0.7 V) to 23.2 mV. At 0.4 V xsinkp reads -5.9, 9.4 and 21.6 mV at ff_hot, tt and ss_cold.
-- The diode-side load cascode xpcasn is in triode at the four hot corners with a fast PMOS (ff_hot, ff_hot_low, fs_hot and ff_hot_passhigh), by up to 94.4 mV at fs_hot. At ff_hot and 0.4 V its vds is 158 mV against a vdsat of 203 mV, and its gds is 15.4 uS against 1.0 uS at tt, so the reading is not an artefact of vdsat.
-- Every other device keeps at least 52.9 mV (xloadn at sf_cold and 0.7 V).
-- The pgate pole reads 54 to 97 kHz, above the 40 kHz that the buffer's netlist gives for it. The vbnf ratio levels off near 0.37 above 1 MHz, where another path reaches the line, but its -3 dB point lies well below that.
+- The smallest margin is 34.2 mV, the diode-side load cascode xpcasn at fs_hot and 0.1 V. The loads and that cascode share the load's threshold less the cascode's saturation voltage, about 80 mV at fs_hot, and the cascode bias sets the split (design notes, buffer mended).
+- The fold sinks keep 34.4 mV (xsinkp at ff_hot_passhigh, 0.7 V) to 59.8 mV.
+- The loads keep at least 46.7 mV (xloadn at fs_cold, 0.7 V).
+- The poles of the three filtered lines read 44.6 to 96.9 kHz over the corners, 71, 63 and 62 kHz at tt for pgate, vbnf and sgate.
+- The first run of this target, on commit 34d4b36 before the mend, found the sinks at -6.8 to 23.2 mV and xpcasn in triode at the four hot corners with a fast PMOS, by up to 94.4 mV at fs_hot.
