@@ -11,12 +11,11 @@
 * from reset to the start of calibration, so the lines start with the bias
 * cell instead of 300 kohm later (20 to 30 us at ss_cold).
 xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA reference
-xrfp ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 71 kHz at tt, 79 kHz at ss_cold
+xrfp ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 82 kHz at tt, 90 kHz at ss_cold
 xbpn ibias bypass pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its opening kick stays inside the 1 % band
 xbpp ibias bypassb pgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, the line sits 0.8 V below vdd at ss_cold
 xpsink vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the sink bias
 xpcas vcasn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the cascode bias
-xprep vg2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the output replica
 xpsref nsref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 5 uA to the output source bias
 
 * sink bias, a third of a sink with three degeneration units
@@ -48,13 +47,18 @@ xrcs3 cs3 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 * degeneration. The diode side's cascode must fit between the load's gate
 * and drain, and the lvt loads have only 0.19 V of threshold at fs_hot, so
 * the cascodes are wide for a low saturation voltage. The split leaves at
-* least 38 mV to the cascode at fs_hot and 44 mV to the loads at fs_cold.
+* least 34 mV to the cascode at fs_hot and 46 mV to the loads at fs_cold.
 xncasp vcasp nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 xpcbias vcasp vcasp pcr vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xrpcb vdd pcr vss sky130_fd_pr__res_high_po w=1.41 l=80
 
-* output replica, the driver's density at 5 uA, sets the level of eq
-xnrep vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* output replica
+* A sixteenth of the output stage sets the level of eq. With o1 at vg2 the
+* driver then sinks what the source gives, so each trial starts near the
+* output's balance and a small input still decides within its eight cycles.
+* A fixed 5 uA here left out 0.6 V above the read threshold at ff_hot.
+xprep vg2 sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixteenth of the output source
+xnrep vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ a sixteenth of the driver
 
 * output source bias
 * The output source is short and dense, so it has a gate line of its own
@@ -62,7 +66,7 @@ xnrep vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.5
 xnsref nsref nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsmir psd nsref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsdiode psd psd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixteenth of the output source
-xrfs psd sgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 62 kHz at tt, 53 kHz at ss_cold
+xrfs psd sgate vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm, pole 61 kHz at tt, 52 kHz at ss_cold
 xbsn psd bypass sgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsp psd bypassb sgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfs0 sgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ MIM, since a PMOS here sits in depletion
