@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20, and the fourth a reading of the reworked buffer at its weakest corners, B1 to B4.
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20, and the fourth a reading of the reworked buffer at its weakest corners, B1 to B5.
 
 First review
 ------------
@@ -197,14 +197,19 @@ The reworked buffer was read again at its weakest corners with operating points 
      - The fold sinks were in triode at ff_hot (vds 127.1 mV against vdsat 133.0 mV at 0.4 V, gm/gds 6.2) and 9 mV above vdsat at tt. The same operating points showed the load mirror's diode-side cascode in triode at ff_hot.
      - Moderate
      - The sinks' degeneration from 6 to 4 kohm, and a fourth unit and a narrower diode in the cascode bias, so the sinks gained about 40 mV while the pair kept its room at 0.05 V. The load cascode widened to 128/1 with its bias diode at a 36th of its density and the loads at 12/2.
-     - `make headroom` (outside CI, device operating points): at least 34.2 mV of vds - vdsat for every first-stage device at 0.1, 0.4 and 0.7 V, code 32, at the three corners and the nine crossings (commit 819cb2b). follower_range at the crossings (doc/crossings.md). Four recorded attempts (design notes, buffer mended).
+     - `make headroom` (outside CI, device operating points): at least 34.2 mV of vds - vdsat for every first-stage device at 0.1, 0.4 and 0.7 V, code 32, at the three corners and the nine crossings (commit 972699a). follower_range at the crossings (doc/crossings.md). Four recorded attempts (design notes, buffer mended).
    * - B3
      - The output source's filter capacitors were standard-threshold PMOS in depletion (|Vgs| 0.37 to 0.73 V against |Vth| 0.93 to 1.17 V), about 0.18 pF each, so that line's pole sat at 263 kHz, and the pgate pole was 72 kHz rather than the 40 kHz of its comment.
      - Moderate
      - Four 1.8 pF MIM units on the output source's line. The comments give each line's pole at tt and ss_cold from an AC run at the operating point.
-     - `make headroom` prints the three poles at every corner: 71, 63 and 62 kHz at tt and 79, 59 and 53 kHz at ss_cold for pgate, vbnf and sgate (commit 819cb2b). The noise row in the CI run (README).
+     - `make headroom` prints the three poles at every corner: 82, 63 and 61 kHz at tt and 90, 59 and 52 kHz at ss_cold for pgate, vbnf and sgate (commit 972699a). The noise row in the CI run (README).
    * - B4
      - The noise deck printed its operating-point check and then the noise figure whatever the check read, so a failed operating point would still have given a figure.
      - Moderate
      - The figures are printed only when the check RC reads 1 V, as in the supply rejection deck.
      - The noise row, which reads not measured without a figure. A copy with the check forced to fail printed no figure.
+   * - B5
+     - Found while closing B2: eq set o1 to a fixed 5 uA replica, which left out 0.6 V above the read threshold at ff_hot, so a trial with 17 uV at the input could not cross the threshold within its eight cycles. The transistors kept a bit that the model and the static trip clear, and model_agreement read 0.311 mV at ff_hot.
+     - Serious
+     - The eq level from a sixteenth of the whole output stage, so o1 at vg2 balances source and driver.
+     - model_agreement at every CI corner: codes 31, 31 and 30 on both sides, error 0.00898, 0.0108 and 0.01505 mV (design notes, buffer mended), and the CI run in the README.

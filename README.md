@@ -1,6 +1,6 @@
 # bamchanmux
 
-bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for the housekeeping ADC of an optical-transceiver chip. It is built in SKY130 on the 1.8 V devices and works from 1.62 to 1.98 V and from -40 to 105 C. Each channel is a T switch (two series transmission gates with a grounded shunt between them), so an off channel has a grounded node between its input and the shared node. The buffer is a two-stage Miller op-amp with an lvt PMOS input pair folded into NMOS cascodes, which follows inputs from 0.1 to 0.7 V into the 2 pF sampler of the ADC. After reset the buffer calibrates its own offset: a six-bit current DAC at the fold is set by a successive-approximation search in SystemVerilog, with the op-amp used as a comparator.
+bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for the housekeeping ADC of an optical-transceiver chip. It is built in SKY130 on the 1.8 V devices and works from 1.62 to 1.98 V and from -40 to 105 C. Each channel is a T switch (two series transmission gates with a grounded shunt between them), so an off channel has a grounded node between its input and the shared node. The buffer is a two-stage Miller op-amp with an lvt PMOS input pair folded into NMOS cascodes, which follows inputs from 0.1 to 0.7 V into the 2 pF sampler of the ADC. After reset the buffer calibrates its own offset: a six-bit current DAC at the fold is set by a successive-approximation search in SystemVerilog, with the op-amp used as a comparator. The buffer's three filtered bias lines are bypassed from reset until calibration starts, so the search runs on settled bias.
 
 ```
  in0 ---[S1]--+--[S2]---+
@@ -74,22 +74,6 @@ The verdict of the whole circuit is SIGNOFF PASS: every row of the specification
 | decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
 
 At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification and every own row is met as well, with the extracted array (doc/crossings.md). The scan on five fixed-seed mismatch draws at ss_cold and at ff_hot (`make scan-mismatch`) reads at most 0.125 mV. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`, the noise spectrum and the buffer's GBW, slew rate, open-loop gain and CMRR.
-
-### Bias filter bypass
-
-Since the CI run, the buffer has gained a bypass input that closes switches across its three bias-line filters, and the control logic drives it from a register of its own (commits 6ad69af, e65c0e5 and 122884d). bypass is high in reset and falls on the rising edge that raises cal, so the filtered lines sit at their DC values while the bias starts and the filters are in place for the whole search. Every bench that wires the buffer or the core itself ties it low. The CI run has not been repeated on these commits. `signoff sim` of single benches at tt with nominal devices on commit 122884d printed these figures:
-
-| Bench | Figures at tt | Against the CI run |
-|---|---|---|
-| psrr | 45.95 dB | same |
-| leak | 1.76 uV | same |
-| follower | error 16.1 uV, static 11.7 uV, window 8.23 mV, tracking 73.7 uV | same |
-| settle, xtalk, noise | 1.06 us, -153.7 dB, 50.0 uV rms | same |
-| scan | error 0.0914 mV, supply current 193.9 uA | same |
-| model | codes 31 and 31, error 0.0090 mV | same |
-| cal | cal_done after 68.31 us, offset 0.0916 mV after trim and 0.357 mV before | the CI rows are worst of 20 draws |
-
-The offset before trim is read from 16.5 to 18.3 us, while bypass is still high. With nominal devices it moved from 0.312 mV (the same deck on commit 6ad69af) to 0.357 mV. It now equals the follower deck's operating point at code 32 (-356.96 uV), as expected once the bias lines have settled. The trim code and the offset after trim did not change. In the same calibration, saved from a copy of its run deck, the core's bypass net sits within 0.2 mV of the 1.8 V supply from 2.5 us until it falls at 18.504 us, 15.30 us after reset release and 0.5 ns before cal, and it stays below 25 uV to the end of the run at 80 us.
 
 ## Control logic layout
 

@@ -60,27 +60,27 @@ No crossing was made a CI corner, because no row misses at any of them.
 
 The headroom deck (crossings/headroom.sp) holds the core in normal operation as the psrr bench does, with channel 5 on a 10 kohm source, a 2 pF load and trim code 32. It reads vds - vdsat of the eleven first-stage devices of the buffer from operating points at 0.1, 0.4 and 0.7 V on the selected input. At 0.4 V an AC current into the buffer's bias pin gives the pole of each filtered bias line, from the ratio of the line to its diode-side node (pgate to ibias, vbnf to vbn, sgate to psd). The kit's models give a PMOS's vds and vdsat as positive magnitudes, and magnitudes are taken for both types. The output driver is left out, because its drain is the output itself. The deck reads devices, which signoff gives only on the schematic, so it has a configuration of its own (crossings/headroom.toml) that includes the crossings, and no row in CI.
 
-`make headroom HEADROOM_CORES=2` ran on commit 17302ef (the circuit of commit 819cb2b) and took 85 s of wall time and 131 s of CPU time. Every operating point passed its check, every margin is at least 30 mV, and the target ended with status 0.
+`make headroom HEADROOM_CORES=3` ran on the circuit of commit 972699a and took 63 s of wall time and 163 s of CPU time, while other jobs shared the machine. Every operating point passed its check, every margin is at least 30 mV, and the target ended with status 0.
 
 | Corner | 0.1 V, mV | 0.4 V, mV | 0.7 V, mV | pgate, kHz | vbnf, kHz | sgate, kHz |
 |---|---|---|---|---|---|---|
-| tt | 48.0 (xsinkp) | 46.9 (xsinkp) | 45.8 (xsinkp) | 71.4 | 63.0 | 61.6 |
-| ss_cold | 56.7 (xsinkp) | 55.4 (xsinkp) | 53.6 (xsinkp) | 79.1 | 58.5 | 52.6 |
-| ff_hot | 37.8 (xsinkp) | 36.7 (xsinkp) | 35.7 (xsinkp) | 67.2 | 68.3 | 73.1 |
-| ss_hot | 47.9 (xsinkp) | 46.7 (xsinkp) | 45.4 (xsinkp) | 60.5 | 56.0 | 48.0 |
-| ff_hot_low | 37.5 (xsinkp) | 36.5 (xsinkp) | 35.4 (xsinkp) | 67.4 | 68.0 | 73.2 |
-| ff_cold | 48.2 (xsinkp) | 47.1 (xsinkp) | 46.0 (xsinkp) | 83.9 | 71.0 | 80.4 |
-| sf_cold | 46.2 (xsinkp) | 44.8 (xsinkp) | 42.6 (xsinkp) | 79.7 | 54.9 | 51.0 |
-| sf_hot | 39.1 (xsinkp) | 37.9 (xsinkp) | 36.8 (xsinkp) | 74.6 | 71.0 | 76.3 |
-| fs_cold | 57.5 (xloadn) | 52.5 (xloadn) | 46.7 (xloadn) | 82.4 | 75.2 | 82.8 |
-| fs_hot | 34.2 (xpcasn) | 39.2 (xpcasn) | 44.6 (xpcasn) | 54.5 | 54.1 | 46.1 |
-| ss_cold_passlow | 58.9 (xsinkp) | 57.7 (xsinkp) | 50.9 (xloadn) | 96.9 | 77.8 | 86.7 |
-| ff_hot_passhigh | 36.5 (xsinkp) | 35.4 (xsinkp) | 34.4 (xsinkp) | 54.3 | 51.1 | 44.6 |
+| tt | 48.0 (xsinkp) | 46.9 (xsinkp) | 45.8 (xsinkp) | 81.6 | 63.0 | 61.2 |
+| ss_cold | 56.7 (xsinkp) | 55.4 (xsinkp) | 53.6 (xsinkp) | 90.3 | 58.5 | 52.4 |
+| ff_hot | 37.8 (xsinkp) | 36.7 (xsinkp) | 35.7 (xsinkp) | 76.8 | 68.3 | 72.5 |
+| ss_hot | 47.9 (xsinkp) | 46.7 (xsinkp) | 45.4 (xsinkp) | 69.1 | 56.0 | 47.7 |
+| ff_hot_low | 37.5 (xsinkp) | 36.5 (xsinkp) | 35.4 (xsinkp) | 77.0 | 68.0 | 72.6 |
+| ff_cold | 48.2 (xsinkp) | 47.1 (xsinkp) | 46.0 (xsinkp) | 95.8 | 71.0 | 79.8 |
+| sf_cold | 46.2 (xsinkp) | 44.8 (xsinkp) | 42.6 (xsinkp) | 91.1 | 54.9 | 50.8 |
+| sf_hot | 39.1 (xsinkp) | 37.9 (xsinkp) | 36.8 (xsinkp) | 85.2 | 71.0 | 75.7 |
+| fs_cold | 57.5 (xloadn) | 52.5 (xloadn) | 46.7 (xloadn) | 94.1 | 75.2 | 82.2 |
+| fs_hot | 34.2 (xpcasn) | 39.2 (xpcasn) | 44.6 (xpcasn) | 62.2 | 54.1 | 45.8 |
+| ss_cold_passlow | 58.9 (xsinkp) | 57.7 (xsinkp) | 50.9 (xloadn) | 110.7 | 77.8 | 86.1 |
+| ff_hot_passhigh | 36.5 (xsinkp) | 35.4 (xsinkp) | 34.4 (xsinkp) | 62.1 | 51.1 | 44.4 |
 
 Each margin cell is the smallest of the eleven devices at that level. We read the run as follows:
 
 - The smallest margin is 34.2 mV, the diode-side load cascode xpcasn at fs_hot and 0.1 V. The loads and that cascode share the load's threshold less the cascode's saturation voltage, about 80 mV at fs_hot, and the cascode bias sets the split (design notes, buffer mended).
 - The fold sinks keep 34.4 mV (xsinkp at ff_hot_passhigh, 0.7 V) to 59.8 mV.
 - The loads keep at least 46.7 mV (xloadn at fs_cold, 0.7 V).
-- The poles of the three filtered lines read 44.6 to 96.9 kHz over the corners, 71, 63 and 62 kHz at tt for pgate, vbnf and sgate.
+- The poles of the three filtered lines read 44.4 to 110.7 kHz over the corners, 82, 63 and 61 kHz at tt for pgate, vbnf and sgate.
 - The first run of this target, on commit 34d4b36 before the mend, found the sinks at -6.8 to 23.2 mV and xpcasn in triode at the four hot corners with a fast PMOS, by up to 94.4 mV at fs_hot.
