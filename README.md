@@ -23,35 +23,35 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 ## Results
 
-The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit f01b717, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. The rows marked own are the project's own, beyond the specification, and they gate like its rows.
+The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit a603eea, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. The rows marked own are the project's own, beyond the specification, and they gate like its rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical, scan error (mV) | at most 0.67 | 0.091 | | | schematic, extracted array | met |
-| function_corners, scan error (mV) | at most 0.67 | 0.091 | 0.050 | 0.018 | schematic, extracted array | met |
-| offset_cal, offset after calibration (mV) | at most 0.6 | 0.139 | 0.115 | 0.146 | schematic, extracted array | met |
-| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.58 | 2.48 | 2.80 | schematic, extracted array | reported |
+| function_typical, scan error (mV) | at most 0.67 | 0.056 | | | schematic, extracted array | met |
+| function_corners, scan error (mV) | at most 0.67 | 0.056 | 0.044 | 0.143 | schematic, extracted array | met |
+| offset_cal, offset after calibration (mV) | at most 0.6 | 0.157 | 0.111 | 0.183 | schematic, extracted array | met |
+| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.50 | 2.36 | 2.66 | schematic, extracted array | reported |
 | cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | schematic, extracted array | met |
-| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 3.90 | | | schematic, extracted array | met |
+| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 3.47 | | | schematic, extracted array | met |
 | leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.76 | 1.36 | 2.38 | extracted array | met |
-| settle, 0.6 V channel change (us) | at most 2 | 1.06 | 1.39 | 0.91 | extracted array | met |
-| xtalk, 10 MHz (dB) | at most -80 | -153.7 | -154.7 | -150.3 | extracted array | met |
-| xtalk_stretch (dB) | stretch, at most -90 | -153.7 | -154.7 | -150.3 | extracted array | met |
-| psrr, 100 kHz (dB) | at least 36 | 46.0 | 45.0 | 46.6 | schematic, extracted array | met |
-| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 65.0 | 69.0 | 60.7 | schematic, extracted array | met |
-| bias_startup (us) | at most 20 | 10.0 | 9.86 | 7.14 | schematic | met |
-| supply_current while scanning (uA) | at most 360 | 193.9 | | | schematic, extracted array | met |
+| settle, 0.6 V channel change (us) | at most 2 | 1.00 | 1.30 | 0.85 | extracted array | met |
+| xtalk, 10 MHz (dB) | at most -80 | -151.8 | -153.0 | -148.2 | extracted array | met |
+| xtalk_stretch (dB) | stretch, at most -90 | -151.8 | -153.0 | -148.2 | extracted array | met |
+| psrr, 100 kHz (dB) | at least 36 | 46.5 | 45.8 | 47.0 | schematic, extracted array | met |
+| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 66.5 | 70.4 | 60.6 | schematic, extracted array | met |
+| bias_startup, every bias current and filtered line within 1 % (us) | at most 20 | 12.7 | 14.2 | 12.3 | schematic | met |
+| supply_current while scanning (uA) | at most 360 | 195.3 | | | schematic, extracted array | met |
 | model_agreement, settled output, model against transistors (mV) | at most 0.1 | 0.0090 | 0.0108 | 0.0151 | model; schematic, extracted array | met, both sides at codes 31, 31 and 30 |
 | logic_bench, failed checks in Icarus and Verilator | at most 0 | 0 | | | model and RTL | met |
 | logic_reset, unknown outputs after reset in Icarus | at most 0 | 0 | | | model and RTL | met |
-| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 9.1636, 0.6003 | | | routed logic, the flow's extraction | met |
-| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 9.6549, 0.1595 | | | routed logic, the flow's extraction | met |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 9.1384, 0.5926 | | | routed logic, the flow's extraction | met |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 9.6468, 0.1559 | | | routed logic, the flow's extraction | met |
 | flow_violations | at most 0 | 0 | | | routed logic | met |
-| follower_range, own, error at 0.05 and 0.75 V against 0.4 V (uV) | at most 70 | 16.1 | 9.95 | 18.9 | schematic, extracted array | met |
-| follower_static, own stretch, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 11.7 | 7.59 | 15.9 | schematic, extracted array | met |
-| trim_window, own, codes 0 and 63 at 0.4 V, smaller side (mV) | at least 6.0 | 8.23 | 7.37 | 9.06 | schematic, extracted array | met |
-| trim_tracking, own, error at 0.1 and 0.7 V of a 2.9 mV offset trimmed at 0.4 V (uV) | at most 160 | 73.7 | 126.3 | 63.3 | schematic, extracted array | met |
-| noise, own, at out, 10 Hz to 1 GHz, source noiseless (uV rms) | at most 70 | 50.0 | 41.5 | 61.2 | schematic, extracted array | met |
+| follower_range, own, error at 0.05 and 0.75 V against 0.4 V (uV) | at most 70 | 11.9 | 10.5 | 12.9 | schematic, extracted array | met |
+| follower_static, own stretch, error at 0.1 and 0.7 V (uV) | stretch, at most 50 | 9.72 | 8.40 | 10.8 | schematic, extracted array | met |
+| trim_window, own, codes 0 and 63 at 0.4 V, smaller side (mV) | at least 6.0 | 8.26 | 7.36 | 9.21 | schematic, extracted array | met |
+| trim_tracking, own, error at 0.1 and 0.7 V of a 2.9 mV offset trimmed at 0.4 V (uV) | at most 160 | 73.8 | 126.5 | 63.3 | schematic, extracted array | met |
+| noise, own, at out, 10 Hz to 1 GHz, source noiseless (uV rms) | at most 70 | 51.4 | 41.6 | 64.0 | schematic, extracted array | met |
 
 The logic rows and the flow rows have no analog corner, and signoff prints them at tt.
 
@@ -60,20 +60,21 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic and the array's layout, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-`make main` on a fresh clone of commit f5b7691 with an empty HOME ended with status 0 after 143 s and printed scan.error_mv = 0.0914 at tt. The whole `.ci/run` took 28 min 21 s on 8 cores on commit f01b717, and 27 min 56 s on a clean clone of commit f5b7691 on 2026-12-25, where it ended in SIGNOFF PASS for both and printed the same worst figures and the same four fault figures as the table gives.
+The whole `.ci/run` on commit a603eea took 23 min 44 s on 8 cores and 136 core-minutes of CPU and ended in SIGNOFF PASS for both configurations. `make main` was last run on a fresh clone of commit f5b7691, before the mend, where it ended with status 0 after 143 s. It was not run again on the mended buffer, whose scan at tt in CI reads 0.056 mV.
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen, and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
 
-The verdict of the whole circuit is SIGNOFF PASS: every row of the specification and every own row is met at the three corners, and signoff/pending is empty. The four planted faults were caught, each at every corner where its row runs:
+The verdict of the whole circuit is SIGNOFF PASS: every row of the specification and every own row is met at the three corners, and signoff/pending is empty. The five planted faults were caught, each at every corner where its row runs:
 
 | Fault | Patch | Caught by | Worst figure |
 |---|---|---|---|
-| miller_quarter | each of the six Miller capacitor units at a quarter of its area | phase_margin | 14.7 deg at ff_hot |
-| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -56.5 dB at ff_hot |
+| miller_quarter | each of the six Miller capacitor units at a quarter of its area | phase_margin | 12.0 deg at ff_hot |
+| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -54.4 dB at ff_hot |
 | trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
 | decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
+| bypass_swapped | the gates of the bias-line bypass switches swapped, so they are open while the bias starts | bias_startup | 27.4 us at ss_cold, 23.5 us at best |
 
-At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification and every own row is met as well, with the extracted array (doc/crossings.md). The scan on five fixed-seed mismatch draws at ss_cold and at ff_hot (`make scan-mismatch`) reads at most 0.125 mV. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`, the noise spectrum and the buffer's GBW, slew rate, open-loop gain and CMRR.
+At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification and every own row is met as well, with the extracted array (doc/crossings.md). The scan on five fixed-seed mismatch draws at ss_cold and at ff_hot (`make scan-mismatch`) read at most 0.125 mV before the mend and was not run again. `make headroom` gives every first-stage device of the buffer at least 34.2 mV above its saturation voltage at the three corners and the nine crossings. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`, the noise spectrum and the buffer's GBW, slew rate, open-loop gain and CMRR.
 
 ## Control logic layout
 
@@ -209,7 +210,7 @@ Verilator lints the bench, the model and the RTL clean with -Wall, with two waiv
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
-The two commands of the set-up are given under Results. `make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 28 min 21 s on 8 cores in CI on commit f01b717 and 27 min 56 s on commit f5b7691 (design notes, run times).
+The two commands of the set-up are given under Results. `make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 23 min 44 s on 8 cores on commit a603eea (design notes, run times).
 
 Other targets:
 

@@ -48,6 +48,20 @@ The tables were typed out by tools/crossings_table.py from signoff's spec/values
 | offset_untrimmed | mV | none (stretch) | 0.2917 / 1.426 | 0.3548 / 1.485 | 0.3328 / 1.39 | 0.2621 / 1.343 | 0.3611 / 1.526 | 0.2244 / 1.27 | 0.3659 / 1.484 | 0.2003 / 1.276 | 0.4553 / 1.589 | measured on the schematic (stretch) |
 | cal_time | us | at most 100 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | met on the schematic |
 
+The eq level of the calibration changed after this run (commit 972699a, design notes, buffer mended), which moves only the calibration and the scan that starts from it. Both were run again at the nine crossings on the circuit of commit 972699a (`signoff sim crossings/bamchanmux.toml scan` with `--samples 0 -j 3`, then `cal` with `--samples 2 -j 5`), and these figures replace those of the tables above for the rows they hold:
+
+| Row | Unit | Limit | ss_hot | ff_hot_low | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_passlow | ff_hot_passhigh | Signoff's status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| supply_current | uA | at most 360 | 183.4 | 245.4 | 216.7 | 134.8 | 266.3 | 202 | 189.1 | 197.8 | 197.1 | met on the schematic |
+| function_typical | mV | at most 0.67 | 0.03099 | 0.1023 | 0.094 | 0.04163 | 0.1032 | 0.005323 | 0.1451 | 0.05816 | 0.1059 | met on the schematic |
+| function_corners | mV | at most 0.67 | 0.03099 | 0.1023 | 0.094 | 0.04163 | 0.1032 | 0.005323 | 0.1451 | 0.05816 | 0.1059 | met on the schematic |
+
+| Row | Unit | Limit | ss_hot | ff_hot_low | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_passlow | ff_hot_passhigh | Signoff's status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| offset_cal | mV | at most 0.6 | 0.003603 / 0.05447 | 0.04335 / 0.07099 | 0.08636 / 0.05126 | 0.01401 / 0.111 | 0.05368 / 0.01054 | 0.01578 / 0.08929 | 0.07128 / 0.00803 | 0.04241 / 0.06361 | 0.1323 / 0.09596 | met on the schematic |
+| offset_untrimmed | mV | none (stretch) | 0.2894 / 1.418 | 0.3525 / 1.471 | 0.3268 / 1.374 | 0.2624 / 1.343 | 0.3581 / 1.51 | 0.2219 / 1.267 | 0.3645 / 1.473 | 0.2021 / 1.279 | 0.453 / 1.563 | measured on the schematic (stretch) |
+| cal_time | us | at most 100 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | 68.31 / 68.31 | met on the schematic |
+
 The run on commit 43ff3af, before the mend, met the same rows. The mend moved follower_range at fs_hot from 42.6 to 61.35 uV, because the pair has less room above the fold at 0.05 V there than it had with the sinks at the edge of saturation, and the start-up row from at most 10.02 to at most 14.92 us (sf_cold), because it now reads every bias line and the trim DAC's gate line as well as the bias cell. A first run on commit 14f1866, with the fold 40 mV higher, gave follower_range 224 uV at fs_hot, and its follower deck printed no figure at ss_hot until the deck's tolerances were changed (design notes, buffer mended).
 
 ## Misses

@@ -48,6 +48,9 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - A second run the same way on commit c13f90c took 19 min 40 s (spec check 13 min 37 s, faults 5 min 56 s) and printed the same figures.
 - A third run on commit 88adbb7, after the model bench checks every block operating point and drops its repeated 0.4 V point, took 18 min 56 s (spec check 12 min 49 s, faults 6 min) and printed the same figures.
 - With the buffer for release (the noise bench, the follower deck at three trim codes and the larger buffer), `.ci/run` on a clean clone of commit f01b717 with an empty HOME took 28 min 21 s on 8 cores on 2026-12-25. The whole circuit's spec check took 20 min 54 s and its four fault reruns 7 min 19 s, of which the crossed trim outputs took 438 s. The run is within the 30 minutes with 1 min 39 s to spare, so a further CI bench or corner needs time taken from elsewhere first. On a clean clone of commit f5b7691 (the model bench sharing the drift bench's check RC) `.ci/run` took 27 min 56 s: the whole circuit's spec check 17 min 57 s and its fault reruns 9 min 53 s, with the same worst figures; the split differs from the run on commit f01b717 (spec 1254 s, faults 439 s), and the cause of that was not looked into; the total differs by 25 s.
+- The model bench spent most of its time in the switching run, which stepped at 0.1 ns over 2.8 us to read edges that last a few nanoseconds. It now steps at up to 5 ns, and a grid source holds 0.1 ns only around the two edges. The transistors' calibration stops 1 us after cal_done, and the calibration and scan decks step at up to 25 ns while they still read on their 10 ns grid. In `signoff sim signoff/bamchanmux.toml model --corner X --samples 0 -j 1`, run side by side on commits b1bc8d7 and 00c8a76 on a loaded machine, the bench took 4:50, 6:56 and 5:24 before and 2:58, 4:15 and 2:43 after at tt, ss_cold and ff_hot (1004 s of CPU before, 579 s after), with the same codes, model.error_mv and parameters apart from the switching times and slew (less than 2 %). The calibration deck's 60 draws took 40 % fewer time points, and no draw moved by more than 0.13 uV. The blocks and settled operating points need about 2600 Newton iterations each at ss_cold, and neither skipping the first Newton attempt, more iterations, looser tolerances nor a sweep from point to point made them faster.
+- The first CI run of the mended buffer, on a clean clone of commit 6735d51 with an empty HOME, took 30 min 29 s on 8 cores and 152.8 core-minutes of CPU (user 9045.7 s, system 121.1 s), while scratch runs of the model bench shared the machine. Its spec check took 1228 s and its five fault reruns 594 s. It failed model_agreement at ff_hot (buffer mended, above).
+- `.ci/run` on a clean clone of commit a603eea with an empty HOME, beside the shared folder and with nothing else running, took 23 min 44 s on 8 cores and 136.2 core-minutes of CPU (user 8057.5 s, system 116.7 s, `/usr/bin/time -v`) on 2026-12-25, and ended in SIGNOFF PASS on tarray and bamchanmux. `make test` took 1424 s, of which the whole circuit's spec check took 964 s and its five fault reruns 452 s. On 2 cores the same CPU time would take about 68 minutes, within the 120 minutes of CI there.
 - `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. `make crossings CROSSING_CORES=5` took 19 min on 5 cores on commit 43ff3af, with the noise bench. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
 ## Switch array layout
