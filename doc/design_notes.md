@@ -121,7 +121,7 @@ A reading of the buffer for release at its weakest corners found four faults tha
 - **Fold sinks at the edge of saturation, first attempt.** The sinks had 9 mV above their saturation voltage at tt and -6 mV at ff_hot (operating points at 0.4 V, code 32, `--schematic`). A fourth degeneration unit under the cascode bias diode and the diode at W=0.8 raised the fold by about 100 mV, and loads at W/L 0.5 were tried at the same time for the diode-side load cascode (below). The sinks then had 99 to 105 mV, but loads of that density sat in strong inversion and lost saturation by 176 to 353 mV, and the fold cascode on the mirror side kept only 18 mV at ss_cold and 0.7 V (scratch operating-point deck at the three CI corners).
 - **Diode-side load cascode in triode, second attempt.** The same operating points showed xpcasn, the load mirror's diode-side cascode, 26 to 36 mV into triode at ff_hot. In a low-voltage cascode mirror it must fit between the load's gate and drain, and the lvt load's threshold is only 0.26 V there. Loads at W=16, L=1 made it worse (-66 mV, lvt at L=1 has no higher threshold), and standard-threshold loads gave it 687 mV but left the mirror-side fold cascode at -4 to 9 mV at ss_cold. Cascodes of 64/1, loads of 16/2, the bias diode at a twentieth of the cascode's density and the cascode bias diode at W=1.2 over four units gave every device at least 48 mV at the three CI corners. `make headroom` then found xpcasn at 18.6 mV at fs_hot (fast PMOS, 105 C).
 - **Third attempt.** The load's margin and the diode-side cascode's margin add up to about the load's threshold less the cascode's saturation voltage (0.19 V and 0.09 V at fs_hot), whatever the load's size, and the bias diode's density sets the split. A grid of load width, cascode width, bias diode width and degeneration length on copies of the headroom deck at the six tightest corners chose loads of 12/2, cascodes of 128/1 and the bias diode at 3.6/1, with the load degeneration unchanged. `make headroom` on commit 8c617d5 gave at least 37.7 mV to every first-stage device at the three corners and the nine crossings (xpcasn at fs_hot), with the fold sinks at 50.5 to 74.8 mV.
-- **Pair's room at fs_hot, fourth attempt.** `make crossings` on commit 14f1866 then found follower_range at 224 uV at fs_hot (slow NMOS, fast PMOS, 105 C, 1.62 V), against 42.6 uV before the mend. At 0.05 V the raised fold left the input pair 54 mV above its saturation voltage with gm/gds of 11, and the error at 0.1 V was 92 uV. On scratch copies at fs_hot, a longer pair helped but cost elsewhere: L=2 gave 94 uV, L=2.5 gave 74 uV, and L=2.5 with the cascode bias diode at W=1.4 gave 48.7 uV with the supply rejection down to 39.4 dB, the phase margin to 57.7 degrees and trim_tracking at 159.75 uV against 160 uV at ss_cold. The pair keeps L=1.25. The sinks' degeneration went from 6 to 4 kohm (0.06 V at 15 uA), with the sink bias and cascode bias units scaled alike, which lowers the fold by about 40 mV for 10 mV of sink margin, and the cascode bias diode went to W=1.3. follower_range reads 61.3 uV at fs_hot, trim_tracking 141.6 uV at ss_cold_passlow, and `make headroom` on commit 819cb2b gives at least 34.2 mV to every first-stage device at every corner and crossing (xpcasn at fs_hot, the sinks at least 34.4 mV at ff_hot_passhigh). The lower degeneration lets more of the sinks' own noise through, and the noise row reads 64.1 uV at ff_hot against 62.4 uV before.
+- **Pair's room at fs_hot, fourth attempt.** `make crossings` on commit 14f1866 then found follower_range at 224 uV at fs_hot (slow NMOS, fast PMOS, 105 C, 1.62 V), against 42.6 uV before the mend. At 0.05 V the raised fold left the input pair 54 mV above its saturation voltage with gm/gds of 11, and the error at 0.1 V was 92 uV. On scratch copies at fs_hot, a longer pair helped but cost elsewhere: L=2 gave 94 uV, L=2.5 gave 74 uV, and L=2.5 with the cascode bias diode at W=1.4 gave 48.7 uV with the supply rejection down to 39.4 dB, the phase margin to 57.7 degrees and trim_tracking at 159.75 uV against 160 uV at ss_cold. The pair keeps L=1.25. The sinks' degeneration went from 6 to 4 kohm (0.06 V at 15 uA), with the sink bias and cascode bias units scaled alike, which lowers the fold by about 40 mV for 10 mV of sink margin, and the cascode bias diode went to W=1.3. follower_range reads 61.3 uV at fs_hot, trim_tracking 141.6 uV at ss_cold_passlow, and `make headroom` on commit 819cb2b gives at least 34.2 mV to every first-stage device at every corner and crossing (xpcasn at fs_hot, the sinks at least 34.4 mV at ff_hot_passhigh). The lower degeneration lets more of the sinks' own noise through, and the noise row reads 64.0 uV at ff_hot in the CI run on commit a603eea, against 62.4 uV on commit 8c617d5.
 - **Model and transistors one code apart at ff_hot.** The first CI run of the mended buffer (clean clone of commit 6735d51) failed model_agreement at ff_hot with 0.311 mV: the model ended at code 30 and the transistors at 31. The comparator's static trip at code 31 was -17.2 uV in an operating point of the model bench's block deck, so both the model and the static reading clear the last bit. A trace of the transistors' calibration showed why they kept it: eq set o1 to the replica level, which left out at 1.52 V against the read threshold of 0.92 V, and with 17 uV of input out fell only to 1.02 V before the bit was read. The replica was a fixed 5 uA into a sixteenth of the driver, so the output source, not the input, decided where each trial started. Running the same calibration with the old time step gave the same codes, so the model bench's step was not the cause. The replica is now a sixteenth of the whole output stage (a sixteenth of the source on sgate into a sixteenth of the driver), so o1 at vg2 balances the two and a trial starts near the output's balance. The model bench then reads codes 31, 31 and 30 on both sides at tt, ss_cold and ff_hot, with model.error_mv at 0.00898, 0.0108 and 0.01505 mV (`signoff sim` on a copy of commit 6735d51 with the new replica). The old pgate mirror of the replica is gone, which moves that line's pole to 82 kHz at tt and 90 kHz at ss_cold.
 - **Filter capacitors in depletion.** The output source's line was filtered by six standard-threshold PMOS capacitors with 0.37 to 0.73 V across them, below their threshold, so each gave about 0.18 pF. They are now four 1.8 pF MIM units. The poles of the three lines, from the ratio of each line to its diode node in an AC run at 0.4 V, are 82, 63 and 61 kHz at tt and 90, 59 and 52 kHz at ss_cold for pgate, vbnf and sgate (`make headroom`, commit 972699a). The NMOS capacitors of vbnf are inverted at every corner (0.70 to 0.72 pF each, operating point on commit 8c617d5). With the MIM units the noise row read 49.8, 40.2 and 62.4 uV rms at tt, ss_cold and ff_hot on commit 8c617d5, against 50.9, 41.8 and 63.0 uV with the PMOS capacitors on the same fold.
 - **Noise figure on a failed operating point.** The noise deck printed its check and then the figure whatever the check read. It now prints out_uv and in_nv only when the check RC reads 1 V. A copy with the check made to fail printed no figure, and signoff reported the row as not measured.
