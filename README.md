@@ -131,7 +131,7 @@ The model's equations:
 | follower | out settles to `mx + OFFSET_V + TRIM_STEP_V * (code - 32) + GAIN_ERROR * (mx - 0.4) + BOW_PER_V * (mx - 0.4)^2`, clipped to OUT_FLOOR_V and OUT_CEILING_V, with one pole at BUFFER_POLE_HZ and a slew limit of SLEW_V_PER_US |
 | comparator in calibration | out moves from READ_THRESHOLD_V towards `READ_THRESHOLD_V + OPEN_GAIN * vd` with the time constant `OPEN_GAIN / (2 pi OPEN_UNITY_HZ)`, where `vd = (mx - vref) + CAL_OFFSET_V + CAL_STEP_V * (code - 32)`; eq sets it back to READ_THRESHOLD_V, and cmp is low while out is above READ_THRESHOLD_V |
 
-The defaults are the block figures of the typical corner (tt, 1.8 V, 27 C, nominal devices), from the model bench's run at tt (`signoff sim signoff/bamchanmux.toml model --corner tt --samples 0` on commit 0325b38, blocks as schematics with the extracted array; the CI run on commit f01b717 printed the same parameters). The model bench sets every parameter from block runs at its corner, except TIME_STEP_NS, the range limits and LEAK_DOUBLING_C, whose 12 C comes from the datasheet's leakage sweeps between 85 and 105 C. A chip simulation at another corner can take the parameters from that bench's record of the corner (model_parameters.txt, and model_parameters.svh as a parameter list, in its run folder).
+The defaults are the block figures of the typical corner (tt, 1.8 V, 27 C, nominal devices), from the model bench's run at tt (`signoff sim signoff/bamchanmux.toml model --corner tt --samples 0` on commit 0325b38, blocks as schematics with the extracted array; the CI run on commit f01b717 printed the same parameters). They predate the mended buffer and were not renewed from the CI run on commit a603eea, whose model bench prints the current ones in model_parameters.txt of each corner's run folder. The model bench sets every parameter from block runs at its corner, except TIME_STEP_NS, the range limits and LEAK_DOUBLING_C, whose 12 C comes from the datasheet's leakage sweeps between 85 and 105 C. A chip simulation at another corner can take the parameters from that bench's record of the corner (model_parameters.txt, and model_parameters.svh as a parameter list, in its run folder).
 
 The model leaves out the following, and a chip simulation that depends on one of them needs the transistors:
 - Mismatch. The defaults are nominal devices, with a systematic offset of -0.357 mV before trim at tt. A sample of the chip can be modelled by moving OFFSET_V and CAL_OFFSET_V together.
