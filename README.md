@@ -60,7 +60,7 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic and the array's layout, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
 
-The whole `.ci/run` on commit a603eea took 23 min 44 s on 8 cores and 136 core-minutes of CPU and ended in SIGNOFF PASS for both configurations. `make main` was last run on a fresh clone of commit f5b7691, before the mend, where it ended with status 0 after 143 s. It was not run again on the mended buffer, whose scan at tt in CI reads 0.056 mV.
+The whole `.ci/run` on commit a603eea took 23 min 44 s on 8 cores and 136 core-minutes of CPU and ended in SIGNOFF PASS for both configurations. `make main` on a fresh clone of commit 99504ec with an empty HOME ended with status 0 after 95 s and printed scan.error_mv = 0.0565 at tt, as in CI.
 
 The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen, and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
 
