@@ -1,0 +1,24 @@
+# Verification
+
+bamchanmux is signed off by `signoff run` at three corners (tt, ss_cold and ff_hot) on two configurations: signoff/bamchanmux.toml for the whole circuit and signoff/tarray.toml for the drawn array. `make test`, which `.ci/run` calls, runs both after the unit tests of the scripts. The rows and their figures are in the [README](../README.md#results), and the run times of CI are in the [design notes](design_notes.md#run-times).
+
+## Planted faults
+
+Each patch in tests/faults/ must make its row fail. In the CI run on commit a603eea (`signoff run` in `.ci/run` on a clean clone, 2026-12-25), signoff's fault check applied each patch in turn and caught it at every corner where its row runs. The figures come from the same models as the row that caught the fault.
+
+| Fault | Patch | Caught by | Worst figure |
+|---|---|---|---|
+| miller_quarter | each of the six Miller capacitor units at a quarter of its area | phase_margin | 12.0 deg at ff_hot |
+| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -54.4 dB at ff_hot |
+| trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
+| decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
+| bypass_swapped | the gates of the bias-line bypass switches swapped, so they are open while the bias starts | bias_startup | 27.4 us at ss_cold, 23.5 us at best |
+
+## Checks outside CI
+
+These targets run outside CI, and none of them counts towards the verdict.
+
+- **Crossings.** `make crossings` runs every short bench once at nine crossings of process, supply, temperature and passives, and types out the tables into build/. Every row of the specification and every own row is met at all nine, with the extracted array and the other blocks as schematics (`make crossings` on commit 6b1398b, calibration and scan rerun on commit 972699a, 2026-12-25). The crossings and their tables are in [Crossings](crossings.md).
+- **Headroom.** `make headroom` reads vds - vdsat of the buffer's first-stage devices at 0.1, 0.4 and 0.7 V and the poles of its three filtered bias lines, at the three CI corners and the nine crossings, on HEADROOM_CORES cores (4 by default), and types out build/headroom-table.md. It runs on the schematic, because signoff gives device operating points only there. It fails on a margin below 30 mV and on any value that is missing, unparsed or taken from a failed operating point. On the circuit of commit 972699a (2026-12-25, schematic) every first-stage device had at least 34.2 mV above its saturation voltage.
+- **Scan on mismatch.** `make scan-mismatch` runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot on 4 cores into build/scan-mismatch. On commit 43ff3af (2026-12-25, schematic with the extracted array), before the buffer was mended, the worst of the ten read 0.1245 mV (ff_hot) against the scan's 0.67 mV. It was not run again on the mended buffer.
+- **Datasheet.** `make datasheet` runs the datasheet's sweeps on the extracted array (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), the model's output error over the input range, the buffer's noise with and without the source's, and its GBW, slew rate, open-loop gain and CMRR. It types out the tables into build/datasheet/tables.md and redraws the plots of the [datasheet](datasheet.md), which gives its own runs. It installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it.
