@@ -1,6 +1,8 @@
 # bamchanmux
 
-bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for the housekeeping ADC of an optical-transceiver chip. It is built in SKY130 on the 1.8 V devices and works from 1.62 to 1.98 V and from -40 to 105 C. Each channel is a T switch (two series transmission gates with a grounded shunt between them), so an off channel has a grounded node between its input and the shared node. The buffer is a two-stage Miller op-amp with an lvt PMOS input pair folded into NMOS cascodes, which follows inputs from 0.1 to 0.7 V into the 2 pF sampler of the ADC. After reset the buffer calibrates its own offset: a six-bit current DAC at the fold is set by a successive-approximation search in SystemVerilog, with the op-amp used as a comparator. The buffer's three filtered bias lines are bypassed from reset until calibration starts, so the search runs on settled bias.
+bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for the housekeeping ADC of an optical-transceiver chip. It is built in SKY130 on the 1.8 V devices and works from 1.62 to 1.98 V and from -40 to 105 C.
+
+Each channel is a T switch (two series transmission gates with a grounded shunt between them), so an off channel has a grounded node between its input and the shared node. The buffer is a two-stage Miller op-amp with an lvt PMOS input pair folded into NMOS cascodes, and it follows inputs from 0.1 to 0.7 V into the 2 pF sampler of the ADC. After reset the buffer calibrates its own offset. A six-bit current DAC at the fold is set by a successive-approximation search in SystemVerilog, with the op-amp used as a comparator. The buffer's three filtered bias lines are bypassed from reset until calibration starts, so the search runs on settled bias. A timed real-number model of the whole IP is provided for chip-level simulation ([Real-number model](doc/model.md)).
 
 ```
  in0 ---[S1]--+--[S2]---+
@@ -22,8 +24,6 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 ```
 
 ## Results
-
-The figures were printed by the `signoff run` inside `.ci/run` on a clean clone of commit a603eea, made beside the specification's shared folder so that the lock was compared, with an empty HOME, on 2026-12-25. The rows marked extracted array simulate tarray as its Magic extraction (capacitance only) with the other blocks as schematics. The rows marked schematic use the schematics of the blocks that the bench holds, with kit device models and junction areas, and the extracted array wherever the bench includes tarray. The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. The rows marked own are the project's own, beyond the specification, and they gate like its rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -53,28 +53,37 @@ The figures were printed by the `signoff run` inside `.ci/run` on a clean clone 
 | trim_tracking, own, error at 0.1 and 0.7 V of a 2.9 mV offset trimmed at 0.4 V (uV) | at most 160 | 73.8 | 126.5 | 63.3 | schematic, extracted array | met |
 | noise, own, at out, 10 Hz to 1 GHz, source noiseless (uV rms) | at most 70 | 51.4 | 41.6 | 64.0 | schematic, extracted array | met |
 
-The logic rows and the flow rows have no analog corner, and signoff prints them at tt.
+From `signoff run` in `.ci/run` on a clean clone of commit a603eea with an empty HOME, 2026-12-25. Extracted array means tarray as its Magic extraction (capacitance only), and schematic means the other blocks as schematics with kit device models and junction areas.
+
+The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. Rows marked own are the project's own, beyond the specification, and they gate like its rows. The logic and flow rows have no analog corner, and signoff prints them at tt.
+
+Both configurations ended in SIGNOFF PASS, and signoff/pending is empty. The drawn array's own configuration (signoff/tarray.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted array). The density and antenna rules were not run on the array, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
+
+## Use
+
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 Two commands do the whole set-up on a fresh machine:
 
-    make main     # builds the logic and the array's layout, calibrates and scans at typical, prints scan.error_mv and scan.idd_ua
-    .ci/run       # installs what is missing, prints signoff/pending, runs the tests (make test) and signoff
+    make main     # builds the logic and the array's layout, calibrates and scans at tt, prints scan.error_mv and scan.idd_ua
+    .ci/run       # installs what is missing, prints signoff/pending, runs make test and prints its time
 
-The whole `.ci/run` on commit a603eea took 23 min 44 s on 8 cores and 136 core-minutes of CPU and ended in SIGNOFF PASS for both configurations. `make main` on a fresh clone of commit 99504ec with an empty HOME ended with status 0 after 95 s and printed scan.error_mv = 0.0565 at tt, as in CI.
+`.ci/run` installs the missing Debian packages (make, python3, patch, Icarus Verilog, Verilator, netgen and KLayout) and stops if another tool is missing. It prints the open items of signoff/pending, or "(no open items)", and then calls `make test`. `make test` runs the unit tests of the project's scripts and builds the logic and the layout. It then runs `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS and its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. Its run times are kept in the [design notes](doc/design_notes.md#run-times).
 
-The drawn array has its own configuration, signoff/tarray.toml, which ended in SIGNOFF PASS in the same CI run: no error in Magic's full rules or the kit's KLayout deck, an LVS match in netgen, and its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) within 20 kohm at every corner (4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot, extracted array). The array covers 3716.6 um2. The density and antenna rules were not run on it, because signoff runs density only on finished tiles and runs no antenna rules.
+`make main` on a fresh clone of commit 99504ec with an empty HOME (2026-12-25, schematic with the extracted array) ended with status 0 after 95 s and printed scan.error_mv = 0.0565 at tt, as in CI.
 
-The verdict of the whole circuit is SIGNOFF PASS: every row of the specification and every own row is met at the three corners, and signoff/pending is empty. The five planted faults were caught, each at every corner where its row runs:
+Other targets:
 
-| Fault | Patch | Caught by | Worst figure |
-|---|---|---|---|
-| miller_quarter | each of the six Miller capacitor units at a quarter of its area | phase_margin | 12.0 deg at ff_hot |
-| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -54.4 dB at ff_hot |
-| trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
-| decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
-| bypass_swapped | the gates of the bias-line bypass switches swapped, so they are open while the bias starts | bias_startup | 27.4 us at ss_cold, 23.5 us at best |
-
-At the nine crossings of process, supply, temperature and passives outside CI, every row of the specification and every own row is met as well, with the extracted array (doc/crossings.md). The scan on five fixed-seed mismatch draws at ss_cold and at ff_hot (`make scan-mismatch`) read at most 0.125 mV before the mend and was not run again. `make headroom` gives every first-stage device of the buffer at least 34.2 mV above its saturation voltage at the three corners and the nine crossings. The datasheet (doc/datasheet.md) gives the sign-off figures with the sweeps of `make datasheet`, the noise spectrum and the buffer's GBW, slew rate, open-loop gain and CMRR.
+| Target | What it does |
+|---|---|
+| `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
+| `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures ([Control logic layout](doc/flow.md)) |
+| `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures ([Logic bench](doc/logic_bench.md)) |
+| `make crossings` | runs every short bench at nine crossings of process, supply, temperature and passives, outside CI ([Crossings](doc/crossings.md)) |
+| `make headroom` | reads the saturation margins of the buffer's first stage and the poles of its bias lines, outside CI ([Verification](doc/verification.md)) |
+| `make scan-mismatch` | runs the scan on five fixed-seed mismatch draws at ss_cold and ff_hot, outside CI ([Verification](doc/verification.md)) |
+| `make datasheet` | runs the datasheet's sweeps outside CI and redraws its plots ([Datasheet](doc/datasheet.md)) |
 
 ## Ports
 
@@ -85,41 +94,28 @@ At the nine crossings of process, supply, temperature and passives outside CI, e
 | vref | analog input | 0.4 V calibration reference |
 | out | analog output | buffer output into the ADC sampler (2 pF) |
 | clk | input | 1 MHz |
-| rst_n | input | asynchronous reset, active low; calibration starts when it is released |
+| rst_n | input | asynchronous reset, active low, whose release starts the calibration |
 | sel0 to sel2, en | input | channel address and enable, taken on every rising clock edge from the end of calibration |
 | cal_done | output | high once the trim code is set and the buffer follows the selected channel |
 
-## Use
-
-The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator 5, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. The project needs `signoff` for its benches and its verdict. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-
-The two commands of the set-up are given under Results. `make test` runs the unit tests of the project's scripts, then `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS, its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. It builds the logic and the layout first. The whole run took 23 min 44 s on 8 cores on commit a603eea (design notes, run times).
-
-Other targets:
-
-| Target | What it does |
-|---|---|
-| `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
-| `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
-| `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures |
-| `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures |
-| `make crossings` | runs every short bench once at nine crossings of process, supply, temperature and passives, outside CI, and types out the tables of doc/crossings.md into build/ |
-| `make headroom` | reads vds - vdsat of the buffer's first-stage devices at 0.1, 0.4 and 0.7 V and the poles of its three filtered bias lines at the three CI corners and the nine crossings, on the schematic and outside CI, on HEADROOM_CORES cores (4 by default), and types out build/headroom-table.md; it fails on a margin below 30 mV and on any value that is missing, unparsed or taken from a failed operating point |
-| `make scan-mismatch` | runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot into build/scan-mismatch, outside CI, on 4 cores in 14 min |
-| `make datasheet` | runs the datasheet's sweeps on the extracted array outside CI (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), the model's output error over the input range, the buffer's noise with and without the source's, and its GBW, slew rate, open-loop gain and CMRR, on 3 cores in 24 min (commit 43ff3af), types out their tables into build/datasheet/tables.md and redraws the PNGs of doc/datasheet.md; it installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it |
-
 ## Layout
-
-The switch array is the drawn block, because its parasitics set leak_shift, settle and xtalk. layout/tarray.tcl draws one slice (a T channel with its drivers, 31 transistors) from the kit's Magic device generators, with explicit wires, and places it eight times at a 17.4 um pitch in one orientation. The array is 139.2 um by 26.7 um.
 
 ![tarray](doc/tarray.png)
 
-- Each input enters at the bottom edge on metal2 between grounded metal2 lines.
-- mx runs across the slices on metal3 between grounded metal3 lines, over a grounded metal2 plane, and drops to each slice's S2 through a hole in the plane. No other wire uses metal3.
-- The drivers sit above the mx band, and on0 to on7 enter at the top edge.
-- Each slice has its own substrate tie ring, joined to vss in metal1, as are the shunts' sources. The PMOS wells are tied to vdd in metal.
+The switch array tarray is the drawn block, because its parasitics set leak_shift, settle and xtalk. It holds eight slices of 31 transistors (a T channel with its drivers) at a 17.4 um pitch and is 139.2 um by 26.7 um (3716.6 um2). The inputs enter at the bottom edge on metal2 and on0 to on7 at the top edge. mx runs across the slices on metal3 between grounded lines, and no other wire of the array uses metal3. The drawing is described in the [design notes](doc/design_notes.md#switch-array-layout).
 
-The whole circuit's benches simulate the array's extraction (capacitance only, Magic) in place of its schematic. cells/tarray.spice, typed out by tools/tarray.py, keeps the devices with their junction areas and perimeters and is the LVS reference.
+## Documents
+
+| Document | Contents |
+|---|---|
+| [Control logic layout](doc/flow.md) | the OpenROAD flow on the control logic, its timing constraints and its figures |
+| [Real-number model](doc/model.md) | the model for chip-level simulation, its equations, its parameters and what it leaves out |
+| [Logic bench](doc/logic_bench.md) | the checks of the control logic inside the model, and the reset test |
+| [Verification](doc/verification.md) | the planted faults and the checks outside CI |
+| [Datasheet](doc/datasheet.md) | the sweeps of `make datasheet` and their plots, run before the buffer was mended |
+| [Crossings](doc/crossings.md) | the nine crossings outside CI and the headroom table |
+| [Design notes](doc/design_notes.md) | each design failure met, its cause and its fix, and the run times |
+| [Design review](doc/design_review.rst) | the review of the plan and of the buffer, with the finding that covers each case |
 
 ## Contents
 
@@ -136,4 +132,4 @@ The whole circuit's benches simulate the array's extraction (capacitance only, M
 | signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
 | crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration, and the headroom deck with its own configuration on top of it |
 | datasheet/ | the configuration and decks of the datasheet's sweeps, which add four process corners to the sign-off configuration |
-| doc/ | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout picture |
+| doc/ | the manuals (control logic layout, real-number model, logic bench, verification), the datasheet and its plots, the design review table, the design notes, the crossings record and the layout picture |

@@ -55,7 +55,16 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 ## Switch array layout
 
-layout/tarray.tcl draws one slice of tarray from the kit's Magic device generators and places it eight times, and `make layout` writes build/layout/tarray.gds. `signoff run signoff/tarray.toml -j 2` on the array alone ends in SIGNOFF PASS (Magic's full rules and the kit's KLayout deck, netgen LVS, the ron row at three corners). These were met on the way:
+layout/tarray.tcl draws one slice of tarray (a T channel with its drivers, 31 transistors) from the kit's Magic device generators, with explicit wires, and places it eight times at a 17.4 um pitch in one orientation. `make layout` writes build/layout/tarray.gds. The slice is wired as follows:
+
+- Each input enters at the bottom edge on metal2 between grounded metal2 lines.
+- mx runs across the slices on metal3 between grounded metal3 lines, over a grounded metal2 plane, and drops to each slice's S2 through a hole in the plane. No other wire uses metal3.
+- The drivers sit above the mx band, and on0 to on7 enter at the top edge.
+- Each slice has its own substrate tie ring, joined to vss in metal1, as are the shunts' sources. The PMOS wells are tied to vdd in metal.
+
+The whole circuit's benches simulate the array's extraction (capacitance only, Magic) in place of its schematic. cells/tarray.spice, typed out by tools/tarray.py, keeps the devices with their junction areas and perimeters and is the LVS reference.
+
+`signoff run signoff/tarray.toml -j 2` on the array alone ends in SIGNOFF PASS (Magic's full rules and the kit's KLayout deck, netgen LVS, the ron row at three corners). These were met on the way:
 
 - **Integer division in Tcl.** `expr {7 / 2}` is 3 in Tcl, so the first output lines of the delay columns sat 0.5 um inside the long gate contact and shorted gate to drain (LVS in `signoff extract`). The script divides by 2.0.
 - **Old cells painted over.** Magic's `load` reads a .mag file already in its folder, so a rerun drew on top of the previous run's slice and kept its errors. `make layout` removes build/layout before it runs Magic.
