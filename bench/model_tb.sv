@@ -12,8 +12,10 @@ module model_tb;
   localparam real SWEEP_FIRST_V = 0.1;
   localparam real SWEEP_STEP_V = 0.01;
   localparam real SWEEP_DWELL_NS = 5000.0;
+  localparam real LEAK_CHECK_C = 95.0;
 
-  real levels[3] = '{0.1, 0.4, 0.7};
+  real levels[5] = '{0.1, 0.25, 0.4, 0.55, 0.7};
+  real fitted_levels[3] = '{0.1, 0.4, 0.7};
   real supply = 1.8;
   real inputs[CHANNELS];
   real out;
@@ -48,6 +50,21 @@ module model_tb;
   );
 
   always #500 clk = ~clk;
+
+  // DEAD TIME
+  // From a channel opening to the next one closing, shortest of every change
+  realtime opened_at = -1.0;
+  realtime dead_ns = -1.0;
+  logic [CHANNELS-1:0] was_closed = '0;
+
+  always @(dut.closed) begin
+    if ((was_closed & ~dut.closed) != '0) opened_at = $realtime;
+    if ((dut.closed & ~was_closed) != '0 && opened_at >= 0.0) begin
+      if (dead_ns < 0.0 || $realtime - opened_at < dead_ns) dead_ns = $realtime - opened_at;
+      opened_at = -1.0;
+    end
+    was_closed = dut.closed;
+  end
 
   initial begin
     if (!$value$plusargs("supply=%f", supply)) supply = 1.8;
@@ -84,6 +101,10 @@ module model_tb;
         $display("out_%0d_%03d = %.9e", channel, $rtoi(levels[l] * 1000.0 + 0.5), out);
       end
     end
+    if (dead_ns >= 0.0) $display("dead_ns = %.6f", dead_ns);
+    foreach (fitted_levels[l])
+      $display("model_leak_%0dc_%03d = %.9e", $rtoi(LEAK_CHECK_C), $rtoi(fitted_levels[l] * 1000.0 + 0.5),
+               dut.leak_a(fitted_levels[l], LEAK_CHECK_C));
     $finish;
   end
 

@@ -18,6 +18,7 @@ module reset_tb;
   logic cal_done;
   logic [OUTPUTS-1:0] unknown;                   // one bit an output, set once seen unknown
   int x_outputs;
+  int failures;
 
   bamchanmux dut (
       .vdd(1.8),
@@ -88,9 +89,14 @@ module reset_tb;
       check_outputs();
       if (cycle % 4 == 3) sel = sel + 3'd3;
     end
-    if (cal_done !== 1'b1) $display("reset_tb: cal_done low after %0d cycles", RUN_CYCLES);
+    failures = 0;
+    if (cal_done !== 1'b1) begin
+      failures++;
+      $display("reset_tb: cal_done not high after %0d cycles", RUN_CYCLES);
+    end
 
     x_outputs = $countones(unknown);
+    $display("failures = %0d", failures);
     $display("x_outputs = %0d", x_outputs);
     $finish;
   end

@@ -2,47 +2,60 @@
 
 `timescale 1ns / 1ps
 
+// The defaults are the typical corner's, as in model/corners/tt.svh.
 module bamchanmux #(
     // SOURCES AND CHANNELS
     parameter real SOURCE_OHMS        = 10.0e3,     // resistance of the source on every input
-    parameter real CHANNEL_OHMS       = 2.04e3,     // selected T channel, input to mx
-    parameter real MX_FARADS          = 0.894e-12,  // everything on mx in follower operation
-    parameter real TURN_ON_NS         = 19.1,       // on<k> edge to the channel conducting
-    parameter real TURN_OFF_NS        = 0.63,       // on<k> edge to the channel open
+    parameter real CHANNEL_OHMS       = 2.0342e3,   // selected T channel, input to mx
+    parameter real MX_FARADS          = 898.31e-15, // everything on mx in follower operation
+    parameter real TURN_ON_NS         = 19.079,     // on<k> edge to the channel conducting
+    parameter real TURN_OFF_NS        = 0.6326,     // on<k> edge to the channel open
 
     // LEAKAGE DRAWN FROM THE SELECTED SOURCE
-    parameter real LEAK_LOW_A         = -0.948e-12, // with the input at 0.1 V
-    parameter real LEAK_MID_A         = 1.25e-12,   // at 0.4 V
-    parameter real LEAK_HIGH_A        = 1.51e-12,   // at 0.7 V
-    parameter real LEAK_REFERENCE_C   = 27.0,       // temperature of the three values above
-    parameter real LEAK_DOUBLING_C    = 12.0,       // rise that doubles the leakage, 85 to 105 C
+    // With the input at 0.1, 0.4 and 0.7 V, and the other channels at the far end of the range
+    parameter real LEAK_LOW_27C_A     = -909.49e-15,
+    parameter real LEAK_MID_27C_A     = 1.2506e-12,
+    parameter real LEAK_HIGH_27C_A    = 1.4779e-12,
+    parameter real LEAK_LOW_85C_A     = 46.555e-12,
+    parameter real LEAK_MID_85C_A     = 54.285e-12,
+    parameter real LEAK_HIGH_85C_A    = 56.843e-12,
+    parameter real LEAK_LOW_105C_A    = 148.39e-12,
+    parameter real LEAK_MID_105C_A    = 169.79e-12,
+    parameter real LEAK_HIGH_105C_A   = 175.76e-12,
+    parameter real LEAK_DOUBLING_C    = 12.0,       // fall that halves the leakage below 27 C
     parameter real TEMPERATURE_C      = 27.0,
 
     // STATIC ERROR OF THE FOLLOWER, STIFF SOURCE
-    parameter real OFFSET_V           = -0.357e-3,  // at 0.4 V and the middle code, before trim
-    parameter real GAIN_ERROR         = -37.7e-6,   // slope of the error against the input, V/V
-    parameter real BOW_PER_V          = -4.66e-6,   // curvature of the error, V/V^2
-    parameter real TRIM_STEP_V        = -0.268e-3,  // change of the offset per code
-    parameter real OUT_FLOOR_V        = 1.10e-3,    // output with the input at 0 V
-    parameter real OUT_CEILING_V      = 1.80,       // output with the input at the supply
+    parameter real OFFSET_V           = -321.26e-6, // at 0.4 V and the middle code, before trim
+    parameter real GAIN_ERROR         = -30.076e-6, // slope of the error against the input, V/V
+    parameter real BOW_PER_V          = -7.6799e-6, // curvature of the error, V/V^2
+    parameter real TRIM_STEP_V        = -268.18e-6, // change of the offset per code
+    parameter real OUT_FLOOR_V        = 1.0576e-3,  // output with the input at 0 V
+    parameter real OUT_CEILING_V      = 1.8,        // output with the input at the supply
 
     // OPEN-LOOP COMPARATOR IN CALIBRATION
-    parameter real CAL_OFFSET_V       = -227e-6,    // input-referred at the middle code, half-unit cell on fn
-    parameter real CAL_STEP_V         = -0.268e-3,  // change of that offset per code
-    parameter real OPEN_GAIN          = 139.5e3,    // V/V at the read-out threshold
-    parameter real OPEN_UNITY_HZ      = 19.3e6,
-    parameter real READ_THRESHOLD_V   = 0.798,      // out at which the NAND2 read-out turns
+    parameter real CAL_OFFSET_V       = -190.42e-6, // input-referred at the middle code, half-unit cell on fn
+    parameter real CAL_STEP_V         = -267.65e-6, // change of that offset per code
+    parameter real FIRST_GAIN         = 3.4339e3,   // o1 over the input, V/V at the read-out threshold
+    parameter real FIRST_POLE_HZ      = 1.9428e3,
+    parameter real SECOND_GAIN        = 60.167,     // out over o1
+    parameter real SECOND_POLE_HZ     = 399.28e3,
+    parameter real READ_THRESHOLD_V   = 0.79826,    // out at which the NAND2 read-out turns
+    parameter real EQ_OUT_V           = 0.59292,    // out while eq holds the first stage, where each trial starts
 
     // DYNAMICS
-    parameter real SLEW_V_PER_US      = 0.761,
-    parameter real BUFFER_POLE_HZ     = 4.02e6,     // closed-loop pole of the follower, out over mx
+    parameter real SLEW_V_PER_US      = 0.81129,
+    parameter real BUFFER_POLE_HZ     = 4.2749e6,   // closed-loop pole of the follower, out over mx
     parameter real TIME_STEP_NS       = 2.0,
+    parameter real STEP_PHASE_NS      = 0.5,        // off the integer nanoseconds of clock edges
 
     // RANGE
     parameter real INPUT_LOW_V        = 0.1,
     parameter real INPUT_HIGH_V       = 0.7,
     parameter real SUPPLY_LOW_V       = 1.62,
-    parameter real SUPPLY_HIGH_V      = 1.98
+    parameter real SUPPLY_HIGH_V      = 1.98,
+    parameter real TEMPERATURE_LOW_C  = -40.0,
+    parameter real TEMPERATURE_HIGH_C = 105.0
 ) (
     input  real  vdd,
     input  real  vss,
@@ -70,6 +83,7 @@ module bamchanmux #(
   localparam int MID_CODE = 32;
   localparam real PI = 3.14159265358979;
   localparam real COMMON_MODE_V = 0.4;
+  localparam real LEAK_SCALE_A = 1.0e-12;
 
   // CONTROL LOGIC
   logic [CHANNELS-1:0] on;
@@ -130,13 +144,31 @@ module bamchanmux #(
   endfunction
 
   // Piecewise linear between 0.1, 0.4 and 0.7 V, held beyond
-  function automatic real leak_a(real v);
-    real at_reference;
-    if (v <= 0.1) at_reference = LEAK_LOW_A;
-    else if (v <= 0.4) at_reference = LEAK_LOW_A + (LEAK_MID_A - LEAK_LOW_A) * (v - 0.1) / 0.3;
-    else if (v <= 0.7) at_reference = LEAK_MID_A + (LEAK_HIGH_A - LEAK_MID_A) * (v - 0.4) / 0.3;
-    else at_reference = LEAK_HIGH_A;
-    return at_reference * 2.0 ** ((TEMPERATURE_C - LEAK_REFERENCE_C) / LEAK_DOUBLING_C);
+  function automatic real on_levels(real v, real low_a, real mid_a, real high_a);
+    if (v <= 0.1) return low_a;
+    else if (v <= 0.4) return low_a + (mid_a - low_a) * (v - 0.1) / 0.3;
+    else if (v <= 0.7) return mid_a + (high_a - mid_a) * (v - 0.4) / 0.3;
+    else return high_a;
+  endfunction
+
+  // The leakage is a sum of currents of either sign and changes sign near
+  // room temperature at the low end, so it is interpolated in asinh(I / 1 pA):
+  // logarithmic for a large current of either sign, linear through zero.
+  function automatic real blend(real first_a, real second_a, real fraction);
+    return LEAK_SCALE_A * $sinh((1.0 - fraction) * $asinh(first_a / LEAK_SCALE_A)
+                                + fraction * $asinh(second_a / LEAK_SCALE_A));
+  endfunction
+
+  // Characterised at 27, 85 and 105 C; halved every LEAK_DOUBLING_C below
+  // 27 C and extrapolated above 105 C
+  function automatic real leak_a(real v, real temperature_c);
+    real at_27, at_85, at_105;
+    at_27 = on_levels(v, LEAK_LOW_27C_A, LEAK_MID_27C_A, LEAK_HIGH_27C_A);
+    at_85 = on_levels(v, LEAK_LOW_85C_A, LEAK_MID_85C_A, LEAK_HIGH_85C_A);
+    at_105 = on_levels(v, LEAK_LOW_105C_A, LEAK_MID_105C_A, LEAK_HIGH_105C_A);
+    if (temperature_c <= 27.0) return at_27 * 2.0 ** ((temperature_c - 27.0) / LEAK_DOUBLING_C);
+    else if (temperature_c <= 85.0) return blend(at_27, at_85, (temperature_c - 27.0) / 58.0);
+    else return blend(at_85, at_105, (temperature_c - 85.0) / 20.0);
   endfunction
 
   function automatic real code_of(logic [TRIM_BITS-1:0] bits);
@@ -162,6 +194,7 @@ module bamchanmux #(
   // STATE
   real mx;
   real out_v;
+  real first_v;                                   // o1 in calibration, from its level at the read-out threshold
   int range_warnings;                             // entries of the selected input into out-of-range
   int supply_warnings;
   int overlaps;                                   // steps with two channels closed
@@ -171,11 +204,15 @@ module bamchanmux #(
   initial begin
     mx = COMMON_MODE_V;
     out_v = 0.0;
+    first_v = 0.0;
     range_warnings = 0;
     supply_warnings = 0;
     overlaps = 0;
     out_of_range = 1'b0;
     supply_bad = 1'b0;
+    if (TEMPERATURE_C < TEMPERATURE_LOW_C || TEMPERATURE_C > TEMPERATURE_HIGH_C)
+      $warning("bamchanmux: TEMPERATURE_C at %.1f C, outside %.0f to %.0f C, where the leakage was characterised",
+               TEMPERATURE_C, TEMPERATURE_LOW_C, TEMPERATURE_HIGH_C);
   end
 
   assign out = out_v;
@@ -184,7 +221,15 @@ module bamchanmux #(
   real source_v, drive_v, tau_ns, target_v, move_v, differential_v;
   int count;
 
-  always #(TIME_STEP_NS) begin
+  // TIME STEPS
+  // The steps are offset from the clock edges, so a step never races the
+  // control logic's registers.
+  initial begin
+    #(STEP_PHASE_NS);
+    forever #(TIME_STEP_NS) advance();
+  end
+
+  task advance;
     // selected node
     source_v = 0.0;
     count = 0;
@@ -198,7 +243,7 @@ module bamchanmux #(
 
     if (count > 0) begin
       source_v = source_v / count;
-      drive_v = source_v - leak_a(source_v) * SOURCE_OHMS;
+      drive_v = source_v - leak_a(source_v, TEMPERATURE_C) * SOURCE_OHMS;
       tau_ns = (SOURCE_OHMS / count + CHANNEL_OHMS) * MX_FARADS * 1.0e9;
       mx += (drive_v - mx) * settle_fraction(tau_ns);
     end else if (sp) begin
@@ -208,10 +253,13 @@ module bamchanmux #(
     // buffer, or bare comparator while cal is high
     if (cal) begin
       differential_v = (mx - vref) + CAL_OFFSET_V + CAL_STEP_V * code_of(trim);
-      if (eq) out_v = READ_THRESHOLD_V;
-      else begin
-        target_v = clip(READ_THRESHOLD_V + OPEN_GAIN * differential_v, vss, vdd);
-        out_v += (target_v - out_v) * settle_fraction(OPEN_GAIN / (2.0 * PI * OPEN_UNITY_HZ) * 1.0e9);
+      if (eq) begin
+        first_v = (EQ_OUT_V - READ_THRESHOLD_V) / SECOND_GAIN;
+        out_v = EQ_OUT_V;
+      end else begin
+        first_v += (FIRST_GAIN * differential_v - first_v) * settle_fraction(1.0e9 / (2.0 * PI * FIRST_POLE_HZ));
+        target_v = READ_THRESHOLD_V + SECOND_GAIN * first_v;
+        out_v = clip(out_v + (target_v - out_v) * settle_fraction(1.0e9 / (2.0 * PI * SECOND_POLE_HZ)), vss, vdd);
       end
     end else begin
       target_v = follower_target(mx, trim);
@@ -237,6 +285,6 @@ module bamchanmux #(
       end
       supply_bad = 1'b1;
     end else supply_bad = 1'b0;
-  end
+  endtask
 
 endmodule

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import tempfile
@@ -26,6 +27,21 @@ class GeneratedCells(unittest.TestCase):
         text = (ROOT / "cells" / "trimdac.spice").read_text()
         units = [line for line in text.splitlines() if line.startswith("xu") and line.split()[0].endswith("_a")]
         self.assertEqual(len(units), 63)
+
+
+class ModelDefaults(unittest.TestCase):
+    """The model's defaults are the typical corner's committed parameters."""
+
+    def test_defaults_equal_the_typical_corner(self):
+        corner = (ROOT / "model" / "corners" / "tt.svh").read_text()
+        model = (ROOT / "model" / "bamchanmux.sv").read_text()
+        values = re.findall(r"^\.(\w+)\((\S+?)\),?$", corner, re.M)
+        self.assertGreater(len(values), 20)
+        for name, value in values:
+            with self.subTest(name=name):
+                default = re.search(rf"^\s*parameter real {name}\s*=\s*([^,\s]+)", model, re.M)
+                self.assertIsNotNone(default)
+                self.assertAlmostEqual(float(default.group(1)) / float(value), 1.0, places=9)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -116,6 +118,45 @@ class ResetCount(unittest.TestCase):
     def test_two_lines_fail(self):
         with self.assertRaises(logic_bench.BenchError):
             logic_bench.parse_x_outputs("x_outputs = 0\nx_outputs = 0\n")
+
+
+class ResetFailures(unittest.TestCase):
+    def test_known_count(self):
+        text = "reset_tb: cal_done not high after 90 cycles\nfailures = 1\nx_outputs = 0\n"
+        self.assertEqual(logic_bench.parse_reset_failures(text), 1)
+
+    def test_missing_or_repeated_line_fails(self):
+        for text in ("x_outputs = 0\n", "failures = 0\nfailures = 0\nx_outputs = 0\n", "failures = one\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(logic_bench.BenchError):
+                    logic_bench.parse_reset_failures(text)
+
+
+# The reset test on a copy of the logic with a planted bug, in Icarus
+class ResetTestRun(unittest.TestCase):
+    def reset_text(self, patch=None):
+        root = Path(__file__).resolve().parents[1]
+        with tempfile.TemporaryDirectory() as work:
+            copy = Path(work) / "copy"
+            for folder in ("rtl", "model", "bench"):
+                shutil.copytree(root / folder, copy / folder)
+            if patch:
+                subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(root / patch)], check=True)
+            saved = logic_bench.DESIGN
+            logic_bench.DESIGN = [copy / "model" / "bamchanmux.sv", copy / "rtl" / "bamchanmux_ctrl.sv"]
+            try:
+                return logic_bench.icarus(Path(work), copy / "bench" / "reset_tb.sv", "reset_tb")
+            finally:
+                logic_bench.DESIGN = saved
+
+    def test_clean_logic_passes(self):
+        text = self.reset_text()
+        self.assertEqual(logic_bench.parse_reset_failures(text), 0)
+        self.assertEqual(logic_bench.parse_x_outputs(text), 0)
+
+    def test_cal_done_held_low_fails(self):
+        text = self.reset_text("tests/faults/cal_done_held_low.patch")
+        self.assertEqual(logic_bench.parse_reset_failures(text), 1)
 
 
 class ToolRuns(unittest.TestCase):

@@ -15,24 +15,28 @@ def block_figures(**changes):
         "error_100": 100e-6,
         "error_400": 120e-6,
         "error_700": 160e-6,
-        "loaded_100": 100e-6 - 2e-6,
-        "loaded_400": 120e-6 - 3e-6,
-        "loaded_700": 160e-6 - 4e-6,
         "floor": 1e-3,
         "ceiling": -0.2,
         "error_code0": 7e-3,
         "error_code63": -7e-3 - 0.0e-3,
         "trip_mid": -40e-6,
         "trip_out": 0.8,
+        "eq_out": 0.3,
         "trip_code24": 1.8e-3,
         "trip_code40": -1.8e-3,
-        "open_gain": 5e4,
-        "open_unity": 3e7,
+        "first_gain": 2e3,
+        "first_pole": 2e3,
+        "second_gain": 50.0,
+        "second_pole": 4e5,
         "buffer_pole": 4e6,
         # 2 kohm on the stiff source and 12 kohm on the loaded one, 0.5 pF
         "mx_pole_stiff": 1.0 / (2.0 * math.pi * 2e3 * 0.5e-12),
         "mx_pole_loaded": 1.0 / (2.0 * math.pi * 12e3 * 0.5e-12),
     }
+    # leakage in pA: temperature in the tens, level in the units
+    for temperature_c in (27, 85, 95, 105):
+        for level in ("100", "400", "700"):
+            figures[f"leak_{temperature_c}c_{level}"] = float(f"{temperature_c * 10 + int(level[0])}e-12")
     figures.update(changes)
     return figures
 
@@ -42,7 +46,7 @@ TIMING = {"injection_v": -0.03, "turn_off_ns": 0.6, "turn_on_ns": 19.0, "slew_v_
 
 class ModelParameters(unittest.TestCase):
     def parameters(self, **changes):
-        return model_bench.model_parameters(block_figures(**changes), TIMING, 105.0, 1.8)
+        return model_bench.model_parameters(block_figures(**changes), TIMING, 1.8)
 
     def test_offset_and_trim_step(self):
         parameters = self.parameters()
@@ -54,12 +58,15 @@ class ModelParameters(unittest.TestCase):
         self.assertAlmostEqual(parameters["GAIN_ERROR"], 60e-6 / 0.6, places=12)
         self.assertAlmostEqual(parameters["BOW_PER_V"], 20e-6 / (2 * 0.09), places=12)
 
-    def test_leakage_is_current_drawn_from_the_source(self):
+    def test_leakage_at_each_temperature_and_level(self):
         parameters = self.parameters()
-        self.assertAlmostEqual(parameters["LEAK_LOW_A"], 2e-6 / 10e3, places=18)
-        self.assertAlmostEqual(parameters["LEAK_HIGH_A"], 4e-6 / 10e3, places=18)
-        pushed = self.parameters(loaded_100=100e-6 + 1e-6)
-        self.assertAlmostEqual(pushed["LEAK_LOW_A"], -1e-6 / 10e3, places=18)
+        self.assertEqual(parameters["LEAK_LOW_27C_A"], 271e-12)
+        self.assertEqual(parameters["LEAK_MID_85C_A"], 854e-12)
+        self.assertEqual(parameters["LEAK_HIGH_105C_A"], 1057e-12)
+        self.assertEqual(len([name for name in parameters if name.startswith("LEAK_")]), 9)
+
+    def test_trials_start_where_eq_leaves_out(self):
+        self.assertEqual(self.parameters()["EQ_OUT_V"], 0.3)
 
     def test_comparator_in_calibration(self):
         parameters = self.parameters()
@@ -73,11 +80,11 @@ class ModelParameters(unittest.TestCase):
         self.assertAlmostEqual(parameters["MX_FARADS"] / 0.5e-12, 1.0, places=9)
         self.assertAlmostEqual(parameters["CHANNEL_OHMS"] / 2e3, 1.0, places=9)
 
-    def test_swing_and_temperature(self):
+    def test_swing_and_no_chip_settings(self):
         parameters = self.parameters()
         self.assertAlmostEqual(parameters["OUT_CEILING_V"], 1.6, places=12)
-        self.assertEqual(parameters["TEMPERATURE_C"], 105.0)
-        self.assertEqual(parameters["LEAK_REFERENCE_C"], 105.0)
+        self.assertNotIn("TEMPERATURE_C", parameters)
+        self.assertNotIn("SOURCE_OHMS", parameters)
 
     def test_poles_in_the_wrong_order_fail(self):
         with self.assertRaises(ValueError):
@@ -112,7 +119,15 @@ class Records(unittest.TestCase):
 
     def test_overrides_name_every_parameter(self):
         text = model_bench.parameter_overrides({"OFFSET_V": -1.5e-4, "TRIM_STEP_V": -2.25e-4})
-        self.assertEqual(text, ".OFFSET_V(-1.500000000e-04),\n.TRIM_STEP_V(-2.250000000e-04)\n")
+        self.assertEqual(text, ".OFFSET_V(-1.5000e-04),\n.TRIM_STEP_V(-2.2500e-04)\n")
+
+    def test_corner_parameters_as_written(self):
+        parameters = model_bench.corner_parameters({"OFFSET_V": -3.5712649e-4, "FIRST_GAIN": 3433.8911})
+        self.assertEqual(parameters, {"OFFSET_V": -3.5713e-4, "FIRST_GAIN": 3.4339e3})
+        text = model_bench.corner_file("ff_hot", "ff", 1.98, 105.0, parameters)
+        self.assertEqual(text.splitlines()[0], "// Model parameters at ff_hot (ff, 1.98 V, 105 C), "
+                                               "typed out by tools/model_bench.py from its block runs")
+        self.assertEqual(text.splitlines()[1:], [".OFFSET_V(-3.5713e-04),", ".FIRST_GAIN(3.4339e+03)"])
 
     def test_model_output_parsed(self):
         text = "code = 31\nout_0_100 = 1.000776e-01\n"
@@ -125,10 +140,36 @@ class Records(unittest.TestCase):
         with self.assertRaises(ValueError):
             model_bench.parse_results("code = 31\n", ("code", "out_0_100"))
 
+    def test_compared_outputs(self):
+        self.assertEqual(model_bench.compared_channels(0.4), tuple(range(8)))
+        self.assertEqual(model_bench.compared_channels(0.25), (0, 7))
+        self.assertEqual(len(model_bench.OUTPUT_NAMES), 28)
+        self.assertIn("out_7_550", model_bench.OUTPUT_NAMES)
+
     def test_other_level(self):
         self.assertEqual(model_bench.other_level(0.1), 0.7)
         self.assertEqual(model_bench.other_level(0.4), 0.1)
         self.assertEqual(model_bench.other_level(0.7), 0.1)
+
+
+class LeakageCheck(unittest.TestCase):
+    def test_largest_relative_difference(self):
+        blocks = {"leak_95c_100": 80e-12, "leak_95c_400": 100e-12, "leak_95c_700": -50e-12}
+        model = {"model_leak_95c_100": 84e-12, "model_leak_95c_400": 99e-12, "model_leak_95c_700": -49e-12}
+        self.assertAlmostEqual(model_bench.leak_error_pct(model, blocks), 5.0, places=9)
+
+    def test_zero_transistor_leakage_fails(self):
+        blocks = {"leak_95c_100": 0.0, "leak_95c_400": 100e-12, "leak_95c_700": 100e-12}
+        model = {"model_leak_95c_100": 1e-12, "model_leak_95c_400": 99e-12, "model_leak_95c_700": 99e-12}
+        with self.assertRaises(ValueError):
+            model_bench.leak_error_pct(model, blocks)
+
+    def test_block_deck_reads_every_temperature(self):
+        deck = model_bench.block_deck("header.spice", "netlist.spice", "cells.spice", -40.0)
+        for temperature_c in ("27", "85", "95", "105"):
+            self.assertIn(f"option temp={temperature_c}\n", deck)
+        self.assertIn("let leak_95c_700 = -i(vsource0)\n", deck)
+        self.assertNotIn("loaded_", deck)
 
 
 class SwitchingSteps(unittest.TestCase):

@@ -75,6 +75,21 @@ def parse_x_outputs(text):
     return counts[0]
 
 
+def parse_reset_failures(text):
+    """Failed checks of reset_tb, which prints one count line."""
+    counts = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("failures"):
+            match = TOTAL_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled count line: {line}")
+            counts.append(int(match.group(1)))
+    if len(counts) != 1:
+        raise BenchError(f"{len(counts)} reset_tb count lines, expected one")
+    return counts[0]
+
+
 def total_failures(counts):
     """Sum over the simulators, each of which must have reported."""
     missing = [name for name in SIMULATORS if name not in counts]
@@ -137,14 +152,17 @@ def main(argv):
             "icarus": parse_failures(icarus(work, LOGIC_BENCH, "logic_tb")),
             "verilator": parse_failures(verilator(work, LOGIC_BENCH, "logic_tb")),
         }
-        failures = total_failures(counts)
-        x_outputs = parse_x_outputs(icarus(work, RESET_BENCH, "reset_tb"))
+        reset_text = icarus(work, RESET_BENCH, "reset_tb")
+        counts["reset"] = parse_reset_failures(reset_text)
+        failures = total_failures(counts) + counts["reset"]
+        x_outputs = parse_x_outputs(reset_text)
     except BenchError as error:
         sys.stderr.write(f"logic_bench.py: {error}\n")
         return 1
 
     for name in SIMULATORS:
         sys.stderr.write(f"logic_bench.py: {name} reports {counts[name]} failures\n")
+    sys.stderr.write(f"logic_bench.py: reset_tb reports {counts['reset']} failures\n")
     print(f"failures = {failures}")
     print(f"x_outputs = {x_outputs}")
     return 0

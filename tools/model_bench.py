@@ -15,7 +15,8 @@ CHANNELS = 8
 TRIM_BITS = 6
 MID_CODE = 32
 COMMON_MODE = 0.4
-LEVELS = (0.1, 0.4, 0.7)
+LEVELS = (0.1, 0.4, 0.7)                          # fit the model
+CHECK_LEVELS = (0.1, 0.25, 0.4, 0.55, 0.7)        # compare it with the transistors
 SOURCE_OHMS = 10e3
 STIFF_OHMS = 1e-3
 BLOCK_CHANNEL = 0
@@ -48,9 +49,17 @@ COARSE_STEP_NS = 5.0
 TURN_OFF_WINDOW_NS = (-1.0, INJECTION_NS + 1.0)   # from the midpoint of channel 0's edge
 TURN_ON_WINDOW_NS = (0.0, 50.0)                   # turn-on is 28.7 ns at ss_cold
 
+BUILT_CORNERS = Path("build/model/corners")       # compared with model/corners by signoff
+
 SERVO_GAIN = -0.01                                # V of trial voltage per V on cmp
 
 TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+# LEAKAGE AGAINST TEMPERATURE
+# The model interpolates between the characterised temperatures, and the
+# check temperature lies between two of them.
+LEAK_TEMPERATURES_C = (27.0, 85.0, 105.0)
+LEAK_CHECK_C = 95.0
 
 # LEAKAGE GMIN
 # The default gmin of 1e-12 S across each junction sets the leakage below
@@ -59,6 +68,10 @@ TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 # corner keeps the default.
 LEAK_GMIN = 1e-15
 DEFAULT_GMIN = 1e-12
+
+
+def leak_name(temperature_c, level):
+    return f"leak_{round(temperature_c)}c_{level_name(level)}"
 
 
 def other_level(level):
@@ -190,11 +203,10 @@ def block_deck(header, netlist, cells, temperature_c):
         f"alter von{BLOCK_CHANNEL} dc=$&supply",
     ]
 
-    # FOLLOWER, STATIC ERROR AND LEAKAGE
+    # FOLLOWER AND STATIC ERROR
     lines.append(f"option gmin={LEAK_GMIN if temperature_c > 0 else DEFAULT_GMIN:g}")
     for level in LEVELS:
         lines += follower_point(f"error_{level_name(level)}", level, STIFF_OHMS)
-        lines += follower_point(f"loaded_{level_name(level)}", level, SOURCE_OHMS)
 
     # OUTPUT SWING
     lines.append(f"option gmin={DEFAULT_GMIN:g}")
@@ -223,13 +235,29 @@ def block_deck(header, netlist, cells, temperature_c):
         "alter vtrial dc=$&trip_mid",
     ]
 
-    # open-loop gain and unity-gain frequency at the trip point
+    # where eq leaves out at the start of each trial
+    lines += [
+        "alter veq dc=$&supply",
+        "op",
+        "let eq_out = v(out)",
+        "let valid_eq_out = v(check) gt 0.999",
+        "print eq_out valid_eq_out",
+        "alter veq dc=0",
+    ]
+
+    # gain and pole of each stage at the trip point
     lines += [
         "alter vprobe ac=1",
         "ac dec 20 1 1g",
-        "let open_gain = vm(out)[0]",
-        "meas ac open_unity when vm(out)=1 fall=1",
-        "print open_gain open_unity",
+        "let first = vm(xbuffer.o1)",
+        "let second = vm(out) / vm(xbuffer.o1)",
+        "let first_gain = first[0]",
+        "let second_gain = second[0]",
+        "let first_corner = first_gain / sqrt(2)",
+        "let second_corner = second_gain / sqrt(2)",
+        "meas ac first_pole when first=$&first_corner fall=1",
+        "meas ac second_pole when second=$&second_corner fall=1",
+        "print first_gain first_pole second_gain second_pole",
         "alter vprobe ac=0",
         "alter vtrial dc=0",
     ]
@@ -258,24 +286,45 @@ def block_deck(header, netlist, cells, temperature_c):
         "meas ac mx_pole_loaded when vdb(mx)=-3 fall=1",
         "print mx_pole_stiff mx_pole_loaded buffer_pole",
         f"alter vsource{BLOCK_CHANNEL} ac=0",
-        ".endc",
-        ".end",
-        "",
     ]
+
+    # LEAKAGE AGAINST TEMPERATURE
+    lines += [f"option gmin={LEAK_GMIN:g}", f"alter rin{BLOCK_CHANNEL} {STIFF_OHMS:g}"]
+    for temperature_c in LEAK_TEMPERATURES_C + (LEAK_CHECK_C,):
+        lines.append(f"option temp={temperature_c:g}")
+        for level in LEVELS:
+            lines += leak_point(leak_name(temperature_c, level), level)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def leak_point(name, level):
+    """Current that the selected channel draws from a stiff source at one level."""
+    lines = [f"alter vsource{channel} dc={level if channel == BLOCK_CHANNEL else other_level(level)}"
+             for channel in range(CHANNELS)]
+    lines += [
+        "op",
+        f"let {name} = -i(vsource{BLOCK_CHANNEL})",
+        f"let valid_{name} = v(check) gt 0.999",
+        f"print {name} valid_{name}",
+    ]
+    return lines
+
+
 # Every operating point prints its figure beside valid_<figure>
+LEAK_POINTS = tuple(leak_name(temperature_c, level)
+                    for temperature_c in LEAK_TEMPERATURES_C + (LEAK_CHECK_C,) for level in LEVELS)
 BLOCK_POINTS = (
     tuple(f"error_{level_name(level)}" for level in LEVELS)
-    + tuple(f"loaded_{level_name(level)}" for level in LEVELS)
-    + ("floor", "ceiling", "error_code0", "error_code63", "trip_mid")
+    + ("floor", "ceiling", "error_code0", "error_code63", "trip_mid", "eq_out")
     + tuple(f"trip_code{code}" for code in CAL_STEP_CODES)
+    + LEAK_POINTS
 )
 BLOCK_NAMES = (
     BLOCK_POINTS
     + tuple(f"valid_{name}" for name in BLOCK_POINTS)
-    + ("trip_out", "open_gain", "open_unity", "mx_pole_stiff", "mx_pole_loaded", "buffer_pole")
+    + ("trip_out", "first_gain", "first_pole", "second_gain", "second_pole",
+       "mx_pole_stiff", "mx_pole_loaded", "buffer_pole")
 )
 
 
@@ -372,13 +421,10 @@ def switching_deck(header, netlist, cells):
 SWITCHING_NAMES = ("injection_v", "turn_off_ns", "turn_on_ns", "slew_v_per_us")
 
 
-def model_parameters(blocks, timing, temperature_c, supply_v):
+def model_parameters(blocks, timing, supply_v):
     """Model parameters from the block runs, by name, in the model's units."""
     def error(level):
         return blocks[f"error_{level_name(level)}"]
-
-    def leak(level):
-        return (blocks[f"error_{level_name(level)}"] - blocks[f"loaded_{level_name(level)}"]) / SOURCE_OHMS
 
     low, mid, high = LEVELS
     span = high - mid
@@ -388,17 +434,16 @@ def model_parameters(blocks, timing, temperature_c, supply_v):
     if mx_farads <= 0.0:
         raise ValueError(f"mx capacitance out of range: {mx_farads:g} F")
     upper, lower = CAL_STEP_CODES[1], CAL_STEP_CODES[0]
+    leakage = {}
+    for temperature_c in LEAK_TEMPERATURES_C:
+        for level, part in zip(LEVELS, ("LOW", "MID", "HIGH")):
+            leakage[f"LEAK_{part}_{round(temperature_c)}C_A"] = blocks[leak_name(temperature_c, level)]
     return {
-        "SOURCE_OHMS": SOURCE_OHMS,
         "CHANNEL_OHMS": tau_stiff / mx_farads,
         "MX_FARADS": mx_farads,
         "TURN_ON_NS": timing["turn_on_ns"],
         "TURN_OFF_NS": timing["turn_off_ns"],
-        "LEAK_LOW_A": leak(low),
-        "LEAK_MID_A": leak(mid),
-        "LEAK_HIGH_A": leak(high),
-        "LEAK_REFERENCE_C": temperature_c,
-        "TEMPERATURE_C": temperature_c,
+        **leakage,
         "OFFSET_V": error(mid),
         "GAIN_ERROR": (error(high) - error(low)) / (high - low),
         "BOW_PER_V": (error(high) + error(low) - 2.0 * error(mid)) / (2.0 * span ** 2),
@@ -407,9 +452,12 @@ def model_parameters(blocks, timing, temperature_c, supply_v):
         "OUT_CEILING_V": blocks["ceiling"] + supply_v,
         "CAL_OFFSET_V": blocks["trip_mid"],
         "CAL_STEP_V": (blocks[f"trip_code{upper}"] - blocks[f"trip_code{lower}"]) / (upper - lower),
-        "OPEN_GAIN": blocks["open_gain"],
-        "OPEN_UNITY_HZ": blocks["open_unity"],
+        "FIRST_GAIN": blocks["first_gain"],
+        "FIRST_POLE_HZ": blocks["first_pole"],
+        "SECOND_GAIN": blocks["second_gain"],
+        "SECOND_POLE_HZ": blocks["second_pole"],
         "READ_THRESHOLD_V": blocks["trip_out"],
+        "EQ_OUT_V": blocks["eq_out"],
         "SLEW_V_PER_US": timing["slew_v_per_us"],
         "BUFFER_POLE_HZ": blocks["buffer_pole"],
     }
@@ -474,6 +522,11 @@ def calibration_deck(header, netlist, cells, top, logic):
 CALIBRATION_NAMES = ("done_us",) + tuple(f"bit{bit}" for bit in range(TRIM_BITS))
 
 
+def compared_channels(level):
+    """Every channel at the fitted levels, the two ends of the array between them."""
+    return tuple(range(CHANNELS)) if level in LEVELS else (0, CHANNELS - 1)
+
+
 def output_name(channel, level):
     return f"out_{channel}_{level_name(level)}"
 
@@ -516,8 +569,8 @@ def settled_deck(header, netlist, cells, top, code):
         "set num_threads=1",
         "option reltol=1e-6 vntol=1e-9 abstol=1e-15",
     ]
-    for level in LEVELS:
-        for channel in range(CHANNELS):
+    for level in CHECK_LEVELS:
+        for channel in compared_channels(level):
             lines += [f"alter vsource{other} dc={other_level(level) if other != channel else level}"
                       for other in range(CHANNELS)]
             lines += [
@@ -532,7 +585,9 @@ def settled_deck(header, netlist, cells, top, code):
     return "\n".join(lines)
 
 
-OUTPUT_NAMES = tuple(output_name(channel, level) for level in LEVELS for channel in range(CHANNELS))
+OUTPUT_NAMES = tuple(output_name(channel, level) for level in CHECK_LEVELS for channel in compared_channels(level))
+MODEL_LEAK_NAMES = tuple(f"model_{leak_name(LEAK_CHECK_C, level)}" for level in LEVELS)
+MODEL_NAMES = ("code", "dead_ns") + OUTPUT_NAMES + MODEL_LEAK_NAMES
 
 
 def require_valid(values, names):
@@ -543,10 +598,22 @@ def require_valid(values, names):
 
 
 # MODEL RUN
+# The corner's parameters are kept to five digits, so the committed file
+# reads the same wherever the bench runs, and the model runs on them as written.
+def corner_parameters(parameters):
+    return {name: float(f"{value:.4e}") for name, value in parameters.items()}
+
+
 def parameter_overrides(parameters):
-    lines = [f".{name}({value:.9e})," for name, value in parameters.items()]
+    lines = [f".{name}({value:.4e})," for name, value in parameters.items()]
     lines[-1] = lines[-1].rstrip(",")
     return "\n".join(lines) + "\n"
+
+
+def corner_file(corner, process, supply_v, temperature_c, parameters):
+    """Parameter list of one corner for chip simulations, with its generator's line."""
+    return (f"// Model parameters at {corner} ({process}, {supply_v:g} V, {temperature_c:g} C), "
+            "typed out by tools/model_bench.py from its block runs\n" + parameter_overrides(parameters))
 
 
 def simulate_model(include_dir, supply_v, root, work, *plusargs):
@@ -569,9 +636,21 @@ def simulate_model(include_dir, supply_v, root, work, *plusargs):
     return result.stdout
 
 
-def run_model(parameters, supply_v, root, run_dir):
-    (run_dir / "model_parameters.svh").write_text(parameter_overrides(parameters))
+def run_model(parameters, temperature_c, supply_v, root, run_dir):
+    settings = {**parameters, "SOURCE_OHMS": SOURCE_OHMS, "TEMPERATURE_C": temperature_c}
+    (run_dir / "model_parameters.svh").write_text(parameter_overrides(settings))
     return simulate_model(run_dir, supply_v, root, run_dir)
+
+
+def leak_error_pct(model, blocks):
+    """Largest difference of the model's leakage from the transistors' at the check temperature, in %."""
+    differences = []
+    for level in LEVELS:
+        name = leak_name(LEAK_CHECK_C, level)
+        if blocks[name] == 0.0:
+            raise ValueError(f"{name} is zero, so no relative difference")
+        differences.append(abs(model[f"model_{name}"] / blocks[name] - 1.0) * 100.0)
+    return max(differences)
 
 
 def largest_difference_mv(model_outputs, transistor_outputs):
@@ -614,6 +693,8 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         run_dir = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
         supply_v = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as problem:
@@ -624,6 +705,10 @@ def main():
     for needed in (top, logic):
         if not needed.is_file():
             sys.exit(f"model: {needed} not found")
+
+    # A failed run must leave no corner file behind to be compared.
+    built = root / BUILT_CORNERS / f"{corner}.svh"
+    built.unlink(missing_ok=True)
     try:
         library = Path(os.environ["PDK_ROOT"], STANDARD_CELLS).read_text()
         used = top.read_text() + Path(netlist).read_text() + " sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1"
@@ -638,9 +723,10 @@ def main():
         timing = parse_results(run_ngspice(switching_deck(header, netlist, cells), "switching", run_dir),
                                SWITCHING_NAMES)
         check_fine_windows(timing)
-        parameters = model_parameters(blocks, timing, temperature_c, supply_v)
+        parameters = corner_parameters(model_parameters(blocks, timing, supply_v))
 
-        model = parse_results(run_model(parameters, supply_v, root, run_dir), ("code",) + OUTPUT_NAMES)
+        model = parse_results(run_model(parameters, temperature_c, supply_v, root, run_dir), MODEL_NAMES)
+        leak_pct = leak_error_pct(model, blocks)
         calibration = parse_results(run_ngspice(calibration_deck(header, netlist, cells, top, logic),
                                                 "calibration", run_dir), CALIBRATION_NAMES)
         code = sum(int(calibration[f"bit{bit}"] > 0.5) << bit for bit in range(TRIM_BITS))
@@ -650,15 +736,21 @@ def main():
         require_valid(settled, OUTPUT_NAMES)
         transistors = {name: settled[name] for name in OUTPUT_NAMES}
         error_mv = largest_difference_mv({name: model[name] for name in OUTPUT_NAMES}, transistors)
+
+        built.parent.mkdir(parents=True, exist_ok=True)
+        built.write_text(corner_file(corner, process, supply_v, temperature_c, parameters))
     except (RuntimeError, ValueError, OSError) as problem:
         sys.exit(f"model: {problem}")
 
-    with open(run_dir / "model_parameters.txt", "w") as record:
-        for name, value in parameters.items():
-            record.write(f"{name} = {value:.6e}\n")
+    for level in LEVELS:
+        name = leak_name(LEAK_CHECK_C, level)
+        print(f"model: {name} of {blocks[name]:.4e} A in the transistors, "
+              f"{model['model_' + name]:.4e} A in the model", file=sys.stderr)
     print(f"code_model = {int(model['code'])}")
     print(f"code_transistors = {code}")
     print(f"error_mv = {error_mv:.5f}")
+    print(f"dead_ns = {model['dead_ns']:.3f}")
+    print(f"leak_error_pct = {leak_pct:.2f}")
 
 
 if __name__ == "__main__":
