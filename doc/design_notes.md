@@ -168,6 +168,15 @@ The figures here come from `signoff sim signoff/bamchanmux.toml model` at tt, ss
 - **Relative image path.** When the datasheet script first shared the model bench's build-and-run, it passed a work folder relative to the project, and vvp, started in that folder, could not open the image (`tools/datasheet.py --draw` stopped with vvp's code 255). The shared function resolves the folder first.
 - **The transistors and the model agree on the code.** At tt the search ends at code 31 on both sides. The comparator's offset in calibration at code 32 is -40 uV, so the last decisions have 40 uV to resolve, and the transistors' dynamic search (eq pulse, six cycles of settling) came out the same. The codes are 31, 34 and 29 at tt, ss_cold and ff_hot, and model.error_mv is 0.0115, 0.0264 and 0.0204 mV.
 
+## Model at every temperature and level
+
+The figures here come from `signoff sim signoff/bamchanmux.toml model` at tt, ss_cold and ff_hot on the way to commit 36589bb, and from hand runs of copies of its block deck (blocks as schematics with the extracted array).
+
+- **Leakage against temperature.** The model scaled its 27 C leakage by 2^(dT/12), but at the low end of the range the selected channel's leakage changes sign between 27 and 50 C (tt at 0.1 V: -0.91 pA at 27 C, +3.8 pA at 50 C, +148 pA at 105 C). The bench now reads the current of a stiff source at 27, 85 and 105 C in one deck (`option temp` before each operating point, which at ff_hot and 105 C gives the same 195 pA as the corner's own temperature), and the model interpolates. At 95 C a straight line between 85 and 105 C reads 16 % high at tt and 0.1 V (97.5 pA against 83.7 pA), while interpolation in asinh(I / 1 pA) reads 0.75 % low, so the model uses that. Between 27 and 85 C, at 50 and 65 C, it reads up to 11 pA low at 0.1 V (ff_hot at 65 C, 5.2 pA against 16.1 pA) and up to 4.7 pA low at 0.4 and 0.7 V (tt and ff_hot only).
+- **Comparator started from the eq level.** With out set to the eq level (0.593 V at tt against a read threshold of 0.798 V) and the one-pole comparator, whose target was clipped to the rails, out rose by about 4 mV in a trial and the model ended at code 0 at every corner (model.error_mv 8.3 mV at tt). A transient of the blocks in the calibration configuration at tt, trial voltage 20 uV above the trip point, crossed the threshold 3.9 us after eq fell, 100 uV after 0.8 us, and 5 uV stayed below it (0.70 V after 7 us). An AC run at the trip point splits the gain into 3434 at o1 with a pole at 1.94 kHz and 60 at out with a pole at 399 kHz. A two-stage model with those figures, o1 started where eq leaves out, gives 4.4 us, 1.2 us and 0.69 V for the same three trials, and the model bench now measures both stages.
+- **Event-driven step in Verilator.** The first offset time step triggered the model's step from a named event. Verilator then took the model's `closed` as flopped by that process, and the logic bench, which reads `closed` in `always @(dut.closed)`, stopped the build with SYNCASYNCNET warnings under -Wall. The step is now a task called from a delay loop.
+- **Settled points at 0.25 and 0.55 V.** Each settled operating point of the top takes 2 to 4 s, so the bench compares every channel at the three fitted levels and channels 0 and 7 at the two others (28 points against 24 before). The differences at 0.25 and 0.55 V are 6.0 to 7.5 uV and 0.7 to 2.3 uV, below those at 0.1 V.
+
 ## Logic bench
 
 bench/logic_tb.sv and bench/reset_tb.sv check the control logic inside the real-number model, through tools/logic_bench.py. The figures here come from that command, or from Icarus runs of the same files, on the model and the RTL on the way to commit bc778a0, and the slips below were rerun on that commit's bench.
