@@ -1,6 +1,6 @@
 # Logic bench
 
-The control logic is checked inside the real-number model by bench/logic_tb.sv, which runs unchanged in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing -Wall`, one build job). The reset is checked by bench/reset_tb.sv in Icarus. tools/logic_bench.py builds and runs all three in its work folder (signoff's run folder in CI) and prints two figures: logic.failures, the failed checks of Icarus and Verilator added together, and logic.x_outputs. A failed build or run, a missing, repeated or garbled count line, or a case without its line stops the command with a non-zero status and no figure.
+The control logic is checked inside the real-number model by bench/logic_tb.sv, which runs unchanged in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing -Wall`, one build job). The reset is checked by bench/reset_tb.sv in Icarus. tools/logic_bench.py builds and runs all three in its work folder (signoff's run folder in CI) and prints two figures: logic.failures, the failed checks of logic_tb in Icarus and in Verilator and of reset_tb added together, and logic.x_outputs. A failed build or run, a missing, repeated or garbled count line, or a case without its line stops the command with a non-zero status and no figure.
 
     make logic                                           # into build/logic
     signoff sim signoff/bamchanmux.toml logic -j 1       # as CI runs it
@@ -30,7 +30,7 @@ On every change, on[7:0] must be one-hot or zero, bypass may rise only while rst
 
 ## Reset test
 
-reset_tb drives rst_n low 1 ns in from an initial block, releases it after three cycles and runs 90 cycles with channel changes. It reads on, cal, sp, eq, bypass, trim and cal_done of ctrl, cal_done of the model and out 1 ns after every rising edge and at every falling edge, and counts the outputs ever found unknown (x or z, or out not a finite real).
+reset_tb drives rst_n low 1 ns in from an initial block, releases it after three cycles and runs 90 cycles with channel changes. It reads on, cal, sp, eq, bypass, trim and cal_done of ctrl, cal_done of the model and out 1 ns after every rising edge and at every falling edge, and counts the outputs ever found unknown (x or z, or out not a finite real). It counts a failure when cal_done is not high at the end of the 90 cycles. A unit test (tests/test_logic_bench.py) runs reset_tb in Icarus on a copy of the logic with tests/faults/cal_done_held_low.patch, which writes cal_done low where it should rise, and expects that failure.
 
 ## Figures
 
@@ -43,7 +43,7 @@ From `signoff sim signoff/bamchanmux.toml logic -j 1` on commit 122884d on 2026-
 
 The command took 34 s of wall time on one core. Its steps, timed one by one on the same commit, took 26 s for the Verilator build, 9.0 s for logic_tb in Icarus, 0.2 s for the Verilator run and 0.7 s for reset_tb. CI runs it once more for the logic fault.
 
-## Planted fault
+## Planted faults
 
 The planted logic fault (tests/faults/decision_inverted.patch) clears the bit on trial where it should keep it. On a copy of commit 122884d with the patch applied, the same command printed failures = 1924 (962 in each simulator) and x_outputs = 0, and every calibration that prints its code ended at 0 or 63, on the wrong side of its expected code. This was checked with `signoff sim` on the patched copy. In the CI run on commit f01b717, signoff's own fault check applied the patch and logic_bench failed with 1924 failed checks.
 
