@@ -61,33 +61,28 @@ def parse_failures(text):
     return totals[0]
 
 
-def parse_x_outputs(text):
+def single_count(text, name, pattern):
+    """The one count that a line 'name = N' of a run gives."""
     counts = []
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("x_outputs"):
-            match = X_LINE.match(line)
+        if line.startswith(name):
+            match = pattern.match(line)
             if not match:
                 raise BenchError(f"garbled count line: {line}")
             counts.append(int(match.group(1)))
     if len(counts) != 1:
-        raise BenchError(f"{len(counts)} x_outputs lines, expected one")
+        raise BenchError(f"{len(counts)} {name} lines, expected one")
     return counts[0]
+
+
+def parse_x_outputs(text):
+    return single_count(text, "x_outputs", X_LINE)
 
 
 def parse_reset_failures(text):
-    """Failed checks of reset_tb, which prints one count line."""
-    counts = []
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("failures"):
-            match = TOTAL_LINE.match(line)
-            if not match:
-                raise BenchError(f"garbled count line: {line}")
-            counts.append(int(match.group(1)))
-    if len(counts) != 1:
-        raise BenchError(f"{len(counts)} reset_tb count lines, expected one")
-    return counts[0]
+    """Failed checks of reset_tb."""
+    return single_count(text, "failures", TOTAL_LINE)
 
 
 def total_failures(counts):
