@@ -94,14 +94,15 @@ scan-mismatch: rtl layout
 	signoff sim $(CONFIG) scan --corner ss_cold,ff_hot --samples 5 -j 4 --out build/scan-mismatch
 
 # The datasheet's sweeps on the extracted array, outside CI. The plots need
-# matplotlib for the system Python, which apt-get installs when it is missing.
+# matplotlib for the system Python, which apt-get installs when it is missing,
+# and the array's drawn box needs KLayout's module under PYTHON_EXE.
 DATASHEET_PYTHON := /usr/bin/python3
 
 datasheet: rtl layout
 	@$(DATASHEET_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
 		echo "datasheet: python3-matplotlib is missing, installing it with apt-get"; \
 		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
-	$(DATASHEET_PYTHON) tools/datasheet.py
+	PYTHON_EXE=$(PYTHON_EXE) $(DATASHEET_PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

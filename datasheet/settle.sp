@@ -69,9 +69,17 @@ ccheck check 0 1
 set num_threads=1
 set wr_singlescale
 option reltol=1e-5
-save v(out) v(check)
+save v(out) v(xdut.mx) i(vsupply) v(check)
 tran 5n {$&tstop} 0 5n
-linearize v(out) v(check)
+
+* TURN-ON
+* From the clock edge to mx a tenth of the way to the new level, read on the
+* simulator's own steps before they are put on the grid.
+meas tran turnon_b trig at={$&tfirst} targ v(xdut.mx) val=0.16 td={$&tfirst} rise=1
+meas tran turnon_a trig at={$&tsecond} targ v(xdut.mx) val=0.64 td={$&tsecond} fall=1
+set tranplot = $curplot
+
+linearize v(out) i(vsupply) v(check)
 wrdata settle.txt v(out)
 echo "settlewave settle.txt $&tfirst $&tsecond"
 let valid = v(check)[0] gt 0.999
@@ -86,8 +94,11 @@ let dwell_b = (time gt tfirst) * (time le tsecond)
 let outside = abs(v(out) - final_b) gt 70e-6
 let settle_b = vecmax(time * dwell_b * outside) - tfirst
 
+let idd_b = -mean(i(vsupply) * window) / mean(window)
+
 let window = (time ge tstop - 1e-6) * (time le tstop)
 let final_a = mean(v(out) * window) / mean(window)
+let idd_a = -mean(i(vsupply) * window) / mean(window)
 let dwell_a = (time gt tsecond) * (time le tstop)
 let outside = abs(v(out) - final_a) gt 70e-6
 let settle_a = vecmax(time * dwell_a * outside) - tsecond
@@ -101,7 +112,12 @@ if valid > 0.5
   end
   let final_b_v = final_b
   let final_a_v = final_a
+  let turnon_rise_ns = {$tranplot}.turnon_b * 1e9
+  let turnon_fall_ns = {$tranplot}.turnon_a * 1e9
+  let idd_high_ua = idd_b * 1e6
+  let idd_low_ua = idd_a * 1e6
   print rise_us fall_us time_us final_b_v final_a_v
+  print turnon_rise_ns turnon_fall_ns idd_high_ua idd_low_ua
 else
   echo "settle: the operating point did not converge, no figure"
 end

@@ -1,10 +1,15 @@
 bamchanmux crosstalk from an off channel against frequency
 
-.include cells/bamchanmux.spice
+.include datasheet/core.spice
 
 * Channel 3 is selected. The aggressor is the off channel whose index is
 * given, driven from 50 ohm with unit AC. The others sit at 0.4 V on 10 kohm.
 .param vselected=0.1 aggressor=0
+
+* The array's vss and substrate reach the ideal ground through rsubstrate,
+* which stands for the resistance of the local substrate and its ties.
+.param rsubstrate=1m
+rsub vsub vss {rsubstrate}
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -34,11 +39,11 @@ rin7 source7 in7 {aggressor == 7 ? 50 : 10k}
 
 * DEVICE
 * Normal operation: channel 3 on, SP, cal, eq and bypass low, trim code 32.
-xdut vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vref out
+xdut vdd vss vsub in0 in1 in2 in3 in4 in5 in6 in7 vref out mx
 + vss vss vss vdd vss vss vss vss
 + vss vss vss vss
 + vss vss vss vss vss vdd
-+ cmp bamchanmux_core
++ cmp bamchanmux_split
 
 * sampler
 cload out 0 2p

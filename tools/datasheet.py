@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import re
 import subprocess
 import sys
@@ -21,22 +22,37 @@ TEMPERATURES = [25.0, 85.0, 105.0]
 SUPPLIES = [1.62, 1.98]
 LEVELS = ["0.1", "0.7"]
 COLOURS = ["#1f4e99", "#c0392b", "#2e8b57", "#8e44ad", "#d68910"]
+STYLE = {"font.size": 12, "axes.titlesize": 12, "legend.fontsize": 11, "xtick.labelsize": 11,
+         "ytick.labelsize": 11, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.6}
 
 BUFFER_CORNERS = ["tt", "ff_hot", "ss_cold"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
 COMMON_MODE_SPAN_V = 0.6
+
+CAP_LEVELS = ["0.1", "0.4", "0.7"]
+CAP_PROBES = {"0": "off pin", "1": "selected pin", "2": "mx, every channel off"}
+REFERENCE_LEVELS = ["0.38", "0.4", "0.42"]
+SUBSTRATE_RESISTANCES = ["300", "3k"]
+AREA_NETLISTS = ["cells/opamp.spice", "cells/trimdac.spice", "cells/bias.spice", "cells/calsw.spice"]
+AREA_LAYOUT = "build/layout/tarray.gds"
 
 # SWEEPS
 # Each is one signoff sim call: bench, corners and --at settings.
 SWEEPS = {
     "rsource": ("rsource", PROCESSES, ["temp=25,85,105", "vdd=1.62,1.98", "leak_gmin=1e-15"]),
     "rsource_gmin": ("rsource", PROCESSES, ["temp=25", "vdd=1.62,1.98", "leak_gmin=1e-16"]),
-    "xtalk": ("xtalk_curve", ["tt", "ff_hot"], []),
-    "settle": ("settle_wave", ["tt", "ss_cold", "ff_hot"], []),
+    "xtalk": ("xtalk_curve", CORNERS, []),
+    "xtalk_substrate": ("xtalk_curve", CORNERS, ["rsubstrate=" + ",".join(SUBSTRATE_RESISTANCES)]),
+    "settle": ("settle_wave", CORNERS, []),
     "cal": ("cal_trace", ["tt"], []),
     "topology": ("topology", ["tt"], ["leak_gmin=1e-15"]),
     "model": ("model", ["tt", "ss_cold", "ff_hot"], []),
     "noise": ("noise_curve", BUFFER_CORNERS, ["sourcenoise=0,1"]),
     "buffer": ("buffer", BUFFER_CORNERS, []),
+    "capacitance": ("capacitance", CORNERS, []),
+    "inject": ("inject", CORNERS, []),
+    "vref": ("vref", CORNERS, ["vrefin=" + ",".join(REFERENCE_LEVELS)]),
+    "supply": ("scan_supply", CORNERS, []),
 }
 MODEL_POINTS = 61
 
@@ -54,13 +70,16 @@ def run_sweep(name):
 
 
 def run_folders(name):
-    """Run folders of a sweep, those named after a corner alone in the sweep's order."""
+    """Run folders of a sweep in the order of its corners."""
     bench, corners, _ = SWEEPS[name]
     folder = OUT / name / "spec" / bench
     folders = []
     if folder.is_dir():
-        order = {corner: index for index, corner in enumerate(corners)}
-        folders = sorted(folder.iterdir(), key=lambda path: (order.get(path.name, len(order)), path.name))
+        def rank(path):
+            places = [index for index, corner in enumerate(corners)
+                      if path.name == corner or path.name.startswith(corner + "_")]
+            return min(places, default=len(corners)), path.name
+        folders = sorted(folder.iterdir(), key=rank)
     if not folders:
         raise RuntimeError(f"{name}: no run folders in {folder}")
     return folders
@@ -237,7 +256,8 @@ def collect_settle(folders):
         if len(lines) != 1:
             raise ValueError(f"{folder}: no single settlewave line")
         file_name, first, second = lines[0]
-        figures = read_figures(log_text, ["rise_us", "fall_us", "final_b_v", "final_a_v"])
+        figures = read_figures(log_text, ["rise_us", "fall_us", "final_b_v", "final_a_v", "turnon_rise_ns",
+                                          "turnon_fall_ns", "idd_high_ua", "idd_low_ua"])
         wave = read_columns(folder / file_name, 2)
         result[folder.name] = (wave, float(first), float(second), figures)
     return result
@@ -383,6 +403,145 @@ def collect_buffer(folders):
     return buffer
 
 
+# SETTINGS IN FOLDER NAMES
+def setting_of(name, setting):
+    """Corner and value of a run folder named for an --at setting, as in
+    tt_vrefin_0.38 or ff_hot_rsubstrate_3k."""
+    match = re.fullmatch(rf"(\w+?)_{setting}_(\S+)", name)
+    if not match:
+        raise ValueError(f"run folder {name} names no corner and {setting}")
+    value = match.group(2)
+    return match.group(1), value[:-2] if value.endswith(".0") else value
+
+
+def by_setting(folders, setting):
+    return {setting_of(folder.name, setting): folder for folder in folders}
+
+
+# CAPACITANCE
+def collect_capacitance(folders):
+    """{corner: {(probe, level): [(frequency, fF)]}}"""
+    result = {}
+    for folder in folders:
+        curves = {}
+        for probe, level, valid, file_name in tagged_lines((folder / "run.log").read_text(), "pincap"):
+            if float(valid) < 0.5:
+                raise ValueError(f"{folder}: no true operating point for probe {probe} at {level} V")
+            curves[(probe, level)] = read_curve(folder / file_name)
+        expected = {(probe, level) for probe in CAP_PROBES for level in CAP_LEVELS}
+        if set(curves) != expected:
+            raise ValueError(f"{folder}: capacitance runs missing: {sorted(expected - set(curves))}")
+        result[folder.name] = curves
+    return result
+
+
+def capacitance_span(curves, probe, frequency):
+    values = [value_at(curves[(probe, level)], frequency) for level in CAP_LEVELS]
+    return min(values), max(values)
+
+
+# CHARGE AND DROOP
+def collect_inject(folders):
+    """{corner: {level: (step_mv, charge_fc, droop_mv_per_us)}}"""
+    result = {}
+    for folder in folders:
+        levels = {}
+        for fields in tagged_lines((folder / "run.log").read_text(), "inject"):
+            if len(fields) != 7:
+                raise ValueError(f"{folder}: garbled inject line {' '.join(fields)}")
+            level, hold_valid, valid, step, charge, droop, _ = fields
+            if min(float(hold_valid), float(valid)) < 0.5:
+                raise ValueError(f"{folder}: no true operating point at {level} V")
+            levels[level] = (float(step), float(charge), float(droop))
+        if sorted(levels) != CAP_LEVELS:
+            raise ValueError(f"{folder}: injection at {sorted(levels)} where {CAP_LEVELS} are needed")
+        result[folder.name] = levels
+    return result
+
+
+# REFERENCE
+def vref_charges(rows, release, period=1e-6, first_edge=0.5e-6, cal_edge=16, last_search_edge=65):
+    """Charge into the vref pin from a trace of time, integrated charge and
+    cal_done. Cycle n runs from just before the nth rising edge after release
+    to just before the next. Returns the charge of the cycle in which cal
+    rises, the largest of one search cycle with its number, the mean search
+    current, the follower current over 2 us from 3 us after cal_done, and the
+    charge from power-up to the edge that raises cal."""
+    times = [row[0] for row in rows]
+    charges = [row[1] for row in rows]
+
+    def charge_at(when):
+        if not times[0] <= when <= times[-1]:
+            raise ValueError(f"vref trace does not cover {when * 1e6:.3f} us")
+        index = next(index for index, time in enumerate(times) if time >= when)
+        if times[index] == when or index == 0:
+            return charges[index]
+        fraction = (when - times[index - 1]) / (times[index] - times[index - 1])
+        return charges[index - 1] + fraction * (charges[index] - charges[index - 1])
+
+    edge = first_edge
+    while edge <= release:
+        edge += period
+
+    def before(cycle):
+        return edge + (cycle - 1) * period - 0.02 * period
+
+    cycle_charge = {cycle: charge_at(before(cycle + 1)) - charge_at(before(cycle))
+                    for cycle in range(cal_edge, last_search_edge + 1)}
+    search = [cycle for cycle in cycle_charge if cycle > cal_edge]
+    largest = max(search, key=lambda cycle: abs(cycle_charge[cycle]))
+    search_current = ((charge_at(before(last_search_edge)) - charge_at(before(cal_edge + 1)))
+                      / ((last_search_edge - cal_edge - 1) * period))
+    done = next((row[0] for row in rows if row[2] > 0.5 * max(row[2] for row in rows)), None)
+    if done is None:
+        raise ValueError("vref trace: cal_done never rises")
+    follower_current = (charge_at(done + 5e-6) - charge_at(done + 3e-6)) / 2e-6
+    return {"cal_fc": cycle_charge[cal_edge] * 1e15, "search_max_fc": cycle_charge[largest] * 1e15,
+            "search_max_cycle": largest, "search_na": search_current * 1e9,
+            "follower_pa": follower_current * 1e12, "powerup_fc": charge_at(before(cal_edge)) * 1e15}
+
+
+def collect_vref(folders):
+    """{corner: {vref level: figures}}, the 0.4 V runs with their charges."""
+    result = {}
+    for (corner, level), folder in by_setting(folders, "vrefin").items():
+        log_text = (folder / "run.log").read_text()
+        figures = read_figures(log_text, ["done_us", "offset_mv", "error_mv", "error_mid_uv",
+                                          "error_low_uv", "error_high_uv"])
+        if level == "0.4":
+            lines = tagged_lines(log_text, "vreftrace")
+            if len(lines) != 1:
+                raise ValueError(f"{folder}: no single vreftrace line")
+            file_name, release = lines[0]
+            figures.update(vref_charges(read_columns(folder / file_name, 3), float(release)))
+        result.setdefault(corner, {})[level] = figures
+    for corner in CORNERS:
+        if sorted(result.get(corner, {})) != REFERENCE_LEVELS:
+            raise ValueError(f"vref: runs at {REFERENCE_LEVELS} V missing at {corner}")
+    return result
+
+
+# SUPPLY
+def collect_supply(folders):
+    supply = {folder.name: read_figures((folder / "run.log").read_text(), ["error_mv", "idd_ua"])
+              for folder in folders}
+    if sorted(supply) != sorted(CORNERS):
+        raise ValueError(f"supply: scans at {sorted(supply)} where {CORNERS} are needed")
+    return supply
+
+
+# AREA
+def area_table():
+    """The array's drawn box and the other blocks' device areas, from
+    block_area.py under the Python that has KLayout."""
+    python = os.environ.get("PYTHON_EXE", "python3")
+    command = [python, "tools/block_area.py", "--gds", AREA_LAYOUT] + AREA_NETLISTS
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"area: {' '.join(command)} exited with {result.returncode}: {result.stderr}")
+    return result.stdout
+
+
 # TABLES
 def buffer_tables(noise, buffer):
     lines = ["## Buffer", "",
@@ -398,6 +557,46 @@ def buffer_tables(noise, buffer):
     for corner in BUFFER_CORNERS:
         quiet, loud = noise[corner][0], noise[corner][1]
         lines.append(f"| {corner} | {quiet[0]:.1f} | {loud[0]:.1f} | {quiet[1]:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def integration_tables(capacitance, inject, vref, supply, settle, area):
+    lines = ["## Input capacitance, 0.1 to 0.7 V", "",
+             "| Corner | node | 100 kHz (fF) | 10 MHz (fF) |", "|---|---|---|---|"]
+    for corner, curves in capacitance.items():
+        for probe, node in CAP_PROBES.items():
+            spans = [capacitance_span(curves, probe, frequency) for frequency in (1e5, 1e7)]
+            lines.append(f"| {corner} | {node} | " + " | ".join(f"{low:.4g} to {high:.4g}" for low, high in spans) + " |")
+    lines += ["", "## Charge from a channel that opens, and droop with every channel off", "",
+              "| Corner | level (V) | step on mx (mV) | charge (fC) | droop (mV/us) |", "|---|---|---|---|---|"]
+    for corner, levels in inject.items():
+        for level, (step, charge, droop) in sorted(levels.items()):
+            lines.append(f"| {corner} | {level} | {step:.2f} | {charge:.2f} | {droop:.4f} |")
+    lines += ["", "## Calibration against vref", "",
+              "| Corner | vref (V) | cal_done (us) | offset after calibration (mV) | error at 0.1 V (uV) | "
+              "at 0.4 V (uV) | at 0.7 V (uV) | worst (mV) |", "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for level in REFERENCE_LEVELS:
+            figures = vref[corner][level]
+            lines.append(f"| {corner} | {level} | {figures['done_us']:.4g} | {figures['offset_mv']:.4f} | "
+                         f"{figures['error_low_uv']:.1f} | {figures['error_mid_uv']:.1f} | "
+                         f"{figures['error_high_uv']:.1f} | {figures['error_mv']:.4f} |")
+    lines += ["", "## Charge into vref, 0.4 V", "",
+              "| Corner | power-up to cal (fC) | cycle where cal rises (fC) | largest search cycle (fC) | at cycle | "
+              "mean in search (nA) | follower (pA) |", "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = vref[corner]["0.4"]
+        lines.append(f"| {corner} | {figures['powerup_fc']:.0f} | {figures['cal_fc']:.1f} | "
+                     f"{figures['search_max_fc']:.1f} | {figures['search_max_cycle']} | {figures['search_na']:.3g} | "
+                     f"{figures['follower_pa']:.3g} |")
+    lines += ["", "## Supply current", "",
+              "| Corner | follower at 0.7 V (uA) | follower at 0.1 V (uA) | scanning (uA) | scan error (mV) |",
+              "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = settle[corner][3]
+        lines.append(f"| {corner} | {figures['idd_high_ua']:.1f} | {figures['idd_low_ua']:.1f} | "
+                     f"{supply[corner]['idd_ua']:.1f} | {supply[corner]['error_mv']:.4f} |")
+    lines += ["", "## Area", "", area.rstrip()]
     return "\n".join(lines) + "\n"
 
 
@@ -424,16 +623,22 @@ def tables(rmax, gmin_check, xtalk, settle, cal, topology, model):
                 raise ValueError(f"gmin check at {process} {vdd} ran at gmin {gmin}")
             lines.append(f"| {process} | {vdd:g} | {resistance_text(first, first_bound)} | "
                          f"{resistance_text(second, second_bound)} | {100 * (second / first - 1):+.3f} % |")
-    lines += ["", "## Crosstalk", "", "| Corner | level (V) | 1 kHz (dB) | 10 MHz (dB) | 100 MHz (dB) | "
+    lines += ["", "## Crosstalk", "", "| Corner | array ground | level (V) | 10 MHz (dB) | 100 MHz (dB) | "
               "highest (dB) | at (Hz) | spread over aggressors (dB) |", "|---|---|---|---|---|---|---|---|"]
-    for corner, levels in xtalk.items():
+    for name, levels in xtalk.items():
+        corner, ground = name, "ideal"
+        if "_rsubstrate_" in name:
+            corner, resistance = setting_of(name, "rsubstrate")
+            ground = f"{resistance} ohm"
         for level, (curve, spread) in sorted(levels.items()):
             frequency, highest = max(curve, key=lambda point: point[1])
-            lines.append(f"| {corner} | {level} | {value_at(curve, 1e3):.1f} | {value_at(curve, 1e7):.1f} | "
+            lines.append(f"| {corner} | {ground} | {level} | {value_at(curve, 1e7):.1f} | "
                          f"{value_at(curve, 1e8):.1f} | {highest:.1f} | {frequency:.3g} | {spread:.3f} |")
-    lines += ["", "## Settling", "", "| Corner | rise (us) | fall (us) |", "|---|---|---|"]
+    lines += ["", "## Settling and latency from the clock edge", "",
+              "| Corner | rise (us) | fall (us) | turn-on, rise (ns) | turn-on, fall (ns) |", "|---|---|---|---|---|"]
     for corner, (_, _, _, figures) in settle.items():
-        lines.append(f"| {corner} | {figures['rise_us']:.3g} | {figures['fall_us']:.3g} |")
+        lines.append(f"| {corner} | {figures['rise_us']:.3g} | {figures['fall_us']:.3g} | "
+                     f"{figures['turnon_rise_ns']:.1f} | {figures['turnon_fall_ns']:.1f} |")
     samples, figures, _ = cal
     lines += ["", "## Calibration at tt, nominal devices", "",
               f"cal_done after {figures['done_us']:.4g} us, offset before trim {figures['offset_before_mv']:.4g} mV, "
@@ -461,13 +666,13 @@ def tables(rmax, gmin_check, xtalk, settle, cal, topology, model):
 
 
 # PLOTS
-def plots(rmax, xtalk, settle, cal, topology, model):
+def plots(rmax, xtalk, substrate, settle, cal, topology, model):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.2})
+    plt.rcParams.update(STYLE)
 
-    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    figure, axes = plt.subplots(figsize=(10, 6))
     for colour, process in zip(COLOURS, PROCESSES):
         for style, vdd in zip(("-", "--"), SUPPLIES):
             values = [rmax[(process, temp, vdd)][0][0] for temp in TEMPERATURES]
@@ -475,25 +680,32 @@ def plots(rmax, xtalk, settle, cal, topology, model):
     axes.axhline(10e3, color="black", linewidth=0.8, linestyle=":")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Largest source resistance (ohm)")
-    axes.set_title("Rmax for 73 uV leakage shift, worse end of 0.1 and 0.7 V, gmin 1e-15", fontsize=8)
-    axes.legend(ncol=2, fontsize=7)
+    axes.set_title("Rmax for 73 uV leakage shift, worse end of 0.1 and 0.7 V, gmin 1e-15")
+    axes.legend(ncol=2)
     save(figure, "datasheet-rmax.png")
 
-    figure, axes = plt.subplots(figsize=(5.6, 3.6))
-    for colour, corner in zip(COLOURS, xtalk):
-        for style, level in zip(("-", "--", ":"), sorted(xtalk[corner])):
-            curve = xtalk[corner][level][0]
+    figure, axes = plt.subplots(figsize=(10, 6))
+    runs = {**xtalk, **substrate}
+    names = {setting_of(name, "rsubstrate"): name for name in substrate}
+    grounds = [("-", "ideal ground", {corner: corner for corner in CORNERS})]
+    for style, resistance in zip(("--", ":"), reversed(SUBSTRATE_RESISTANCES)):
+        grounds.append((style, f"{resistance} ohm", {corner: names[(corner, resistance)] for corner in CORNERS}))
+    for style, ground, chosen in grounds:
+        for colour, corner in zip(COLOURS, CORNERS):
+            curve = worst_curve([curve for curve, _ in runs[chosen[corner]].values()])
             axes.semilogx([point for point, _ in curve], [value for _, value in curve], style, color=colour,
-                          label=f"{corner}, selected at {level} V")
+                          label=f"{corner}, {ground}")
     axes.axhline(-80, color="black", linewidth=0.8)
     axes.axvline(10e6, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlim(1e4, 1e8)
+    axes.set_ylim(-220, -60)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Crosstalk to out (dB)")
-    axes.set_title("Off channel from 50 ohm, selected channel on 10 kohm, worst of 7 aggressors", fontsize=8)
-    axes.legend(fontsize=7)
+    axes.set_title("Worst of 7 aggressors from 50 ohm, selected channel at 0.1, 0.4 or 0.7 V on 10 kohm")
+    axes.legend(ncol=3, loc="lower right")
     save(figure, "datasheet-xtalk.png")
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 4.8), sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(10, 8), sharex=True)
     for colour, (corner, (wave, first, second, figures)) in zip(COLOURS, settle.items()):
         for style, edge, final, label in (("-", first, figures["final_b_v"], "rise"),
                                           ("--", second, figures["final_a_v"], "fall")):
@@ -505,22 +717,22 @@ def plots(rmax, xtalk, settle, cal, topology, model):
             lower.semilogy(times, errors, style, color=colour, label=f"{corner}, {label}")
     lower.axhline(SETTLE_BAND_UV, color="black", linewidth=0.8)
     upper.set_ylabel("out (V)")
-    upper.set_title("0.1 to 0.7 V channel change from 10 kohm into 2 pF", fontsize=8)
-    upper.legend(fontsize=7)
+    upper.set_title("0.1 to 0.7 V channel change from 10 kohm into 2 pF")
+    upper.legend()
     lower.set_ylim(1, 1e6)
     lower.set_ylabel("|out - final| (uV)")
     lower.set_xlabel("Time from the clock edge (us)")
-    lower.legend(fontsize=7, ncol=3)
+    lower.legend(ncol=3)
     save(figure, "datasheet-settle.png")
 
     samples, figures, _ = cal
     cycles = [cycle for cycle, _, _, _ in samples]
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 4.0), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(10, 7), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     upper.step(cycles, [code for _, code, _, _ in samples], where="post", color=COLOURS[0])
     upper.set_ylabel("Trim code")
     upper.set_ylim(-2, 66)
     upper.set_title(f"Calibration at tt, nominal devices: offset {figures['offset_before_mv']:.3g} mV before trim, "
-                    f"{figures['offset_mv']:.3g} mV after", fontsize=8)
+                    f"{figures['offset_mv']:.3g} mV after")
     lower.step(cycles, [1.5 + level for _, _, level, _ in samples], where="post", color=COLOURS[1])
     lower.step(cycles, [done for _, _, _, done in samples], where="post", color=COLOURS[2])
     lower.set_yticks([0.5, 2.0], ["cal_done", "cal"])
@@ -529,7 +741,7 @@ def plots(rmax, xtalk, settle, cal, topology, model):
     save(figure, "datasheet-cal.png")
 
     temps, shift, found = topology
-    figure, axes = plt.subplots(figsize=(5.6, 3.6))
+    figure, axes = plt.subplots(figsize=(10, 6))
     axes.semilogy(temps, shift["tee"], color=COLOURS[0], label="T channel (extracted array)")
     axes.semilogy(temps, shift["single"], color=COLOURS[1], label="single series switch (schematic)")
     for temp in found:
@@ -537,19 +749,19 @@ def plots(rmax, xtalk, settle, cal, topology, model):
     axes.axhline(HALF_LSB_UV, color="black", linewidth=0.8)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Shift on 10 kohm, worse end (uV)")
-    axes.set_title("Switches alone at tt, 1.8 V, gmin 1e-15", fontsize=8)
-    axes.legend(fontsize=7)
+    axes.set_title("Switches alone at tt, 1.8 V, gmin 1e-15")
+    axes.legend()
     save(figure, "datasheet-topology.png")
 
-    figure, axes = plt.subplots(figsize=(5.6, 3.2))
+    figure, axes = plt.subplots(figsize=(10, 5.6))
     for colour, (corner, (code, points)) in zip(COLOURS, model.items()):
         axes.plot([vin for vin, _ in points], [error * 1e6 for _, error in points], color=colour,
                   label=f"{corner}, code {code}")
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("Input (V)")
     axes.set_ylabel("out - input (uV)")
-    axes.set_title("Real-number model after its own calibration, 10 kohm source, nominal devices", fontsize=8)
-    axes.legend(fontsize=7)
+    axes.set_title("Real-number model after its own calibration, 10 kohm source, nominal devices")
+    axes.legend()
     save(figure, "datasheet-model.png")
 
 
@@ -557,7 +769,8 @@ def noise_plot(noise):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5.6, 3.4))
+    plt.rcParams.update(STYLE)
+    figure, axes = plt.subplots(figsize=(10, 6))
     for colour, corner in zip(COLOURS, BUFFER_CORNERS):
         for style, source in (("-", 0), ("--", 1)):
             total, _, spectrum = noise[corner][source]
@@ -566,14 +779,14 @@ def noise_plot(noise):
                         color=colour, label=label)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Noise density at out (nV/rtHz)")
-    axes.set_title("Buffer as a follower, channel at 0.4 V on 10 kohm, 2 pF at out, code 32", fontsize=8)
-    axes.legend(fontsize=7)
+    axes.set_title("Buffer as a follower, channel at 0.4 V on 10 kohm, 2 pF at out, code 32")
+    axes.legend()
     save(figure, "datasheet-noise.png")
 
 
 def save(figure, name):
     figure.tight_layout()
-    figure.savefig(DOC / name, dpi=90)
+    figure.savefig(DOC / name, dpi=100)
     print(f"datasheet: wrote {DOC / name} ({(DOC / name).stat().st_size // 1024} kB)")
 
 
@@ -592,16 +805,23 @@ def main(arguments):
     if set(gmin_check) != {key for key in expected if key[1] == 25.0}:
         raise ValueError("gmin check runs missing")
     xtalk = collect_xtalk(folders["xtalk"])
+    substrate = collect_xtalk(folders["xtalk_substrate"])
     settle = collect_settle(folders["settle"])
     cal = collect_cal(folders["cal"])
     topology = collect_topology(folders["topology"])
     model = collect_model(folders["model"])
     noise = collect_noise(folders["noise"])
     buffer = collect_buffer(folders["buffer"])
-    text = tables(rmax, gmin_check, xtalk, settle, cal, topology, model) + "\n" + buffer_tables(noise, buffer)
+    capacitance = collect_capacitance(folders["capacitance"])
+    inject = collect_inject(folders["inject"])
+    vref = collect_vref(folders["vref"])
+    supply = collect_supply(folders["supply"])
+    text = (tables(rmax, gmin_check, {**xtalk, **substrate}, settle, cal, topology, model) + "\n"
+            + buffer_tables(noise, buffer) + "\n"
+            + integration_tables(capacitance, inject, vref, supply, settle, area_table()))
     (OUT / "tables.md").write_text(text)
     sys.stdout.write(text)
-    plots(rmax, xtalk, settle, cal, topology, model)
+    plots(rmax, xtalk, substrate, settle, cal, topology, model)
     noise_plot(noise)
 
 
