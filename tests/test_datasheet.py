@@ -242,5 +242,71 @@ class BufferFigures(unittest.TestCase):
                 datasheet.collect_buffer(folders[1:])
 
 
+def reference_trace(steps, current=1e-9, done=71.5e-6, step=10e-9, stop=84e-6):
+    """Time, charge and cal_done for a steady current plus charge steps, each
+    (time, coulombs)."""
+    rows = []
+    time = 0.0
+    while time <= stop:
+        charge = current * time + sum(size for when, size in steps if when <= time)
+        rows.append([time, charge, 1.8 if time >= done else 0.0])
+        time += step
+    return rows
+
+
+class Reference(unittest.TestCase):
+    def test_charges_by_cycle(self):
+        # edges fall at 0.5 us + k us, so the 16th after a release at 3.2 us is at 18.5 us
+        trace = reference_trace([(18.505e-6, 10e-15), (32.505e-6, 30e-15)])
+        figures = datasheet.vref_charges(trace, 3.2e-6)
+        self.assertAlmostEqual(figures["cal_fc"], 11.0, places=3)
+        self.assertAlmostEqual(figures["search_max_fc"], 31.0, places=3)
+        self.assertEqual(figures["search_max_cycle"], 30)
+        self.assertAlmostEqual(figures["search_na"], 1.0 + 30e-15 / 48e-6 * 1e9, places=4)
+        self.assertAlmostEqual(figures["follower_pa"], 1000.0, places=1)
+        self.assertAlmostEqual(figures["powerup_fc"], 18.48, places=2)
+
+    def test_short_trace_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.vref_charges(reference_trace([], stop=60e-6), 3.2e-6)
+
+    def test_no_cal_done_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.vref_charges(reference_trace([], done=1.0), 3.2e-6)
+
+
+class Settings(unittest.TestCase):
+    def test_folder_names(self):
+        self.assertEqual(datasheet.setting_of("tt_vrefin_0.38", "vrefin"), ("tt", "0.38"))
+        self.assertEqual(datasheet.setting_of("ss_cold_vrefin_0.4", "vrefin"), ("ss_cold", "0.4"))
+        self.assertEqual(datasheet.setting_of("ff_hot_rsubstrate_3k", "rsubstrate"), ("ff_hot", "3k"))
+        self.assertEqual(datasheet.setting_of("ff_hot_rsubstrate_300.0", "rsubstrate"), ("ff_hot", "300"))
+        with self.assertRaises(ValueError):
+            datasheet.setting_of("ff_hot", "rsubstrate")
+
+
+class Injection(unittest.TestCase):
+    def write(self, folder, lines):
+        (Path(folder) / "run.log").write_text("\n".join(lines) + "\n")
+        return datasheet.collect_inject([Path(folder)])
+
+    def test_levels_read(self):
+        lines = [f"inject {level} 1 1 -10.5 -8.25 0.0072 inject_{level}.txt" for level in ("0.1", "0.4", "0.7")]
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.write(folder, lines)
+        self.assertEqual(list(result.values())[0]["0.4"], (-10.5, -8.25, 0.0072))
+
+    def test_bad_logs_fail(self):
+        good = [f"inject {level} 1 1 -10.5 -8.25 0.0072 inject_{level}.txt" for level in ("0.1", "0.4", "0.7")]
+        bad = {
+            "level missing": good[:2],
+            "failed operating point": good[:2] + [good[2].replace(" 1 1 ", " 0 1 ")],
+            "garbled": good[:2] + ["inject 0.7 1 1 -10.5 inject_0.7.txt"],
+        }
+        for name, lines in bad.items():
+            with self.subTest(name), tempfile.TemporaryDirectory() as folder, self.assertRaises(ValueError):
+                self.write(folder, lines)
+
+
 if __name__ == "__main__":
     unittest.main()
