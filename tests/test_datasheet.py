@@ -183,7 +183,10 @@ class BufferFigures(unittest.TestCase):
     def noise_folder(self, root, name, out_uv, valid="1"):
         folder = Path(root) / name
         folder.mkdir()
-        (folder / "run.log").write_text(f"valid = {valid}\nout_uv = {out_uv}\nin_nv = 17.5\n")
+        if valid == "1":
+            (folder / "run.log").write_text(f"out_uv = {out_uv}\nin_nv = 17.5\n")
+        else:
+            (folder / "run.log").write_text("noise: the operating point did not converge, no figure\n")
         (folder / "noise_spectrum.txt").write_text(
             "".join(f" {f:.6e} {1e-7 / (1 + f / 1e6):.6e} {f:.6e} 0\n" for f in (10.0, 1e3, 1e5, 1e7)))
         return folder

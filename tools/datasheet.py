@@ -376,9 +376,8 @@ def collect_noise(folders):
         match = re.fullmatch(r"(\w+?)_sourcenoise_([01])(?:\.0)?", folder.name)
         if not match:
             raise ValueError(f"noise: run folder {folder.name} names no corner and source noise")
-        figures = read_figures((folder / "run.log").read_text(), ["valid", "out_uv", "in_nv"])
-        if figures["valid"] < 0.5:
-            raise ValueError(f"{folder}: no true operating point")
+        # The deck prints its figures only on a true operating point.
+        figures = read_figures((folder / "run.log").read_text(), ["out_uv", "in_nv"])
         spectrum = [(row[0], row[1]) for row in read_columns(folder / "noise_spectrum.txt", 4)]
         noise.setdefault(match.group(1), {})[int(match.group(2))] = (figures["out_uv"], figures["in_nv"], spectrum)
     for corner in BUFFER_CORNERS:
@@ -629,7 +628,7 @@ def tables(rmax, gmin_check, xtalk, settle, cal, topology, model):
         corner, ground = name, "ideal"
         if "_rsubstrate_" in name:
             corner, resistance = setting_of(name, "rsubstrate")
-            ground = f"{resistance} ohm"
+            ground = resistance_text(spice_number(resistance))
         for level, (curve, spread) in sorted(levels.items()):
             frequency, highest = max(curve, key=lambda point: point[1])
             lines.append(f"| {corner} | {ground} | {level} | {value_at(curve, 1e7):.1f} | "
@@ -689,7 +688,8 @@ def plots(rmax, xtalk, substrate, settle, cal, topology, model):
     names = {setting_of(name, "rsubstrate"): name for name in substrate}
     grounds = [("-", "ideal ground", {corner: corner for corner in CORNERS})]
     for style, resistance in zip(("--", ":"), reversed(SUBSTRATE_RESISTANCES)):
-        grounds.append((style, f"{resistance} ohm", {corner: names[(corner, resistance)] for corner in CORNERS}))
+        grounds.append((style, resistance_text(spice_number(resistance)),
+                        {corner: names[(corner, resistance)] for corner in CORNERS}))
     for style, ground, chosen in grounds:
         for colour, corner in zip(COLOURS, CORNERS):
             curve = worst_curve([curve for curve, _ in runs[chosen[corner]].values()])
