@@ -147,6 +147,8 @@ The figures here come from `make flow` on commit 6e637c4 (routed logic, the flow
 - **Extracted array below -30 C.** The DC temperature sweep of the switch comparison loses the operating point of the extracted array at -35 and -40 C at gmin 1e-15 S, while the single-switch array alone converges down to -40 C (hand runs of a copy of the tt run deck). itl1 and itl2 of 1000 or 5000 reach -35 C at best and never -40 C, and rshunt fails from -30 C at 1e15 ohm and from -35 C at 1e16 ohm. The sweep now runs from 125 C down, each point starting from the last, and stops at -30 C. The datasheet's source resistance runs start at 25 C and are not affected.
 - **A row judging the datasheet's noise sweep.** The datasheet runs the noise deck with and without the source's noise. Run as the bench that the noise row reads, the run with the source's noise at ff_hot (70.27 uV) failed that row, and `signoff sim` ended with status 1, which stopped `make datasheet` (first run on commit 0325b38 with the Makefile of 43ff3af, 2026-12-25). The row leaves the source's noise out by design, so the datasheet now runs the same deck under a bench name that no row reads (noise_curve).
 - **Run folders named with a float.** signoff names a run folder after its --at setting as a float (tt_sourcenoise_1.0), and the noise reader expected tt_sourcenoise_1, so the second `make datasheet` (commit 43ff3af) stopped after all its runs. The reader takes both forms and has tests, and the tables and plots were then drawn from the same runs with `tools/datasheet.py --draw` (commit f01b717).
+- **Noise reader after the gated figure.** The noise deck prints out_uv and in_nv only on a true operating point and no longer prints valid, so the noise reader of tools/datasheet.py stopped after all the runs of `make datasheet` on commit ec19501. The reader now takes the two figures alone, and a missing figure still stops it. The tables and plots were drawn from the same runs with `tools/datasheet.py --draw` on commit 6bed6fa.
+- **Substrate resistance in the crosstalk deck.** The crosstalk deck holds the array's vss on its own node through rsubstrate. At 1 mohm it gives the CI run's 10 MHz figures to 0.1 dB at all three corners (`make datasheet` on commit ec19501), so the extra node changes nothing with an ideal ground.
 
 ## Model bench
 
