@@ -47,7 +47,7 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Input-referred noise density | 100 kHz, source noiseless, three corners | 17.2 | 18.5 | 19.4 | nV/rtHz | extracted array, DS |
 | Leakage shift | 0 to 10 kohm on the selected channel, seven off channels at the other end of the range, 105 C, 1.62 and 1.98 V, three corners | 1.36 | 1.76 | 2.38 | uV | extracted array, CI |
 | Largest source resistance for 73 uV of leakage shift | 105 C, 1.62 and 1.98 V, tt, ss, ff, sf and fs | 248 | 415 | 624 | kohm | extracted array, DS |
-| Series resistance, input to mx | worst of 0.1, 0.4 and 0.7 V, three corners | 3.29 | 4.08 | 11.2 | kohm | extracted array alone, CI0 |
+| Series resistance, input to mx | worst of 0.1, 0.4 and 0.7 V, three corners | 3.29 | 4.08 | 11.2 | kohm | extracted array alone, RON |
 | Input capacitance, off channel | pin to ground at 100 kHz, pin at 0.1 to 0.7 V, channel 3 selected, three corners | 3.91 | 4.28 | 4.75 | fF | extracted array, DS |
 | Input capacitance, selected channel | pin to ground at 100 kHz in follower operation, the same levels, three corners | 727 | 809 | 935 | fF | extracted array, DS |
 | Capacitance on mx | mx to ground at 100 kHz in follower operation with every channel off, the same levels, three corners | 688 | 771 | 901 | fF | extracted array, DS |
@@ -66,7 +66,7 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Bias start-up | from the start of a 10 us supply ramp to every bias current and filtered line within 1 %, three corners | 12.3 | 12.7 | 14.2 | us | schematic, CI |
 | Calibration time | rising clock edges from the release of rst_n to the one that raises cal_done | | 69 | | cycles | RTL |
 | vref current, follower operation | SP and SN open, 0.4 V, nominal devices, three corners, magnitude | | 3.06 | 3.06 | pA | extracted array, DS |
-| vref current, calibration | mean over the search, out of the pin, three corners | | 0.833 | 485 | nA | extracted array, DS |
+| vref current, calibration | mean over the search, magnitude, three corners | | 0.833 | 485 | nA | extracted array, DS |
 | Offset and scan error against vref | vref at 0.38 and 0.42 V against 0.4 V, nominal devices, three corners, largest change | | | 0.05 | uV | extracted array, DS |
 | Supply current, follower | channel at 0.1 or 0.7 V on 10 kohm, the higher of the two, three corners | 149.1 | 200.3 | 274.5 | uA | extracted array, DS |
 | Supply current, scanning | average over the sixteen dwells of the scan, three corners | 144.1 | 195.3 | 269.7 | uA | extracted array, DS |
@@ -75,7 +75,7 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 
 The runs are:
 - CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit a603eea on 2026-12-25 (the project's Results table gives every figure by corner).
-- CI0: the same on commit f01b717 on 2026-12-25, for the ron row, whose array and deck have not changed since.
+- RON: `signoff sim signoff/tarray.toml ron --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 505d74a on 2026-12-25 (3 s).
 - DS: `make datasheet` on commit ec19501 on 2026-12-25, 30 min 26 s on 3 cores and 4536 s of CPU, with the tables and plots drawn by `tools/datasheet.py --draw` on commit 6bed6fa, because the noise reader stopped after the last run.
 - SM: the scan of `make scan-mismatch` at ss_cold and ff_hot on five of signoff's fixed-seed draws each, run as its `signoff sim` line with -j 3 on commit 6bed6fa on 2026-12-25 (11 min 56 s, 2073 s of CPU). The worst draws read 0.1265 mV at ff_hot and 0.1240 mV at ss_cold, and the nominal devices 0.1434 and 0.0438 mV.
 - RTL: cal_done rises on the 69th rising edge after reset is released (rtl/bamchanmux_ctrl.sv). The CI benches release rst_n 0.3 us before an edge and read 68.3 us.
