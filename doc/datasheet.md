@@ -71,13 +71,18 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Supply current, follower | channel at 0.1 or 0.7 V on 10 kohm, the higher of the two, three corners | 149.1 | 200.3 | 274.5 | uA | extracted array, DS |
 | Supply current, scanning | average over the sixteen dwells of the scan, three corners | 144.1 | 195.3 | 269.7 | uA | extracted array, DS |
 | Output error against the input | 0.1 to 0.7 V on channel 0 from 10 kohm, after calibration, nominal devices, three corners, typ at 0.4 V | -62.8 | -53.1 | 141.0 | uV | model, DS |
-| Model against the transistors | settled output at every channel and at 0.1, 0.4 and 0.7 V, each side at its own trim code, three corners | | 0.0090 | 0.0151 | mV | model, and schematic with the extracted array, CI |
+| Turn-on time | on line of the closing channel to 1 uA in its source, through the top's interface buffer, three corners | 14.8 | 19.1 | 28.7 | ns | extracted array, MB |
+| Turn-off time | on line of the opening channel to half of its charge injected into mx, three corners | 0.49 | 0.63 | 0.93 | ns | extracted array, MB |
+| Dead time between channels | shortest time from one channel opening to the next closing, in the model on the two times above, three corners | 14.3 | 18.4 | 27.8 | ns | model, MB |
+| Model against the transistors | settled output at every channel at 0.1, 0.4 and 0.7 V and at channels 0 and 7 at 0.25 and 0.55 V, each side at its own trim code, three corners | | 0.0090 | 0.0150 | mV | model, and schematic with the extracted array, MB |
+| Model leakage against the transistors | selected channel's leakage at 95 C, between the characterised 85 and 105 C, at 0.1, 0.4 and 0.7 V, three corners | | 0.75 | 1.46 | % | model, and schematic with the extracted array, MB |
 
 The runs are:
 - CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit a603eea on 2026-12-25 (the project's Results table gives every figure by corner).
 - RON: `signoff sim signoff/tarray.toml ron --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 505d74a on 2026-12-25 (3 s).
 - DS: `make datasheet` on commit ec19501 on 2026-12-25, 30 min 26 s on 3 cores and 4536 s of CPU, with the tables and plots drawn by `tools/datasheet.py --draw` on commit 6bed6fa, because the noise reader stopped after the last run.
 - SM: the scan of `make scan-mismatch` at ss_cold and ff_hot on five of signoff's fixed-seed draws each, run as its `signoff sim` line with -j 3 on commit 6bed6fa on 2026-12-25 (11 min 56 s, 2073 s of CPU). The worst draws read 0.1265 mV at ff_hot and 0.1240 mV at ss_cold, and the nominal devices 0.1434 and 0.0438 mV.
+- MB: the model bench, `signoff sim signoff/bamchanmux.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 36589bb on 2026-12-25, with the blocks as schematics and the extracted array; the model manual gives its figures by corner.
 - RTL: cal_done rises on the 69th rising edge after reset is released (rtl/bamchanmux_ctrl.sv). The CI benches release rst_n 0.3 us before an edge and read 68.3 us.
 
 The follower rows over 0.05 to 0.75 V, the trim rows and the noise row are the project's own rows, met at the three corners in CI and at the nine crossings (crossings record). The output noise without the source's share is the IP's figure and meets half an LSB of 12 bits on 0.6 V (70 uV). A 10 kohm source adds its own thermal noise through the follower, and at ff_hot the sum reaches 73.4 uV. All noise figures are .noise of the continuous-time follower, so they leave out the sampler's kT/C and any aliasing of the ADC.
@@ -111,7 +116,7 @@ Over the 40 mV the offset moves by at most 0.09 uV and the error by 0.072 uV, fa
 
 ## Channel selection and latency
 
-sel and en are taken on every rising clock edge from the 66th after the release of rst_n, when the first channel closes, and cal_done rises on the 69th. A channel change then takes one edge, the turn-on of the array and the buffer's settling. The settling deck (bench/settle.sp, and datasheet/settle.sp for the waveform) measures from the rising clock edge that takes the new channel. It has no control logic, so it moves the on lines 3 ns after that edge with 0.5 ns edges, through the interface buffers of the top. The flow constrains the logic's outputs to settle within 20 ns of the edge (the control logic layout section of the project's overview), so the logic may add up to 17 ns to the figures below.
+sel and en are taken on every rising clock edge from the 66th after the release of rst_n, when the first channel closes, and cal_done rises on the 69th. A channel change then takes one edge, the turn-on of the array and the buffer's settling. The settling deck (bench/settle.sp, and datasheet/settle.sp for the waveform) measures from the rising clock edge that takes the new channel. It has no control logic, so it moves the on lines 3 ns after that edge with 0.5 ns edges, through the interface buffers of the top. The flow constrains the logic's outputs to settle within 20 ns of the edge ([Control logic layout](flow.md)), so the logic may add up to 17 ns to the figures below.
 
 | Corner | Edge to mx a tenth of the way, rise and fall (ns) | Edge to out within 70 uV, rise (us) | Fall (us) |
 |---|---|---|---|
@@ -177,7 +182,7 @@ Only the switch array is drawn. Its box is read from build/layout/tarray.gds wit
 | calsw | 10.6 | 0.0 | 0.0 | 10.6 | device estimate |
 | control logic | | | | 2238.4 cells on a 67.96 by 67.96 um die | the flow's placed cells |
 
-The array's box and the device estimates come from the DS run (tools/datasheet.py runs tools/block_area.py under $PYTHON_EXE). The control logic's figure is the flow's, from the control logic layout section of the project's overview, and was not run again here. The estimates add up to 26590 um2 for the four analog blocks.
+The array's box and the device estimates come from the DS run (tools/datasheet.py runs tools/block_area.py under $PYTHON_EXE). The control logic's figure is the flow's, from [Control logic layout](flow.md), and was not run again here. The estimates add up to 26590 um2 for the four analog blocks.
 
 ## Noise
 
@@ -295,7 +300,7 @@ Drawn by tools/datasheet.py from the DS run at tt with nominal devices (extracte
 
 ![Output error of the model over the input range](datasheet-model.png)
 
-Drawn by tools/datasheet.py from the DS run, with the real-number model. The model bench is run at each corner first, which sets the model's parameters from block runs of the transistors, and bench/model_tb.sv (with +sweep) then calibrates the model through the control logic and steps channel 0 from 0.1 to 0.7 V in 10 mV, 5 us a step, from 10 kohm with the other inputs at 0.4 V. The record is too long for the transistors. At 0.1, 0.4 and 0.7 V the model agrees with the transistors within 0.016 mV at every channel (model_agreement in CI).
+Drawn by tools/datasheet.py from the DS run, with the real-number model. The model bench is run at each corner first, which sets the model's parameters from block runs of the transistors, and bench/model_tb.sv (with +sweep) then calibrates the model through the control logic and steps channel 0 from 0.1 to 0.7 V in 10 mV, 5 us a step, from 10 kohm with the other inputs at 0.4 V. The record is too long for the transistors. At 0.1, 0.4 and 0.7 V at every channel, and at 0.25 and 0.55 V at channels 0 and 7, the model agrees with the transistors within 0.016 mV (model_agreement, MB run). This sweep ran the model of commit ec19501, whose comparator started each trial at the read threshold. It ended at the same codes as the present model, and the follower's equation, which sets the curve, is unchanged.
 
 | Corner | Code | Lowest (uV) | Highest (uV) |
 |---|---|---|---|
@@ -327,7 +332,7 @@ The two cross at 30.7 C. Below that the T channel leaks less (1.5 times less at 
 
 - The source resistance was swept at 25, 85 and 105 C only, with nominal devices and no mismatch draws.
 - The crosstalk curves, the settling waveform, the capacitance, the charge and droop, the calibration against vref, the charge into vref and the supply current were run at tt, ss_cold and ff_hot with nominal devices. The calibration sequence was run at tt alone.
-- The substrate resistance is one lumped resistor on the array's whole vss. No substrate extraction was run, and the other blocks keep an ideal ground.
+- The substrate resistance is one lumped resistor on the array's whole vss. No substrate extraction was run, and the other blocks keep an ideal ground. A resistance on the array's substrate alone, with the shunts and shields on an ideal ground, was not run.
 - The comparison of the T channel with a single switch was run at tt and 1.8 V alone, from -30 to 125 C. The single-switch array is not drawn.
 - The noise and buffer sweeps were run at tt, ss_cold and ff_hot with nominal devices and no mismatch draws. No transient noise and no noise of the calibration configuration were run.
 - Only the array is drawn, so the other blocks' areas are device estimates, and no figure comes from their extraction.

@@ -165,7 +165,7 @@ The figures here come from `signoff sim signoff/bamchanmux.toml model` at tt, ss
 
 - **DC sweeps ten times slower under signoff.** The first bench found the comparator's trip point with DC sweeps of a trial source in series with the non-inverting input (2000 points, then finer sweeps). The block deck took 59 s when ngspice ran it by hand and 8 to 9 minutes under signoff. signoff starts ngspice with `set ngbehavior=hsa`, and in that mode a DC sweep of the calibration configuration took about 1.6 s a point against 0.13 s without it (the same 41-point sweep, 1 min 28 s against 8.5 s). The bench keeps signoff's start-up file and finds the trip in one operating point instead. A behavioural source in the bench moves the trial voltage by -0.01 V for each volt of cmp above half the supply, so the NAND2 read-out settles at its threshold. At tt the servo gave -39.98 uV where the sweeps gave -40.00 uV, and the block deck now takes about 50 s.
 - **No operating point at -40 C and gmin 1e-15.** At ss_cold every follower operating point at gmin 1e-15 S fell back to a transient operating point (the check RC read 0), and in the calibration configuration gmin and source stepping failed too, which the bench reported as a failed measure. The leakage points now run at 1e-15 S only above 0 C, where the leakage matters, and every other point, and the cold corner, at the kit's default of 1e-12 S. The settled output of the transistors runs at 1e-12 S as well, where the leakage at 105 C reads about 10 % low, a few tenths of a microvolt on 10 kohm.
-- **Turn-off time from charge on mx.** The first switching run let channel 0 open while its source stepped by 0.1 V and took the turn-off time from the charge that reached mx. At ss_cold mx kept 114 % of the step, because the switch that opens injects 28 to 36 mV (`switching.log` at the three corners) and mx then droops by about 0.3 mV/ns at tt with no channel on. A second try with a ramp, against a reference opening on a still source, read a negative charge at tt and ss_cold for the same reason. The bench now takes the turn-off time where the injection into mx is half done: 0.59, 0.91 and 0.44 ns at tt, ss_cold and ff_hot, with turn-on at 19.1, 28.7 and 14.8 ns.
+- **Turn-off time from charge on mx.** The first switching run let channel 0 open while its source stepped by 0.1 V and took the turn-off time from the charge that reached mx. At ss_cold mx kept 114 % of the step, because the switch that opens injects 28 to 36 mV (`switching.log` at the three corners) and mx then droops with no channel on (this note first said 0.3 mV/ns at tt, but the datasheet's charge deck reads about 0.01 mV/us at tt and 0.3 mV/us at ff_hot, on commit ec19501). A second try with a ramp, against a reference opening on a still source, read a negative charge at tt and ss_cold for the same reason. The bench now takes the turn-off time where the injection into mx is half done: 0.59, 0.91 and 0.44 ns at tt, ss_cold and ff_hot, with turn-on at 19.1, 28.7 and 14.8 ns.
 - **Unpacked array parameters in Icarus.** The first model bench held its three input levels in a `localparam real` array, which Icarus 13 refuses (sorry: unpacked array parameters are not supported yet). The levels are a real array variable.
 - **Relative image path.** When the datasheet script first shared the model bench's build-and-run, it passed a work folder relative to the project, and vvp, started in that folder, could not open the image (`tools/datasheet.py --draw` stopped with vvp's code 255). The shared function resolves the folder first.
 - **The transistors and the model agree on the code.** At tt the search ends at code 31 on both sides. The comparator's offset in calibration at code 32 is -40 uV, so the last decisions have 40 uV to resolve, and the transistors' dynamic search (eq pulse, six cycles of settling) came out the same. The codes are 31, 34 and 29 at tt, ss_cold and ff_hot, and model.error_mv is 0.0115, 0.0264 and 0.0204 mV.
