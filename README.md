@@ -112,7 +112,7 @@ The switch array tarray is the drawn block, because its parasitics set leak_shif
 | [Real-number model](doc/model.md) | the model for chip-level simulation, its equations, its parameters and what it leaves out |
 | [Logic bench](doc/logic_bench.md) | the checks of the control logic inside the model, and the reset test |
 | [Verification](doc/verification.md) | the planted faults and the checks outside CI |
-| [Datasheet](doc/datasheet.md) | the sweeps of `make datasheet` and their plots, run before the buffer was mended |
+| [Datasheet](doc/datasheet.md) | the figures beyond the rows (capacitances, charge injection, switching times, latency, power-up, vref, supply current, area), the sweeps of `make datasheet` and their plots |
 | [Crossings](doc/crossings.md) | the nine crossings outside CI and the headroom table |
 | [Design notes](doc/design_notes.md) | each design failure met, its cause and its fix, and the run times |
 | [Design review](doc/design_review.rst) | the review of the plan and of the buffer, with the finding that covers each case |

@@ -20,5 +20,5 @@ These targets run outside CI, and none of them counts towards the verdict.
 
 - **Crossings.** `make crossings` runs every short bench once at nine crossings of process, supply, temperature and passives, and types out the tables into build/. Every row of the specification and every own row is met at all nine, with the extracted array and the other blocks as schematics (`make crossings` on commit 6b1398b, calibration and scan rerun on commit 972699a, 2026-12-25). The crossings and their tables are in [Crossings](crossings.md).
 - **Headroom.** `make headroom` reads vds - vdsat of the buffer's first-stage devices at 0.1, 0.4 and 0.7 V and the poles of its three filtered bias lines, at the three CI corners and the nine crossings, on HEADROOM_CORES cores (4 by default), and types out build/headroom-table.md. It runs on the schematic, because signoff gives device operating points only there. It fails on a margin below 30 mV and on any value that is missing, unparsed or taken from a failed operating point. On the circuit of commit 972699a (2026-12-25, schematic) every first-stage device had at least 34.2 mV above its saturation voltage.
-- **Scan on mismatch.** `make scan-mismatch` runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot on 4 cores into build/scan-mismatch. On commit 43ff3af (2026-12-25, schematic with the extracted array), before the buffer was mended, the worst of the ten read 0.1245 mV (ff_hot) against the scan's 0.67 mV. It was not run again on the mended buffer.
-- **Datasheet.** `make datasheet` runs the datasheet's sweeps on the extracted array (source resistance, crosstalk against frequency, settling, calibration, T channel against a single switch), the model's output error over the input range, the buffer's noise with and without the source's, and its GBW, slew rate, open-loop gain and CMRR. It types out the tables into build/datasheet/tables.md and redraws the plots of the [datasheet](datasheet.md), which gives its own runs. It installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it.
+- **Scan on mismatch.** `make scan-mismatch` runs the scan on five fixed-seed mismatch draws at ss_cold and at ff_hot on 4 cores into build/scan-mismatch. On the mended buffer (its `signoff sim` line with -j 3 on commit 6bed6fa, 2026-12-25, schematic with the extracted array) the worst of the ten read 0.1265 mV at ff_hot against the scan's 0.67 mV, in 11 min 56 s on 3 cores.
+- **Datasheet.** `make datasheet` runs the datasheet's sweeps on the extracted array (source resistance, crosstalk against frequency with the array's ground ideal and on 300 ohm and 3 kohm, settling and turn-on, calibration, against vref, capacitances, charge and droop, supply current, T channel against a single switch), the device area estimate, the model's output error over the input range, the buffer's noise with and without the source's, and its GBW, slew rate, open-loop gain and CMRR. It types out the tables into build/datasheet/tables.md and redraws the plots of the [datasheet](datasheet.md), which gives its own runs. It took 30 min 26 s on 3 cores on commit ec19501. It installs python3-matplotlib with apt-get when /usr/bin/python3 lacks it.
