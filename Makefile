@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main flow logic test unit signoff crossings headroom scan-mismatch datasheet clean
+.PHONY: all rtl layout layout-png main flow logic test unit signoff model-corners crossings headroom scan-mismatch datasheet clean
 
 all: rtl layout
 
@@ -46,8 +46,16 @@ logic:
 unit:
 	python3 -m unittest discover -s tests -v
 
+# The model's parameters at each CI corner, from the model bench's block runs,
+# into build/model/corners. The sign-off compares them with model/corners, so
+# after a change that moves them, copy them over.
+model-corners: rtl layout
+	rm -rf build/model
+	signoff sim model/corners.toml corner_file --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model/runs
+	test -s build/model/corners/tt.svh -a -s build/model/corners/ss_cold.svh -a -s build/model/corners/ff_hot.svh
+
 # The array alone first (drawn, DRC, LVS, its own row), then the whole circuit
-signoff: rtl layout
+signoff: rtl layout model-corners
 	signoff run signoff/tarray.toml
 	signoff run $(CONFIG)
 
@@ -98,7 +106,7 @@ scan-mismatch: rtl layout
 # and the array's drawn box needs KLayout's module under PYTHON_EXE.
 DATASHEET_PYTHON := /usr/bin/python3
 
-datasheet: rtl layout
+datasheet: rtl layout model-corners
 	@$(DATASHEET_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
 		echo "datasheet: python3-matplotlib is missing, installing it with apt-get"; \
 		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }

@@ -152,6 +152,38 @@ class Records(unittest.TestCase):
         self.assertEqual(model_bench.other_level(0.7), 0.1)
 
 
+class CornerFile(unittest.TestCase):
+    TITLE = model_bench.corner_title("tt", "tt", 1.8, 27.0)
+
+    def test_read_back_as_written(self):
+        parameters = {"OFFSET_V": -3.2126e-4, "FIRST_GAIN": 3.4339e3}
+        text = model_bench.corner_file("tt", "tt", 1.8, 27.0, parameters)
+        self.assertEqual(model_bench.read_corner_file(text, self.TITLE), parameters)
+
+    def test_other_corner_fails(self):
+        text = model_bench.corner_file("ff_hot", "ff", 1.98, 105.0, {"OFFSET_V": -3.2126e-4})
+        with self.assertRaises(ValueError):
+            model_bench.read_corner_file(text, self.TITLE)
+
+    def test_garbled_or_empty_file_fails(self):
+        for text in ("", self.TITLE + "\n", self.TITLE + "\n.OFFSET_V(-3.2e-04\n", self.TITLE + "\n.OFFSET_V(x),\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(ValueError):
+                    model_bench.read_corner_file(text, self.TITLE)
+
+    def test_leak_check_read_back(self):
+        blocks = {"leak_95c_100": 8.3745e-11, "leak_95c_400": 9.6293e-11, "leak_95c_700": 1.0027e-10}
+        text = model_bench.leak_check_text(blocks)
+        self.assertEqual(model_bench.parse_results(text, model_bench.LEAK_CHECK_NAMES), blocks)
+
+
+class Arguments(unittest.TestCase):
+    def test_unknown_argument_stops(self):
+        with self.assertRaises(SystemExit) as stop:
+            model_bench.main(["model_bench.py", "--corner-files"])
+        self.assertIn("usage", str(stop.exception.code))
+
+
 class LeakageCheck(unittest.TestCase):
     def test_largest_relative_difference(self):
         blocks = {"leak_95c_100": 80e-12, "leak_95c_400": 100e-12, "leak_95c_700": -50e-12}

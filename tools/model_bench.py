@@ -49,7 +49,7 @@ COARSE_STEP_NS = 5.0
 TURN_OFF_WINDOW_NS = (-1.0, INJECTION_NS + 1.0)   # from the midpoint of channel 0's edge
 TURN_ON_WINDOW_NS = (0.0, 50.0)                   # turn-on is 28.7 ns at ss_cold
 
-BUILT_CORNERS = Path("build/model/corners")       # compared with model/corners by signoff
+BUILT_CORNERS = Path("build/model/corners")       # typed out by make model-corners
 
 SERVO_GAIN = -0.01                                # V of trial voltage per V on cmp
 
@@ -586,7 +586,8 @@ def settled_deck(header, netlist, cells, top, code):
 
 
 OUTPUT_NAMES = tuple(output_name(channel, level) for level in CHECK_LEVELS for channel in compared_channels(level))
-MODEL_LEAK_NAMES = tuple(f"model_{leak_name(LEAK_CHECK_C, level)}" for level in LEVELS)
+LEAK_CHECK_NAMES = tuple(leak_name(LEAK_CHECK_C, level) for level in LEVELS)
+MODEL_LEAK_NAMES = tuple(f"model_{name}" for name in LEAK_CHECK_NAMES)
 MODEL_NAMES = ("code", "dead_ns") + OUTPUT_NAMES + MODEL_LEAK_NAMES
 
 
@@ -610,10 +611,34 @@ def parameter_overrides(parameters):
     return "\n".join(lines) + "\n"
 
 
+def corner_title(corner, process, supply_v, temperature_c):
+    return (f"// Model parameters at {corner} ({process}, {supply_v:g} V, {temperature_c:g} C), "
+            "typed out by tools/model_bench.py from its block runs")
+
+
 def corner_file(corner, process, supply_v, temperature_c, parameters):
     """Parameter list of one corner for chip simulations, with its generator's line."""
-    return (f"// Model parameters at {corner} ({process}, {supply_v:g} V, {temperature_c:g} C), "
-            "typed out by tools/model_bench.py from its block runs\n" + parameter_overrides(parameters))
+    return corner_title(corner, process, supply_v, temperature_c) + "\n" + parameter_overrides(parameters)
+
+
+def read_corner_file(text, title):
+    """Parameters of a corner file, which must carry the title of the corner being run."""
+    lines = text.splitlines()
+    if not lines or lines[0] != title:
+        raise ValueError(f"corner file is not for this corner: {lines[0] if lines else 'empty'}")
+    parameters = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"\.(\w+)\(([^()]+)\),?", line)
+        if not match:
+            raise ValueError(f"garbled corner file line: {line}")
+        parameters[match.group(1)] = float(match.group(2))
+    if not parameters:
+        raise ValueError("corner file without parameters")
+    return parameters
+
+
+def leak_check_text(blocks):
+    return "".join(f"{name} = {blocks[name]:.9e}\n" for name in LEAK_CHECK_NAMES)
 
 
 def simulate_model(include_dir, supply_v, root, work, *plusargs):
@@ -688,7 +713,10 @@ def run_ngspice(deck_text, name, run_dir):
     return result.stdout
 
 
-def main():
+def main(argv):
+    corner_file_only = argv[1:] == ["--corner-file"]
+    if argv[1:] and not corner_file_only:
+        sys.exit("usage: model_bench.py [--corner-file]")
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -706,9 +734,8 @@ def main():
         if not needed.is_file():
             sys.exit(f"model: {needed} not found")
 
-    # A failed run must leave no corner file behind to be compared.
     built = root / BUILT_CORNERS / f"{corner}.svh"
-    built.unlink(missing_ok=True)
+    leak_check = built.with_suffix(".leak")
     try:
         library = Path(os.environ["PDK_ROOT"], STANDARD_CELLS).read_text()
         used = top.read_text() + Path(netlist).read_text() + " sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1"
@@ -717,14 +744,36 @@ def main():
     except (KeyError, OSError, ValueError) as problem:
         sys.exit(f"model: standard cells: {problem}")
 
-    try:
-        blocks = parse_results(run_ngspice(block_deck(header, netlist, cells, temperature_c), "blocks", run_dir), BLOCK_NAMES)
-        require_valid(blocks, BLOCK_POINTS)
-        timing = parse_results(run_ngspice(switching_deck(header, netlist, cells), "switching", run_dir),
-                               SWITCHING_NAMES)
-        check_fine_windows(timing)
-        parameters = corner_parameters(model_parameters(blocks, timing, supply_v))
+    # CORNER FILE
+    # A failed run must leave no corner file behind to be compared.
+    if corner_file_only:
+        built.unlink(missing_ok=True)
+        leak_check.unlink(missing_ok=True)
+        try:
+            blocks = parse_results(run_ngspice(block_deck(header, netlist, cells, temperature_c), "blocks", run_dir),
+                                   BLOCK_NAMES)
+            require_valid(blocks, BLOCK_POINTS)
+            timing = parse_results(run_ngspice(switching_deck(header, netlist, cells), "switching", run_dir),
+                                   SWITCHING_NAMES)
+            check_fine_windows(timing)
+            parameters = corner_parameters(model_parameters(blocks, timing, supply_v))
+            built.parent.mkdir(parents=True, exist_ok=True)
+            leak_check.write_text(leak_check_text(blocks))
+            built.write_text(corner_file(corner, process, supply_v, temperature_c, parameters))
+        except (RuntimeError, ValueError, OSError) as problem:
+            sys.exit(f"model: {problem}")
+        print(f"parameters = {len(parameters)}")
+        return
 
+    # MODEL AGAINST TRANSISTORS
+    # The model runs on the corner file that make model-corners typed out,
+    # which the sign-off also compares with the committed one.
+    try:
+        parameters = read_corner_file(built.read_text(), corner_title(corner, process, supply_v, temperature_c))
+        blocks = parse_results(leak_check.read_text(), LEAK_CHECK_NAMES)
+    except (OSError, ValueError) as problem:
+        sys.exit(f"model: corner file of make model-corners: {problem}")
+    try:
         model = parse_results(run_model(parameters, temperature_c, supply_v, root, run_dir), MODEL_NAMES)
         leak_pct = leak_error_pct(model, blocks)
         calibration = parse_results(run_ngspice(calibration_deck(header, netlist, cells, top, logic),
@@ -736,9 +785,6 @@ def main():
         require_valid(settled, OUTPUT_NAMES)
         transistors = {name: settled[name] for name in OUTPUT_NAMES}
         error_mv = largest_difference_mv({name: model[name] for name in OUTPUT_NAMES}, transistors)
-
-        built.parent.mkdir(parents=True, exist_ok=True)
-        built.write_text(corner_file(corner, process, supply_v, temperature_c, parameters))
     except (RuntimeError, ValueError, OSError) as problem:
         sys.exit(f"model: {problem}")
 
@@ -754,4 +800,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

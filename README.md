@@ -78,6 +78,7 @@ Other targets:
 |---|---|
 | `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
 | `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make model-corners` | types out the model's parameters at the three CI corners into build/model/corners, which `make signoff` compares with model/corners ([Real-number model](doc/model.md)) |
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures ([Control logic layout](doc/flow.md)) |
 | `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures ([Logic bench](doc/logic_bench.md)) |
 | `make crossings` | runs every short bench at nine crossings of process, supply, temperature and passives, outside CI ([Crossings](doc/crossings.md)) |
@@ -123,7 +124,7 @@ The switch array tarray is the drawn block, because its parasitics set leak_shif
 |---|---|
 | cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
 | rtl/ | the control logic in SystemVerilog |
-| model/ | the real-number timed model of the whole IP in SystemVerilog |
+| model/ | the real-number timed model of the whole IP in SystemVerilog, its parameters at the three CI corners (corners/, typed out by tools/model_bench.py) and the configuration that types them out |
 | bench/ | one ngspice deck a row of the specification, the logic bench and the reset test in SystemVerilog, and the model's bench |
 | layout/ | the Magic script that draws tarray |
 | flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |

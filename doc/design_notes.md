@@ -178,6 +178,7 @@ The figures here come from `signoff sim signoff/bamchanmux.toml model` at tt, ss
 - **Comparator started from the eq level.** With out set to the eq level (0.593 V at tt against a read threshold of 0.798 V) and the one-pole comparator, whose target was clipped to the rails, out rose by about 4 mV in a trial and the model ended at code 0 at every corner (model.error_mv 8.3 mV at tt). A transient of the blocks in the calibration configuration at tt, trial voltage 20 uV above the trip point, crossed the threshold 3.9 us after eq fell, 100 uV after 0.8 us, and 5 uV stayed below it (0.70 V after 7 us). An AC run at the trip point splits the gain into 3434 at o1 with a pole at 1.94 kHz and 60 at out with a pole at 399 kHz. A two-stage model with those figures, o1 started where eq leaves out, gives 4.4 us, 1.2 us and 0.69 V for the same three trials, and the model bench now measures both stages.
 - **Event-driven step in Verilator.** The first offset time step triggered the model's step from a named event. Verilator then took the model's `closed` as flopped by that process, and the logic bench, which reads `closed` in `always @(dut.closed)`, stopped the build with SYNCASYNCNET warnings under -Wall. The step is now a task called from a delay loop.
 - **Settled points at 0.25 and 0.55 V.** Each settled operating point of the top takes 2 to 4 s, so the bench compares every channel at the three fitted levels and channels 0 and 7 at the two others (28 points against 24 before). The differences at 0.25 and 0.55 V are 6.0 to 7.5 uV and 0.7 to 2.3 uV, below those at 0.1 V.
+- **Corner files built inside the sign-off.** The model bench first typed out each corner's parameter file in the sign-off run. The first CI run of that (clean clone of commit f678a60) ended in SIGNOFF FAIL, because signoff's rebuilt check runs before the benches and found no built file, and it took 30 min 28 s (9051 s user and 127 s system), over the 30 minutes. Its fault check took 742 s, of which the crossed trim outputs took 740 s: that fault reruns the model bench at the three corners one after another (225, 354 and 158 s). `make model-corners` now types the files out before the sign-off, from the block and switching runs alone (82 s on 3 cores, 190 s of CPU), and the bench in the sign-off reads them, so those runs are made once and the fault's chain loses them (213 s in that run).
 
 ## Logic bench
 

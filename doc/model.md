@@ -21,7 +21,7 @@ bamchanmux #(
 
 ## Corners
 
-model/corners/tt.svh, ss_cold.svh and ff_hot.svh hold the parameters that the model bench measures at each CI corner, typed out by tools/model_bench.py to five significant digits. In CI the bench types them out again into build/model/corners/, and signoff's rebuilt check fails when a committed file differs from the one just built, so a change to a block that moves a parameter must come with the renewed file. The model's defaults are the tt file's, and a unit test holds them equal.
+model/corners/tt.svh, ss_cold.svh and ff_hot.svh hold the parameters that the model bench measures at each CI corner, typed out by tools/model_bench.py to five significant digits. `make model-corners` types them out afresh into build/model/corners/ (the blocks and switching runs of the bench alone, through `signoff sim model/corners.toml corner_file`, 82 s on 3 cores). `make signoff` runs it first, and signoff's rebuilt check then fails when a committed file differs from the one just built, so a change to a block that moves a parameter must come with the renewed files (copy them over from build/model/corners/). The model bench in the sign-off runs the model on the files just built, so the characterisation runs once. The model's defaults are the tt file's, and a unit test holds them equal.
 
 The files leave out SOURCE_OHMS and TEMPERATURE_C, which belong to the chip. TEMPERATURE_C moves only the leakage, and every other parameter is the corner's own (tt at 27 C, ss_cold at -40 C, ff_hot at 105 C). The leakage of each file is characterised at 27, 85 and 105 C at that corner's process and supply.
 
@@ -52,7 +52,7 @@ The model leaves out the following, and a chip simulation that depends on one of
 
 ## Model bench
 
-The model bench (tools/model_bench.py) runs these steps at each CI corner:
+The model bench (tools/model_bench.py) runs these steps at each CI corner, the first two under `make model-corners` and the others in the sign-off:
 1. It characterises the blocks from their own netlists, wired by the bench rather than through the top: the follower's static error, the output swing, the trim step, the comparator's trip point and the level that eq leaves at out (operating points), each stage's gain and pole at the trip point and the follower's poles (AC), and the selected channel's leakage from a stiff source at 27, 85, 95 and 105 C (operating points at gmin 1e-15 S).
 2. A transient of channel 0 opening and channel 1 closing gives the turn-off and turn-on times and the slew rate.
 3. It types out the corner's parameter file, then calibrates the model in Icarus through the RTL and reads its settled outputs, its shortest dead time between channels and its leakage at 95 C.
