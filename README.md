@@ -41,7 +41,7 @@ Each channel is a T switch (two series transmission gates with a grounded shunt 
 | phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 66.5 | 70.4 | 60.6 | schematic, extracted array | met |
 | bias_startup, every bias current and filtered line within 1 % (us) | at most 20 | 12.7 | 14.2 | 12.3 | schematic | met |
 | supply_current while scanning (uA) | at most 360 | 195.3 | | | schematic, extracted array | met |
-| model_agreement, settled output, model against transistors (mV) | at most 0.1 | 0.0090 | 0.0108 | 0.0151 | model; schematic, extracted array | met, both sides at codes 31, 31 and 30 |
+| model_agreement, settled output at 0.1, 0.25, 0.4, 0.55 and 0.7 V, model against transistors (mV) | at most 0.1 | 0.0090 | 0.0106 | 0.0150 | model; schematic, extracted array | met, both sides at codes 31, 31 and 30 |
 | logic_bench, failed checks in Icarus and Verilator | at most 0 | 0 | | | model and RTL | met |
 | logic_reset, unknown outputs after reset in Icarus | at most 0 | 0 | | | model and RTL | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 9.1384, 0.5926 | | | routed logic, the flow's extraction | met |
@@ -52,8 +52,10 @@ Each channel is a T switch (two series transmission gates with a grounded shunt 
 | trim_window, own, codes 0 and 63 at 0.4 V, smaller side (mV) | at least 6.0 | 8.26 | 7.36 | 9.21 | schematic, extracted array | met |
 | trim_tracking, own, error at 0.1 and 0.7 V of a 2.9 mV offset trimmed at 0.4 V (uV) | at most 160 | 73.8 | 126.5 | 63.3 | schematic, extracted array | met |
 | noise, own, at out, 10 Hz to 1 GHz, source noiseless (uV rms) | at most 70 | 51.4 | 41.6 | 64.0 | schematic, extracted array | met |
+| dead_time, own, shortest time from one channel opening to the next closing (ns) | at least 5 | 18.4 | 27.8 | 14.3 | model on the switching times of the extracted array | met |
+| model_leakage, own, model's leakage at 95 C against the transistors' at 0.1, 0.4 and 0.7 V (%) | at most 10 | 0.75 | 0.43 | 1.46 | model; schematic, extracted array | met |
 
-From `signoff run` in `.ci/run` on a clean clone of commit a603eea with an empty HOME, 2026-12-25. Extracted array means tarray as its Magic extraction (capacitance only), and schematic means the other blocks as schematics with kit device models and junction areas.
+From `signoff run` in `.ci/run` on a clean clone of commit 06d87ed with an empty HOME, 2026-12-25. Extracted array means tarray as its Magic extraction (capacitance only), and schematic means the other blocks as schematics with kit device models and junction areas.
 
 The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. Rows marked own are the project's own, beyond the specification, and they gate like its rows. The logic and flow rows have no analog corner, and signoff prints them at tt.
 

@@ -78,7 +78,7 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Model leakage against the transistors | selected channel's leakage at 95 C, between the characterised 85 and 105 C, at 0.1, 0.4 and 0.7 V, three corners | | 0.75 | 1.46 | % | model, and schematic with the extracted array, MB |
 
 The runs are:
-- CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit a603eea on 2026-12-25 (the project's Results table gives every figure by corner).
+- CI: `signoff run signoff/bamchanmux.toml` and `signoff run signoff/tarray.toml` inside `.ci/run` on a clean clone of commit 06d87ed on 2026-12-25 (the project's Results table gives every figure by corner).
 - RON: `signoff sim signoff/tarray.toml ron --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 505d74a on 2026-12-25 (3 s).
 - DS: `make datasheet` on commit ec19501 on 2026-12-25, 30 min 26 s on 3 cores and 4536 s of CPU, with the tables and plots drawn by `tools/datasheet.py --draw` on commit 6bed6fa, because the noise reader stopped after the last run.
 - SM: the scan of `make scan-mismatch` at ss_cold and ff_hot on five of signoff's fixed-seed draws each, run as its `signoff sim` line with -j 3 on commit 6bed6fa on 2026-12-25 (11 min 56 s, 2073 s of CPU). The worst draws read 0.1265 mV at ff_hot and 0.1240 mV at ss_cold, and the nominal devices 0.1434 and 0.0438 mV.

@@ -4,7 +4,7 @@ bamchanmux is signed off by `signoff run` at three corners (tt, ss_cold and ff_h
 
 ## Planted faults
 
-Each patch in tests/faults/ must make its row fail. In the CI run on commit a603eea (`signoff run` in `.ci/run` on a clean clone, 2026-12-25), signoff's fault check applied each patch in turn and caught it at every corner where its row runs. The figures come from the same models as the row that caught the fault.
+Each patch in tests/faults/ must make its row fail. In the CI run on commit 06d87ed (`signoff run` in `.ci/run` on a clean clone, 2026-12-25), signoff's fault check applied each patch in turn and caught it at every corner where its row runs. The figures come from the same models as the row that caught the fault.
 
 | Fault | Patch | Caught by | Worst figure |
 |---|---|---|---|
@@ -13,6 +13,8 @@ Each patch in tests/faults/ must make its row fail. In the CI run on commit a603
 | trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
 | decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
 | bypass_swapped | the gates of the bias-line bypass switches swapped, so they are open while the bias starts | bias_startup | 27.4 us at ss_cold, 23.5 us at best |
+
+One more patch, tests/faults/cal_done_held_low.patch, writes cal_done low where it should rise. It is not a fault of the sign-off, because logic_tb fails on it as well (595 failed checks in Icarus on a patched copy of commit 06d87ed). A unit test applies it to a copy of the logic and runs the reset test alone in Icarus, which must count the missing cal_done as a failure ([Logic bench](logic_bench.md)).
 
 ## Checks outside CI
 
