@@ -159,8 +159,8 @@ module bamchanmux #(
                                 + fraction * $asinh(second_a / LEAK_SCALE_A));
   endfunction
 
-  // Characterised at 27, 85 and 105 C; halved every LEAK_DOUBLING_C below
-  // 27 C and extrapolated above 105 C
+  // Below 27 C the 27 C value halves every LEAK_DOUBLING_C, and above 105 C
+  // the 85 to 105 C line is extended.
   function automatic real leak_a(real v, real temperature_c);
     real at_27, at_85, at_105;
     at_27 = on_levels(v, LEAK_LOW_27C_A, LEAK_MID_27C_A, LEAK_HIGH_27C_A);
