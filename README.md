@@ -59,7 +59,7 @@ From `signoff run` in `.ci/run` on a clean clone of commit 06d87ed with an empty
 
 The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. Rows marked own are the project's own, beyond the specification, and they gate like its rows. The logic and flow rows have no analog corner, and signoff prints them at tt.
 
-Both configurations ended in SIGNOFF PASS, and signoff/pending is empty. The drawn array's own configuration (signoff/tarray.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted array). The density and antenna rules were not run on the array, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
+Both configurations ended in SIGNOFF PASS with signoff/pending empty. Since that run signoff/pending holds one row of the project's own, a finding for the drawing of the trim DAC (its reference capacitor is one MIM larger than the kit's generator draws), which no check reads. The drawn array's own configuration (signoff/tarray.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted array). The density and antenna rules were not run on the array, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
 
 ## Use
 
