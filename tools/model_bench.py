@@ -670,8 +670,7 @@ def run_model(parameters, temperature_c, supply_v, root, run_dir):
 def leak_error_pct(model, blocks):
     """Largest difference of the model's leakage from the transistors' at the check temperature, in %."""
     differences = []
-    for level in LEVELS:
-        name = leak_name(LEAK_CHECK_C, level)
+    for name in LEAK_CHECK_NAMES:
         if blocks[name] == 0.0:
             raise ValueError(f"{name} is zero, so no relative difference")
         differences.append(abs(model[f"model_{name}"] / blocks[name] - 1.0) * 100.0)
@@ -788,8 +787,7 @@ def main(argv):
     except (RuntimeError, ValueError, OSError) as problem:
         sys.exit(f"model: {problem}")
 
-    for level in LEVELS:
-        name = leak_name(LEAK_CHECK_C, level)
+    for name in LEAK_CHECK_NAMES:
         print(f"model: {name} of {blocks[name]:.4e} A in the transistors, "
               f"{model['model_' + name]:.4e} A in the model", file=sys.stderr)
     print(f"code_model = {int(model['code'])}")
