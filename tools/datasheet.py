@@ -264,13 +264,19 @@ def collect_settle(folders):
 
 
 # CALIBRATION
+def first_edge_after(release, period, first_edge):
+    """Time of the first rising clock edge after the release of reset."""
+    edge = first_edge
+    while edge <= release:
+        edge += period
+    return edge
+
+
 def trim_codes(rows, release, vdd, period=1e-6, first_edge=0.5e-6, cycles=75):
     """Trim code, cal and cal_done just before each rising clock edge after release.
     Columns: time, out - mx, clk, cal, cal_done, trim bits 0 to 5. Cycle n is read
     just before the next edge, so it shows what the nth edge after release set."""
-    edge = first_edge
-    while edge <= release:
-        edge += period
+    edge = first_edge_after(release, period, first_edge)
     samples = []
     index = 0
     for cycle in range(1, cycles + 1):
@@ -478,9 +484,7 @@ def vref_charges(rows, release, period=1e-6, first_edge=0.5e-6, cal_edge=16, las
         fraction = (when - times[index - 1]) / (times[index] - times[index - 1])
         return charges[index - 1] + fraction * (charges[index] - charges[index - 1])
 
-    edge = first_edge
-    while edge <= release:
-        edge += period
+    edge = first_edge_after(release, period, first_edge)
 
     def before(cycle):
         return edge + (cycle - 1) * period - 0.02 * period
@@ -491,7 +495,8 @@ def vref_charges(rows, release, period=1e-6, first_edge=0.5e-6, cal_edge=16, las
     largest = max(search, key=lambda cycle: abs(cycle_charge[cycle]))
     search_current = ((charge_at(before(last_search_edge)) - charge_at(before(cal_edge + 1)))
                       / ((last_search_edge - cal_edge - 1) * period))
-    done = next((row[0] for row in rows if row[2] > 0.5 * max(row[2] for row in rows)), None)
+    done_level = 0.5 * max(row[2] for row in rows)
+    done = next((row[0] for row in rows if row[2] > done_level), None)
     if done is None:
         raise ValueError("vref trace: cal_done never rises")
     follower_current = (charge_at(done + 5e-6) - charge_at(done + 3e-6)) / 2e-6
