@@ -53,6 +53,7 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - `.ci/run` on a clean clone of commit a603eea with an empty HOME, beside the shared folder and with nothing else running, took 23 min 44 s on 8 cores and 136.2 core-minutes of CPU (user 8057.5 s, system 116.7 s, `/usr/bin/time -v`) on 2026-12-25, and ended in SIGNOFF PASS on tarray and bamchanmux. `make test` took 1424 s, of which the whole circuit's spec check took 964 s and its five fault reruns 452 s. On 2 cores the same CPU time would take about 68 minutes, within the 120 minutes of CI there.
 - With the model characterised at three temperatures and compared at five levels, its corner files and the two new rows, `.ci/run` on a clean clone of commit 06d87ed with an empty HOME, beside the shared folder and with nothing else running, took 25 min 29 s on 8 cores and 137.2 core-minutes of CPU (user 8118.4 s, system 111.1 s, `/usr/bin/time -v`) on 2026-12-25, and ended in SIGNOFF PASS on tarray and bamchanmux. `make test` took 1529 s, of which the whole circuit's spec check took 918 s and its five fault reruns 507 s. On 2 cores the same CPU time would take about 69 minutes, within the 120 minutes of CI there. The first run of these changes (commit f678a60) took 30 min 28 s and failed the rebuilt check (model at every temperature and level, below).
 - A second run the same way on commit 7252c17 (documents, a comment in the model and one own row in signoff/pending since 06d87ed) took 22 min 20 s on 8 cores and 125.0 core-minutes of CPU (user 7395.1 s, system 107.3 s), with `make test` 1341 s, spec check 872 s and fault reruns 372 s. It ended in SIGNOFF PASS on both configurations and printed the same figures. The two runs differ by 3 min 9 s, most of it in the fault reruns, and the cause was not looked into.
+- A third run the same way on commit 1ae937f (two clean-ups of the model bench's and the datasheet's scripts since 7252c17) took 28 min 18 s on 8 cores and 150.6 core-minutes of CPU (user 8915.0 s, system 120.9 s), with `make test` 1698 s, spec check 1074 s and fault reruns 489 s, and ended in SIGNOFF PASS on both configurations with the same figures. The same work took 22 min 20 s and 125.0 core-minutes on commit 7252c17, so the CPU time itself moved by a fifth between runs on this machine, and the margin to the 30 minutes is under 2 minutes in the slowest run. On 2 cores that CPU time would take about 75 minutes.
 - The model bench in that run, at tt, ss_cold and ff_hot: `make model-corners` took 62, 91 and 54 s for the blocks and switching runs (38.4 + 23.7, 72.4 + 18.4 and 26.9 + 26.6 s), and the sign-off's model bench 208, 235 and 129 s (model run, calibration, settled points: 8.3 + 79.4 + 119.9, 7.8 + 76.2 + 150.5 and 7.9 + 76.5 + 44.1 s). The leakage at four temperatures lengthened the blocks run by 14, 13 and 9 s at tt, ss_cold and ff_hot on a quiet machine (35.3 against 21.0 s, 54.0 against 41.1 s, 23.5 against 15.0 s, `signoff sim` of the model bench on commit 919b226 and on the working tree that became commit 36589bb), against the 112 to 161 s that the last shortening took off each corner. The settled points at 0.25 and 0.55 V add four operating points a corner. In the fault check the model bench's corners run one after another, so the crossed trim outputs are its longest chain.
 - `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. `make crossings CROSSING_CORES=5` took 19 min on 5 cores on commit 43ff3af, with the noise bench. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
