@@ -1,5 +1,5 @@
 CONFIG := signoff/bamchanmux.toml
-VVP := build/rtl/bamchanmux_ctrl.vvp
+VVP := build/rtl/bamchanmux_ctrl.vvp build/rtl/bamchanmux_ctrl16.vvp
 LAYOUT := build/layout/tarray.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -10,9 +10,13 @@ all: rtl layout
 
 rtl: $(VVP)
 
-$(VVP): rtl/bamchanmux_ctrl.sv
+build/rtl/bamchanmux_ctrl.vvp: rtl/bamchanmux_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/bamchanmux_ctrl16.vvp: rtl/bamchanmux_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -P bamchanmux_ctrl.CHANNELS=16 -o $@ $<
 
 # Magic reads any .mag already in its folder, so the folder is made afresh.
 layout: $(LAYOUT)

@@ -11,14 +11,17 @@ ROOT = Path(__file__).resolve().parent.parent
 class GeneratedCells(unittest.TestCase):
     """The committed netlists are the ones their scripts type out."""
 
-    def check(self, script, cell):
+    def check(self, script, cell, *arguments):
         with tempfile.TemporaryDirectory() as folder:
             target = Path(folder) / cell
-            subprocess.run([sys.executable, str(ROOT / "tools" / script), str(target)], check=True)
+            subprocess.run([sys.executable, str(ROOT / "tools" / script), *arguments, str(target)], check=True)
             self.assertEqual(target.read_text(), (ROOT / "cells" / cell).read_text())
 
     def test_tarray(self):
-        self.check("tarray.py", "tarray.spice")
+        self.check("tarray.py", "tarray.spice", "tarray")
+
+    def test_tarray16(self):
+        self.check("tarray.py", "tarray16.spice", "tarray16")
 
     def test_trimdac(self):
         self.check("trimdac.py", "trimdac.spice")
