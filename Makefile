@@ -1,6 +1,6 @@
 CONFIG := signoff/bamchanmux.toml
 VVP := build/rtl/bamchanmux_ctrl.vvp build/rtl/bamchanmux_ctrl16.vvp
-LAYOUT := build/layout/tarray.gds
+LAYOUT := build/layout/tarray.gds build/layout/tarray16.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -18,19 +18,20 @@ build/rtl/bamchanmux_ctrl16.vvp: rtl/bamchanmux_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -P bamchanmux_ctrl.CHANNELS=16 -o $@ $<
 
-# Magic reads any .mag already in its folder, so the folder is made afresh.
+# One Magic run draws both arrays from the table of switch sizes. Magic reads
+# any .mag already in its folder, so the folder is made afresh.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/tarray.tcl
+$(LAYOUT) &: layout/tarray.tcl cells/tarray_sizes.txt
 	test -f $(MAGICRC)
-	rm -rf $(dir $@)
-	mkdir -p $(dir $@)
-	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tarray.tcl </dev/null >magic.log 2>&1
-	test -s $@ || { cat $(dir $@)magic.log; exit 1; }
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tarray.tcl </dev/null >magic.log 2>&1
+	for gds in $(LAYOUT); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
 
-layout-png: doc/tarray.png
+layout-png: doc/tarray.png doc/tarray16.png
 
-doc/tarray.png: $(LAYOUT) tools/layout_png.py
+doc/tarray.png doc/tarray16.png: doc/%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@ 1200
 
 # Calibrate and scan at the typical corner, printing the figures

@@ -1,5 +1,4 @@
-set channels 8
-set width 17.4   ;# slice pitch
+set width 17.4   ;# slice pitch, set by the drivers
 set height 26.7
 set pitch 1.6    ;# logic columns
 set rail 0.48    ;# supply rail width
@@ -49,6 +48,100 @@ proc tap {kind x0 y0 x1 y1 {metal 1}} {
     if {$metal} {rect mcon $x0 $y0 $x1 $y1}
 }
 
+# TABLE
+# Rows of cells/tarray_sizes.txt by array, each with its class, channels and
+# W/L of S1 NMOS, S1 PMOS, shunt, S2 NMOS and S2 PMOS.
+set switches {s1n s1p shunt s2n s2p}
+
+proc read_table {path} {
+    global switches
+    set table [dict create]
+    set file [open $path]
+    set lines [split [read $file] "\n"]
+    close $file
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} [lindex [split $line "#"] 0]]
+        if {$fields eq ""} continue
+        if {[llength $fields] != 10} {
+            error "$path:$number: [llength $fields] fields, expected 10"
+        }
+        lassign $fields array class first last
+        set row [dict create class $class first $first last $last]
+        foreach column $switches text [lrange $fields 4 8] {
+            set size [split $text /]
+            if {[llength $size] != 2 || ![string is double -strict [lindex $size 0]]
+                    || ![string is double -strict [lindex $size 1]]} {
+                error "$path:$number: $column size $text is not W/L"
+            }
+            dict set row $column $size
+        }
+        dict lappend table $array $row
+    }
+    dict for {array rows} $table {
+        set next 0
+        foreach row $rows {
+            if {[dict get $row first] != $next || [dict get $row last] < $next} {
+                error "$path: $array does not list channels 0 to N-1 once each, in order"
+            }
+            set next [expr {[dict get $row last] + 1}]
+        }
+    }
+    return $table
+}
+
+proc width_of {row column} {return [lindex [dict get $row $column] 0]}
+proc length_of {row column} {return [lindex [dict get $row $column] 1]}
+
+proc widest {rows column index} {
+    set most 0
+    foreach row $rows {set most [expr {max($most, [lindex [dict get $row $column] $index])}]}
+    return $most
+}
+
+# Sizes that the slice below cannot hold stop the run, naming the size.
+proc refuse {array row column reason} {
+    error "tarray.tcl: $array [dict get $row class] $column [join [dict get $row $column] /]: $reason"
+}
+
+proc check {array rows} {
+    global switches
+    foreach row $rows {
+        foreach column $switches {
+            if {[width_of $row $column] < 0.42 || [length_of $row $column] < 0.15} {
+                refuse $array $row $column "below the kit's minimum of 0.42/0.15"
+            }
+        }
+        foreach {first second} {s1n s2n s1p s2p} {
+            if {[width_of $row $first] != [width_of $row $second]} {
+                refuse $array $row $second "S1 and S2 share one column, so their widths must equal $first's"
+            }
+        }
+        foreach {first second} {s1n s1p s2n s2p} {
+            if {[length_of $row $first] != [length_of $row $second]} {
+                refuse $array $row $second "NMOS and PMOS share one row, so their lengths must equal $first's"
+            }
+            if {[length_of $row $first] > 1} {
+                refuse $array $row $first "the rows hold a series L of up to 1 um"
+            }
+        }
+        if {[width_of $row shunt] > 4.5} {
+            refuse $array $row shunt "the shunt stands between the ring and the mx band, which holds W up to 4.5 um"
+        }
+    }
+    # The gate and vdd risers must stay left of the drivers' own routes.
+    set lh [widest $rows shunt 1]
+    set wn [widest $rows s1n 0]
+    set wp [widest $rows s1p 0]
+    if {$lh + $wn + $wp > 8.2} {
+        error "tarray.tcl: $array: shunt L $lh, NMOS W $wn and PMOS W $wp add up to more than the 8.2 um that fits under the drivers"
+    }
+}
+
+set table [read_table [file normalize [file join [file dirname [info script]] .. cells tarray_sizes.txt]]]
+dict for {array rows} $table {check $array $rows}
+
 # DEVICES
 # Each device is drawn by the kit's generator into its own cell, with its
 # gate contact on one side only, and is later placed by its channel centre.
@@ -80,9 +173,6 @@ proc put {name x y {turn 0}} {
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-device series_n $nfet 3 0.5 both
-device series_p $pfet 1 0.5 both
-device shunt_n $nfet 1 0.5 both
 foreach side {top bottom} {
     device logic_n_$side $nfet 0.42 0.15 $side
     device logic_p_$side $pfet 0.84 0.15 $side
@@ -90,7 +180,14 @@ foreach side {top bottom} {
     device delay_p_$side $pfet 0.42 3.5 $side
 }
 
-load slice -silent
+# one cell for each switch size, named by it
+proc switch_cell {model size} {
+    global centre
+    lassign $size w l
+    set name [string map {. p} "[expr {[string match *pfet* $model] ? "p" : "n"}]_${w}_$l"]
+    if {![info exists centre($name)]} {device $name $model $w $l both}
+    return $name
+}
 
 # gate contact offsets from the channel centre, as the generator draws them
 proc pad_x {l} {return [expr {max(0.145, $l / 2.0 - 0.02)}]}
@@ -182,9 +279,7 @@ set delay_n {0.42 7 delay_n}
 set delay_p {0.42 3.5 delay_p}
 
 # VERTICAL PLAN
-set s1 2.5        ;# switch rows
-set s2 4.1
-set mid [expr {($s1 + $s2) / 2.0}]
+set s1 2.5        ;# lower switch row
 set plane {5.5 8.3}
 set mx_y 6.9
 set riser_top 8.75
@@ -196,89 +291,13 @@ set row1 [list 14.225 11.57 -1 14.985 10.6]
 set row2 [list 18.66 21.105 1 17.9 21.865]
 set row3 [list 25.07 22.625 -1 25.83 21.865]
 
+# DRIVERS
+# The ring, the rails and the gate logic are the same in every slice.
+load drivers -silent
 ring
 foreach y $vdd_rails {vdd_rail $y}
 foreach y $vss_rails {vss_rail $y}
 
-# SWITCHES
-# S1 below S2 in each column, turned so that the input enters the bottom
-# diffusion and mx leaves the top one. The shunt sits left of the NMOS column.
-set xh 1.3
-set xn 3.9
-set xp 7.2
-set xin $xn
-set xmx 5.45
-put series_n $xn $s1 1
-put series_n $xn $s2 1
-put series_p $xp $s1 1
-put series_p $xp $s2 1
-put shunt_n $xh $mid
-
-# middle node
-rect m1 [expr {$xn - 1.5}] [expr {$s1 + 0.28}] [expr {$xn + 1.5}] [expr {$s2 - 0.28}]
-rect m1 [expr {$xp - 0.5}] [expr {$s1 + 0.28}] [expr {$xp + 0.5}] [expr {$s2 - 0.28}]
-rect m1 [expr {$xh + 0.28}] [expr {$mid - 0.29}] [expr {$xp - 0.5}] [expr {$mid + 0.29}]
-
-# input and mx bars under and over the columns
-rect m1 [expr {$xn - 1.5}] [expr {$s1 - 0.83}] [expr {$xp + 0.5}] [expr {$s1 - 0.51}]
-rect m1 [expr {$xn - 1.5}] [expr {$s2 + 0.51}] [expr {$xp + 0.5}] [expr {$s2 + 0.83}]
-
-# shunt source to the ring
-rect m1 0.25 [expr {$mid - 0.29}] [expr {$xh - 0.28}] [expr {$mid + 0.29}]
-
-# gates: NMOS pair joined in metal2 over the middle node, PMOS pair on metal1
-set gn_x [expr {$xn - 1.775}]
-via1 $gn_x $s1 0.13
-via1 $gn_x $s2 0.13
-vwire m2 $gn_x $s1 $s2
-set gp_x [expr {$xp + 0.82}]
-vwire m1 $gp_x [expr {$s1 - 0.23}] $riser_top 0.23
-vwire m1 $gn_x [expr {$s2 - 0.23}] $riser_top 0.23
-set gs_x 1.155
-vwire m1 $gs_x [expr {$mid + 0.66}] $riser_top 0.23
-
-# PMOS well and its tap
-set vdd_x 8.8
-rect nwell 5.85 1.6 9.4 5.0
-tap nsc [expr {$vdd_x - 0.085}] [expr {$s1 - 0.5}] [expr {$vdd_x + 0.085}] [expr {$s2 + 0.5}]
-vwire m1 $vdd_x [expr {$s1 - 0.56}] $riser_top 0.29
-
-# input entry, shielded by grounded metal2 on both sides
-vwire m2 $xin 0 [expr {$s1 - 0.67}] 0.3
-via1 $xin [expr {$s1 - 0.67}]
-foreach side {-1 1} {
-    set x [expr {$xin + $side * 0.8}]
-    vwire m2 $x 0 [expr {$s1 - 1.1}] 0.3
-    via1 $x 0.25
-}
-
-# MX BAND
-# mx on metal3 between grounded metal3 lines, over a grounded metal2 plane.
-lassign $plane p0 p1
-rect m2 0 $p0 $width $p1
-rect m3 0 [expr {$mx_y - 1.3}] $width [expr {$mx_y - 0.9}]
-rect m3 0 [expr {$mx_y + 0.9}] $width [expr {$mx_y + 1.3}]
-rect m3 0 [expr {$mx_y - 0.2}] $width [expr {$mx_y + 0.2}]
-foreach x {1.0 3.0 8.0 11.0 14.0 16.4} {
-    via2 $x [expr {$mx_y - 1.1}]
-    via2 $x [expr {$mx_y + 1.1}]
-}
-foreach x [list 0.25 [expr {$width - 0.25}]] {
-    foreach y {5.9 7.9} {via1 $x $y}
-}
-
-# mx drop through a hole in the plane
-box values [u [expr {$xmx - 0.5}]] [u $p0] [u [expr {$xmx + 0.5}]] [u [expr {$mx_y + 0.5}]]
-erase m2
-via1 $xmx [expr {$s2 + 0.67}]
-vwire m2 $xmx [expr {$s2 + 0.67}] $mx_y 0.3
-via2 $xmx $mx_y
-
-# risers up to the first channel
-foreach x [list $gn_x $gp_x $vdd_x] {via1 $x $riser_top}
-via1 $gs_x $riser_top
-
-# DRIVERS
 set x0 1.6
 proc col {k} {global x0 pitch; return [expr {$x0 + $k * $pitch}]}
 lassign $row1 yn1 yp1
@@ -359,11 +378,8 @@ proc route {x0 y0 ytrack x1 y1} {
     vwire m2 $x1 $ytrack $y1
     via1 $x1 $y1
 }
-lassign $track1 t_gn t_gp
-route $gn_x $riser_top $t_gn [expr {[col 8] + 0.445}] $feed
-route $gp_x $riser_top $t_gp [expr {[col 7] + 0.445}] $link
-vwire m2 $vdd_x $riser_top [lindex $vdd_rails 0]
-via1 $vdd_x [lindex $vdd_rails 0]
+set gs_x 1.155    ;# shunt gate riser
+set strap_x 9.0   ;# vdd strap
 vwire m2 $gs_x $riser_top $feed
 via1 $gs_x $feed
 
@@ -375,24 +391,141 @@ route [expr {[col 8] + 0.445}] $feed $t_gn2 3.0 [expr {$yn2 + 0.53}]
 route [col 2] $feed $t_gnl 15.4 [expr {$yn2 + 1.2}]
 route [col 6] $feed $t_gsl 16.2 [expr {$yn3 - 1.2}]
 
-# vdd strap between the rails of the first and the delay rows
-set strap_x 9.0
-via1 $strap_x [lindex $vdd_rails 0]
-vwire m2 $strap_x [lindex $vdd_rails 0] [lindex $vdd_rails 1]
-via1 $strap_x [lindex $vdd_rails 1]
-
 # select input from the top edge
 set on_x [expr {([col 3] + [col 4]) / 2.0}]
 vwire m2 $on_x $feed $height
 via1 $on_x $feed
 
-save slice
+save drivers
 
-# ARRAY
-load tarray -silent
-for {set k 0} {$k < $channels} {incr k} {
-    box values [u [expr {$k * $width}]] 0 [u [expr {$k * $width}]] 0
-    getcell slice child 0 0 parent [u [expr {$k * $width}]] 0
+# SLICES
+# One slice for each class. The columns are placed for the widest devices of
+# the array, so every slice has its gate and vdd risers in the same place.
+# Each device sits against the gate side of its column.
+proc slice {array row} {
+    global s1 x_left p_right gn_x gp_x vdd_x xmx gs_x strap_x plane mx_y riser_top \
+        track1 vdd_rails width link feed nfet pfet
+    set l1 [length_of $row s1n]
+    set l2 [length_of $row s2n]
+    set wn [width_of $row s1n]
+    set wp [width_of $row s1p]
+    lassign [dict get $row shunt] wh lh
+    set s2 [expr {$s1 + max(1.6, ($l1 + $l2) / 2.0 + 1.1)}]
+    set mid [expr {($s1 + $s2) / 2.0}]
+    set xh [expr {1.05 + $lh / 2.0}]
+    set xn [expr {$x_left + $wn / 2.0}]
+    set xp [expr {$p_right - $wp / 2.0}]
+    set xin $xn
+    foreach column {s1n s1p shunt s2n s2p} model [list $nfet $pfet $nfet $nfet $pfet] {
+        set cell($column) [switch_cell $model [dict get $row $column]]
+    }
+
+    load ${array}_[dict get $row class] -silent
+    box values 0 0 0 0
+    getcell drivers child 0 0 parent 0 0
+
+    # SWITCHES
+    # S1 below S2 in each column, turned so that the input enters the bottom
+    # diffusion and mx leaves the top one. The shunt sits left of the NMOS column.
+    put $cell(s1n) $xn $s1 1
+    put $cell(s2n) $xn $s2 1
+    put $cell(s1p) $xp $s1 1
+    put $cell(s2p) $xp $s2 1
+    put $cell(shunt) $xh $mid
+
+    # middle node
+    set bottom [expr {$s1 + $l1 / 2.0 + 0.03}]
+    set top [expr {$s2 - $l2 / 2.0 - 0.03}]
+    set bar [expr {min(0.29, $wh / 2.0)}]
+    rect m1 $x_left $bottom [expr {$x_left + $wn}] $top
+    rect m1 [expr {$p_right - $wp}] $bottom $p_right $top
+    rect m1 [expr {$xh + $lh / 2.0 + 0.03}] [expr {$mid - $bar}] [expr {$p_right - $wp}] [expr {$mid + $bar}]
+
+    # input and mx bars under and over the columns
+    set input_y [expr {$s1 - $l1 / 2.0 - 0.42}]
+    set mx_bar_y [expr {$s2 + $l2 / 2.0 + 0.42}]
+    rect m1 $x_left [expr {$input_y - 0.16}] $p_right [expr {$input_y + 0.16}]
+    rect m1 $x_left [expr {$mx_bar_y - 0.16}] $p_right [expr {$mx_bar_y + 0.16}]
+
+    # shunt source to the ring
+    rect m1 0.25 [expr {$mid - $bar}] [expr {$xh - $lh / 2.0 - 0.03}] [expr {$mid + $bar}]
+
+    # gates: NMOS pair joined in metal2 over the middle node, PMOS pair on metal1
+    via1 $gn_x $s1 0.13
+    via1 $gn_x $s2 0.13
+    vwire m2 $gn_x $s1 $s2
+    vwire m1 $gp_x [expr {$s1 - 0.23}] $riser_top 0.23
+    vwire m1 $gn_x [expr {$s2 - 0.23}] $riser_top 0.23
+    vwire m1 $gs_x [expr {$mid + $wh / 2.0 + 0.16}] $riser_top 0.23
+
+    # The unused gate contacts (NMOS right, PMOS left, shunt bottom) are too
+    # small for the metal1 area rule at L = 0.15, so each gets a patch of
+    # minimum area.
+    foreach y [list $s1 $s2] {
+        rect m1 [expr {$x_left + $wn + 0.16}] [expr {$y - 0.185}] [expr {$x_left + $wn + 0.39}] [expr {$y + 0.185}]
+        rect m1 [expr {$p_right - $wp - 0.435}] [expr {$y - 0.185}] [expr {$p_right - $wp - 0.205}] [expr {$y + 0.185}]
+    }
+    rect m1 [expr {$xh - 0.185}] [expr {$mid - $wh / 2.0 - 0.39}] [expr {$xh + 0.185}] [expr {$mid - $wh / 2.0 - 0.16}]
+
+    # PMOS well and its tap
+    rect nwell [expr {$p_right - $wp - 0.85}] [expr {$s1 - max($l1, 0.5) / 2.0 - 0.65}] \
+        [expr {$vdd_x + 0.6}] [expr {$s2 + max($l2, 0.5) / 2.0 + 0.65}]
+    tap nsc [expr {$vdd_x - 0.085}] [expr {$s1 - 0.5}] [expr {$vdd_x + 0.085}] [expr {$s2 + 0.5}]
+    vwire m1 $vdd_x [expr {$s1 - 0.56}] $riser_top 0.29
+
+    # input entry, shielded by grounded metal2 on both sides
+    vwire m2 $xin 0 $input_y 0.3
+    via1 $xin $input_y
+    foreach side {-1 1} {
+        set x [expr {$xin + $side * 0.8}]
+        vwire m2 $x 0 [expr {$input_y - 0.43}] 0.3
+        via1 $x 0.25
+    }
+
+    # MX BAND
+    # mx on metal3 between grounded metal3 lines, over a grounded metal2 plane.
+    lassign $plane p0 p1
+    rect m2 0 $p0 $width $p1
+    rect m3 0 [expr {$mx_y - 1.3}] $width [expr {$mx_y - 0.9}]
+    rect m3 0 [expr {$mx_y + 0.9}] $width [expr {$mx_y + 1.3}]
+    rect m3 0 [expr {$mx_y - 0.2}] $width [expr {$mx_y + 0.2}]
+    foreach x {1.0 3.0 8.0 11.0 14.0 16.4} {
+        if {abs($x - $xmx) < 1.0} continue
+        via2 $x [expr {$mx_y - 1.1}]
+        via2 $x [expr {$mx_y + 1.1}]
+    }
+    foreach x [list 0.25 [expr {$width - 0.25}]] {
+        foreach y {5.9 7.9} {via1 $x $y}
+    }
+
+    # mx drop through a hole in the plane
+    box values [u [expr {$xmx - 0.5}]] [u $p0] [u [expr {$xmx + 0.5}]] [u [expr {$mx_y + 0.5}]]
+    erase m2
+    via1 $xmx $mx_bar_y
+    vwire m2 $xmx $mx_bar_y $mx_y 0.3
+    via2 $xmx $mx_y
+
+    # risers up to the drivers
+    foreach x [list $gn_x $gp_x $vdd_x $gs_x] {via1 $x $riser_top}
+    lassign $track1 t_gn t_gp
+    route $gn_x $riser_top $t_gn [expr {[col 8] + 0.445}] $feed
+    route $gp_x $riser_top $t_gp [expr {[col 7] + 0.445}] $link
+
+    # vdd riser and the strap between the rails of the first and the delay rows
+    lassign $vdd_rails y0 y1
+    vwire m2 $vdd_x $riser_top $y0
+    via1 $vdd_x $y0
+    via1 $strap_x $y0
+    vwire m2 $strap_x $y0 $y1
+    via1 $strap_x $y1
+    hwire m2 $y0 $vdd_x $strap_x 0.32
+
+    # Two vias closer than their spacing are drawn as one contact, which
+    # Magic then cuts as one.
+    if {abs($vdd_x - $strap_x) < 0.6} {hwire via1 $y0 $vdd_x $strap_x 0.26}
+
+    save ${array}_[dict get $row class]
+    return $xin
 }
 
 # PORTS
@@ -402,14 +535,44 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vdd m1 0.05 [lindex $vdd_rails 0]
-pin vss m1 0.05 [lindex $vss_rails 0]
-pin mx m3 0.1 $mx_y
-for {set k 0} {$k < $channels} {incr k} {
-    pin in$k m2 [expr {$k * $width + $xin}] 0.05
-    pin on$k m2 [expr {$k * $width + $on_x}] [expr {$height - 0.05}]
-}
 
-save tarray
-gds write tarray.gds
+# ARRAYS
+dict for {array rows} $table {
+    set wn [widest $rows s1n 0]
+    set x_left [expr {1.9 + [widest $rows shunt 1]}]                  ;# NMOS column, gate side
+    set p_right [expr {$x_left + $wn + 1.3 + [widest $rows s1p 0]}]   ;# PMOS column, gate side
+    set gn_x [expr {$x_left - 0.275}]
+    set gp_x [expr {$p_right + 0.32}]
+    set vdd_x [expr {$gp_x + 0.78}]
+    set xmx [expr {$x_left + $wn + 0.05}]
+
+    set slices {}
+    foreach row $rows {
+        set xin [slice $array $row]
+        for {set k [dict get $row first]} {$k <= [dict get $row last]} {incr k} {
+            lappend slices ${array}_[dict get $row class] $xin
+        }
+    }
+
+    load $array -silent
+    set k 0
+    foreach {cell xin} $slices {
+        box values [u [expr {$k * $width}]] 0 [u [expr {$k * $width}]] 0
+        getcell $cell child 0 0 parent [u [expr {$k * $width}]] 0
+        incr k
+    }
+
+    pin vdd m1 0.05 [lindex $vdd_rails 0]
+    pin vss m1 0.05 [lindex $vss_rails 0]
+    pin mx m3 0.1 $mx_y
+    set k 0
+    foreach {cell xin} $slices {
+        pin in$k m2 [expr {$k * $width + $xin}] 0.05
+        pin on$k m2 [expr {$k * $width + $on_x}] [expr {$height - 0.05}]
+        incr k
+    }
+
+    save $array
+    gds write $array.gds
+}
 quit -noprompt
