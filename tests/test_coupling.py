@@ -39,6 +39,13 @@ class Coupling(unittest.TestCase):
         self.assertEqual(row(first.stdout, "in2")[4], "0.0200 (channel 3)")
         self.assertEqual(row(second.stdout, "in2")[4], "0.0200 (channel 1)")
 
+    def test_channel_count_from_ports(self):
+        ports = " ".join(f"in{k}" for k in range(16))
+        result = run(f".subckt tarray16 vdd vss mx {ports}\nC1 in0 mx 1a\nC2 mx vss 1f\n.ends\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(row(result.stdout, "in15")[2], "0.0000")
+        self.assertNotIn("| in16 |", result.stdout)
+
     def test_no_capacitor_fails(self):
         result = run("X0 mx gn0 mid0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5\n")
         self.assertNotEqual(result.returncode, 0)
