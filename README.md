@@ -78,8 +78,8 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws tarray with Magic from layout/tarray.tcl into build/layout/tarray.gds |
-| `make layout-png` | redraws doc/tarray.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make layout` | draws tarray and tarray16 with Magic from layout/tarray.tcl and cells/tarray_sizes.txt into build/layout/tarray.gds and build/layout/tarray16.gds |
+| `make layout-png` | redraws doc/tarray.png and doc/tarray16.png from those GDS files with KLayout's Python module ($PYTHON_EXE) |
 | `make model-corners` | types out the model's parameters at the three CI corners into build/model/corners, which `make signoff` compares with model/corners ([Real-number model](doc/model.md)) |
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures ([Control logic layout](doc/flow.md)) |
 | `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures ([Logic bench](doc/logic_bench.md)) |
@@ -105,7 +105,7 @@ Other targets:
 
 ![tarray](doc/tarray.png)
 
-The switch array tarray is the drawn block, because its parasitics set leak_shift, settle and xtalk. It holds eight slices of 31 transistors (a T channel with its drivers) at a 17.4 um pitch and is 139.2 um by 26.7 um (3716.6 um2). The inputs enter at the bottom edge on metal2 and on0 to on7 at the top edge. mx runs across the slices on metal3 between grounded lines, and no other wire of the array uses metal3. The drawing is described in the [design notes](doc/design_notes.md#switch-array-layout).
+The switch array tarray is the drawn block, because its parasitics set leak_shift, settle and xtalk. It holds eight slices of 31 transistors (a T channel with its drivers) at a 17.4 um pitch and is 139.2 um by 26.7 um (3716.6 um2). The inputs enter at the bottom edge on metal2 and on0 to on7 at the top edge. mx runs across the slices on metal3 between grounded lines, and no other wire of the array uses metal3. The drawing is described in the [design notes](doc/design_notes.md#switch-array-layout). The sixteen-channel array tarray16 is drawn by the same script from the same table of switch sizes, with one slice for each class of channel, and is 278.4 um by 26.7 um ([Sixteen channels](doc/design_notes.md#sixteen-channels)).
 
 ## Documents
 

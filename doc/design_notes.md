@@ -59,7 +59,7 @@ These notes keep each design failure met while building bamchanmux, with its cau
 
 ## Switch array layout
 
-layout/tarray.tcl draws one slice of tarray (a T channel with its drivers, 31 transistors) from the kit's Magic device generators, with explicit wires, and places it eight times at a 17.4 um pitch in one orientation. `make layout` writes build/layout/tarray.gds. The slice is wired as follows:
+layout/tarray.tcl draws one slice of tarray (a T channel with its drivers, 31 transistors) from the kit's Magic device generators, with explicit wires, and places it eight times at a 17.4 um pitch in one orientation. `make layout` writes build/layout/tarray.gds, and the sixteen-channel array beside it (Sixteen channels, below). The slice is wired as follows:
 
 - Each input enters at the bottom edge on metal2 between grounded metal2 lines.
 - mx runs across the slices on metal3 between grounded metal3 lines, over a grounded metal2 plane, and drops to each slice's S2 through a hole in the plane. No other wire uses metal3.
@@ -89,6 +89,51 @@ The budget of the plan is at most 0.03 fF from each aggressor input to mx, the s
 - Each input carries 0.41 fF to its own middle node and 0.77 fF to vss.
 - With the extraction in place of the schematic and its 0.03 fF allowances, crosstalk moved from -104.1 dB to -146.1 dB at worst (ff_hot), settling from 0.86 us to 0.865 us (ss_cold), and the leakage shift stayed at 2.35 uV (ff_hot, 1.62 V), in `signoff sim signoff/bamchanmux.toml xtalk settle leak --corner tt,ss_cold,ff_hot` on the tree of commit 880db2c. That leak figure predates the fix of the leak deck's tolerances below, and the CI run on commit fc6040e gives 2.38 uV on the extraction.
 - The planted layout fault (the input of channel 0 in the metal3 track above mx along the array) puts 9.0 fF between in0 and mx, and crosstalk reads -54.6, -53.9 and -51.5 dB at tt, ss_cold and ff_hot in the same bench on the patched copy.
+
+### Sixteen channels
+
+![tarray16](tarray16.png)
+
+layout/tarray.tcl reads cells/tarray_sizes.txt, the table that tools/tarray.py types the schematics from, and draws tarray and tarray16 in one Magic run. A size changed in the table changes the drawing at the next `make layout`. The ring, the rails and the drivers are one cell, the same in both arrays. Each class of an array has its own slice cell with its own switch devices, so tarray16 places the stiff slice at channels 0 to 3, the standard slice at 4 to 11 and the high slice at 12 to 15.
+
+- The switch columns are placed for the widest devices of the array. The NMOS column starts 0.85 um right of the drain of the longest shunt, and the PMOS column 1.3 um right of the widest NMOS. The gate contacts face outwards, the NMOS's to the left and the PMOS's to the right. Each device sits against the gate side of its column, so the gate and vdd risers are in the same place in every slice of an array, and only the devices and the bars to them differ between classes.
+- The shunt stands upright with its source side fixed, so its width runs along y. The stiff class's 4 um shunt grows up and down beside the NMOS column without moving it. The high class's 1 um length moves both columns of tarray16 0.5 um to the right of tarray's.
+- S2 moves up from S1 when the two lengths need more than the rows' 1.6 um spacing, that is for a series L above 0.5 um.
+- mx's metal3 run with its shields, the grounded plane with a hole at each drop, and each input entering between grounded metal2 lines are as in tarray.
+- The drivers set the pitch of both arrays at 17.4 um. The switches of tarray16 end 9.9 um into the slice (the edge of the PMOS well), so tarray16 is sixteen slices at 17.4 um, 278.4 by 26.7 um (7433.3 um2). The pitch would follow the switches only once their risers reached the drivers' own routes, and the plan stops short of that (last rule below).
+
+The plan holds the sizes below. Any other size stops `make layout` with an error that names the array, the class, the column and the size.
+
+| Rule | Reason |
+|---|---|
+| W at least 0.42 um and L at least 0.15 um | the kit's minimum |
+| S1 and S2 of one type have the same W | they share one column and its gate line |
+| NMOS and PMOS of one row have the same L | they share the input bar or the mx bar |
+| series L at most 1 um | the rows and the PMOS well were checked up to it |
+| shunt W at most 4.5 um | the shunt stands between the ring and the mx band |
+| longest shunt L, widest NMOS W and widest PMOS W add up to at most 8.2 um | the gate and vdd risers stay left of the drivers' routes |
+
+We checked the limits on two scratch tables, each in a copy of commit de9e521 with its schematics typed out again by tools/tarray.py, with `signoff run signoff/tarray.toml --only drc,lvs -j 3` and the same on signoff/tarray16.toml (2026-12-26). Both arrays passed Magic and KLayout DRC and netgen LVS in both. The first table had every device of tarray at 0.42/0.15, and in tarray16 a stiff class at 5/1 and 2.2/1 with a 4.5/1 shunt (8.2 um in all), the standard class with the planted S2 sizes, and a high class with S1 at 0.42/1 and S2 and shunt at 0.42/0.15. The second had a 4.5/0.15 shunt in tarray and a stiff class of tarray16 at 0.42/0.15 with a 0.42/1 shunt.
+
+The planted fault's sizes (S2 of the standard class at 3/0.15 and 1/0.15) draw. In a copy of commit de9e521 with them in the table and the schematics typed out again, DRC and LVS passed on both arrays in the same runs, and `signoff extract signoff/tarray16.toml` gave eight NMOS at w=3 l=0.15 and eight PMOS at w=1 l=0.15 between mid4 to mid11 and mx.
+
+tarray comes out as before. `$PYTHON_EXE tools/gds_xor.py` (commit 8fa41da) on build/layout/tarray.gds of commit 69e2dfd and of commit 2cf8c03 found no difference on any layer and the same labels (2026-12-26). The planted fault input_beside_mx was rewritten for the new script, and the same comparison of the faulted tarray.gds (old script with the old patch, new script with the new one) found no difference either. These were met on working copies before commit 2cf8c03:
+
+- **Vias cut cell by cell.** The first version kept the vdd strap in the shared drivers cell, and the comparison with the old array showed one more via1 cut in every slice. Magic cuts a contact within its own cell, so the vdd riser's via and the strap's via, 0.2 um apart, became two cuts 0.05 um apart, where the old slice had one merged contact with one cut (via1 cuts need 0.17 um). The strap is now drawn in each slice, and two vias closer than 0.6 um are drawn as one contact. In tarray16 the riser stands 0.3 um right of the strap and is joined the same way.
+- **Gate contacts at L = 0.15 um.** With the planted sizes, the unused gate contacts of S2 (the NMOS's right one and the PMOS's left one) were below the metal1 area rule of 0.083 um2, with 48 Magic and 16 KLayout errors on tarray16 (met1.6, m1.6, in `signoff run signoff/tarray16.toml --only drc,lvs` on a scratch copy with the planted sizes). Each unused gate contact of the series devices gets a metal1 patch of 0.23 by 0.37 um, which lies inside the contact at L = 0.5 um. The shunt's lower contact met the same rule with the 0.15 um shunt of the second scratch table and is patched the same way.
+
+Figures on the extracted arrays, commit de9e521, 2026-12-26:
+
+- `signoff run signoff/tarray16.toml -j 3` ended in SIGNOFF PASS (Magic and KLayout DRC, netgen LVS, extraction and the ron row) in 15.0 s and 34.3 s of CPU. ron, the worst of 0.1, 0.4 and 0.7 V, is 4.08, 11.20 and 3.29 kohm at tt, ss_cold and ff_hot (at most 20), and channels 0, 4 and 12 agree within 0.01 %, because S1 and S2 are alike in every class.
+- `signoff run signoff/tarray.toml -j 3` ended in SIGNOFF PASS in 5.6 s and 13.7 s of CPU, with ron at 4.08, 11.20 and 3.29 kohm.
+- In `signoff extract signoff/tarray16.toml` and `python3 tools/coupling.py build/extracted/tarray16.spice` (capacitance only), no coupling capacitor appears between any input and mx, any other channel's input or any other channel's middle node. The extraction prints capacitors down to 0.0012 fF, so each of the three capacitors of the budget (to mx, to the selected input and to the selected middle node) is below that, and their sum is below 0.004 fF against the budget of 0.03 fF, as in tarray.
+
+| Aggressor | to mx (fF) | to neighbour inputs (fF) | to neighbour middle nodes (fF) |
+|---|---|---|---|
+| in0 to in15 | below 0.0012 | below 0.0012 | below 0.0012 |
+
+- mx carries 96.4 fF in tarray16 (82.6 fF to vss, 6.5 fF to the sixteen middle nodes, 6.0 fF to the series gates and 1.4 fF to vdd), twice the 48.2 fF of tarray in the same run of `signoff extract signoff/tarray.toml`, because every slice adds the same 6 fF of mx's wiring.
+- Each input carries 0.40 to 0.43 fF to its own middle node and 0.75 to 0.77 fF to vss in every class. The stiff class's middle node carries 0.81 fF to vss against 0.40 fF in the standard class and 0.27 fF in the high class, from the size of its shunt.
 
 ## Crossings, follower sweep and gmin
 
