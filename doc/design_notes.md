@@ -94,6 +94,8 @@ The budget of the plan is at most 0.03 fF from each aggressor input to mx, the s
 
 ![tarray16](tarray16.png)
 
+The picture is drawn by `make layout-png` from the layout of commit 2459c1d.
+
 layout/tarray.tcl reads cells/tarray_sizes.txt, the table that tools/tarray.py types the schematics from, and draws tarray and tarray16 in one Magic run. A size changed in the table changes the drawing at the next `make layout`. The ring, the rails and the drivers are one cell, the same in both arrays. Each class of an array has its own slice cell with its own switch devices, so tarray16 places the stiff slice at channels 0 to 3, the standard slice at 4 to 11 and the high slice at 12 to 15.
 
 - The switch columns are placed for the widest devices of the array. The NMOS column starts 0.85 um right of the drain of the longest shunt, and the PMOS column 1.3 um right of the widest NMOS. The gate contacts face outwards, the NMOS's to the left and the PMOS's to the right. Each device sits against the gate side of its column, so the gate and vdd risers are in the same place in every slice of an array, and only the devices and the bars to them differ between classes.
