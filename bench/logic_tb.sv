@@ -128,8 +128,8 @@ module logic_case #(
   // Icarus rejects a force on cmp from inside a generate block, so the level
   // is chosen in the initial block.
   initial begin
-    if (STUCK_CMP == 0) force dut.cmp = 1'b0;
-    else if (STUCK_CMP == 1) force dut.cmp = 1'b1;
+    if (STUCK_CMP == 0) force dut.model.cmp = 1'b0;
+    else if (STUCK_CMP == 1) force dut.model.cmp = 1'b1;
   end
 
   initial begin
@@ -195,29 +195,29 @@ module logic_case #(
     wait (rst_n === 1'b0);
     forever begin
       @(negedge clk);
-      if (dut.cal !== (edges >= CAL_RISE_EDGE && edges < CAL_FALL_EDGE))
-        fail($sformatf("cal %b after edge %0d", dut.cal, edges));
-      if (dut.sp !== (edges < FIRST_CHANNEL_EDGE)) fail($sformatf("sp %b after edge %0d", dut.sp, edges));
-      if (dut.bypass !== (edges < CAL_RISE_EDGE)) fail($sformatf("bypass %b after edge %0d", dut.bypass, edges));
-      if (dut.eq !== (edges >= FIRST_TRIAL_EDGE && edges < CAL_FALL_EDGE
+      if (dut.model.cal !== (edges >= CAL_RISE_EDGE && edges < CAL_FALL_EDGE))
+        fail($sformatf("cal %b after edge %0d", dut.model.cal, edges));
+      if (dut.model.sp !== (edges < FIRST_CHANNEL_EDGE)) fail($sformatf("sp %b after edge %0d", dut.model.sp, edges));
+      if (dut.model.bypass !== (edges < CAL_RISE_EDGE)) fail($sformatf("bypass %b after edge %0d", dut.model.bypass, edges));
+      if (dut.model.eq !== (edges >= FIRST_TRIAL_EDGE && edges < CAL_FALL_EDGE
                       && (edges - FIRST_TRIAL_EDGE) % BIT_CYCLES == 0))
-        fail($sformatf("eq %b after edge %0d", dut.eq, edges));
-      if (dut.trim !== trial_code(bits_decided(edges)))
-        fail($sformatf("trim %b after edge %0d, expected %b", dut.trim, edges, trial_code(bits_decided(edges))));
-      if (dut.on !== expected_on) fail($sformatf("on %b after edge %0d, expected %b", dut.on, edges, expected_on));
-      if (dut.closed !== expected_on) fail($sformatf("closed %b after edge %0d, expected %b", dut.closed, edges, expected_on));
-      if (dut.ctrl.cal_done !== (edges >= DONE_EDGE)) fail($sformatf("ctrl cal_done %b after edge %0d", dut.ctrl.cal_done, edges));
-      if (cal_done !== dut.ctrl.cal_done) fail($sformatf("model cal_done %b against ctrl %b", cal_done, dut.ctrl.cal_done));
+        fail($sformatf("eq %b after edge %0d", dut.model.eq, edges));
+      if (dut.model.trim !== trial_code(bits_decided(edges)))
+        fail($sformatf("trim %b after edge %0d, expected %b", dut.model.trim, edges, trial_code(bits_decided(edges))));
+      if (dut.model.on !== expected_on) fail($sformatf("on %b after edge %0d, expected %b", dut.model.on, edges, expected_on));
+      if (dut.model.closed !== expected_on) fail($sformatf("closed %b after edge %0d, expected %b", dut.model.closed, edges, expected_on));
+      if (dut.model.ctrl.cal_done !== (edges >= DONE_EDGE)) fail($sformatf("ctrl cal_done %b after edge %0d", dut.model.ctrl.cal_done, edges));
+      if (cal_done !== dut.model.ctrl.cal_done) fail($sformatf("model cal_done %b against ctrl %b", cal_done, dut.model.ctrl.cal_done));
     end
   end
 
   // CONTINUOUS CHECKS
-  always @(dut.on) if (!$onehot0(dut.on)) fail($sformatf("on %b is not one-hot", dut.on));
+  always @(dut.model.on) if (!$onehot0(dut.model.on)) fail($sformatf("on %b is not one-hot", dut.model.on));
 
-  always @(dut.closed) begin
-    if ($countones(dut.closed) > 1) fail($sformatf("channels %b closed together", dut.closed));
-    if (dut.closed != '0 && edges < FIRST_CHANNEL_EDGE)
-      fail($sformatf("channels %b closed during calibration", dut.closed));
+  always @(dut.model.closed) begin
+    if ($countones(dut.model.closed) > 1) fail($sformatf("channels %b closed together", dut.model.closed));
+    if (dut.model.closed != '0 && edges < FIRST_CHANNEL_EDGE)
+      fail($sformatf("channels %b closed during calibration", dut.model.closed));
   end
 
   always @(out) if (!rails(out)) fail($sformatf("out %g V outside the rails", out));
@@ -225,7 +225,7 @@ module logic_case #(
   // Only a reset may raise bypass, even for less than a cycle. A loop, as
   // above, because an always block would make rst_n a synchronous input.
   initial forever begin
-    @(posedge dut.bypass);
+    @(posedge dut.model.bypass);
     if (rst_n !== 1'b0) fail("bypass rose out of reset");
   end
 
@@ -238,9 +238,9 @@ module logic_case #(
     last_channel = -1;
   end
 
-  always @(dut.closed) begin
+  always @(dut.model.closed) begin
     for (int k = 0; k < CHANNELS; k++) begin
-      if (dut.closed === CHANNELS'(1) << k) begin
+      if (dut.model.closed === CHANNELS'(1) << k) begin
         if (last_channel >= 0 && last_channel != k) changes[last_channel*CHANNELS+k] = 1'b1;
         last_channel = k;
       end
@@ -257,8 +257,8 @@ module logic_case #(
   endtask
 
   task automatic check_code(input string when);
-    if (dut.trim !== trial_code(TRIM_BITS))
-      fail($sformatf("code %0d %s, expected %0d", dut.trim, when, trial_code(TRIM_BITS)));
+    if (dut.model.trim !== trial_code(TRIM_BITS))
+      fail($sformatf("code %0d %s, expected %0d", dut.model.trim, when, trial_code(TRIM_BITS)));
   endtask
 
   task automatic calibrate;
@@ -269,7 +269,7 @@ module logic_case #(
     #1;
     if (cal_done !== 1'b1) fail("cal_done low after edge 69");
     check_code("at cal_done");
-    $display("logic_tb: %s: code %0d at cal_done, expected %0d", NAME, dut.trim, trial_code(TRIM_BITS));
+    $display("logic_tb: %s: code %0d at cal_done, expected %0d", NAME, dut.model.trim, trial_code(TRIM_BITS));
     @(negedge clk);
   endtask
 
@@ -280,13 +280,13 @@ module logic_case #(
   endtask
 
   task automatic check_reset_state;
-    if (dut.on !== '0) fail($sformatf("on %b in reset", dut.on));
-    if (dut.cal !== 1'b0) fail("cal high in reset");
-    if (dut.sp !== 1'b1) fail("sp low in reset");
-    if (dut.eq !== 1'b0) fail("eq high in reset");
-    if (dut.bypass !== 1'b1) fail("bypass low in reset");
-    if (dut.trim !== 6'b100000) fail($sformatf("trim %b in reset", dut.trim));
-    if (dut.ctrl.cal_done !== 1'b0 || cal_done !== 1'b0) fail("cal_done high in reset");
+    if (dut.model.on !== '0) fail($sformatf("on %b in reset", dut.model.on));
+    if (dut.model.cal !== 1'b0) fail("cal high in reset");
+    if (dut.model.sp !== 1'b1) fail("sp low in reset");
+    if (dut.model.eq !== 1'b0) fail("eq high in reset");
+    if (dut.model.bypass !== 1'b1) fail("bypass low in reset");
+    if (dut.model.trim !== 6'b100000) fail($sformatf("trim %b in reset", dut.model.trim));
+    if (dut.model.ctrl.cal_done !== 1'b0 || cal_done !== 1'b0) fail("cal_done high in reset");
   endtask
 
   initial begin
@@ -306,19 +306,19 @@ module logic_case #(
       repeat (4) @(posedge clk);
       #1 check_reset_state();
       @(negedge clk);
-      if (dut.closed !== '0) fail($sformatf("closed %b in reset", dut.closed));
+      if (dut.model.closed !== '0) fail($sformatf("closed %b in reset", dut.model.closed));
       rst_n = 1'b1;
       calibrate();
       repeat (4) @(negedge clk);
-      if (dut.closed !== CHANNELS'(1) << 2) fail($sformatf("closed %b after calibration, expected channel 2", dut.closed));
+      if (dut.model.closed !== CHANNELS'(1) << 2) fail($sformatf("closed %b after calibration, expected channel 2", dut.model.closed));
 
     end else if (SCRIPT == SELECT_IN_CALIBRATION) begin
       // sel and en move at every falling edge, and the values taken on the
       // edge that ends calibration (edge 66) set the first channel.
       for (int cycle = 0; cycle < FIRST_CHANNEL_EDGE + 8; cycle++) begin
         if (cycle == FIRST_CHANNEL_EDGE) begin
-          if (dut.on !== CHANNELS'(1) << 4) fail($sformatf("first channel on %b, expected channel 4", dut.on));
-          if (dut.closed !== CHANNELS'(1) << 4) fail($sformatf("first channel closed %b, expected channel 4", dut.closed));
+          if (dut.model.on !== CHANNELS'(1) << 4) fail($sformatf("first channel on %b, expected channel 4", dut.model.on));
+          if (dut.model.closed !== CHANNELS'(1) << 4) fail($sformatf("first channel closed %b, expected channel 4", dut.model.closed));
         end
         select((3 * cycle + 1) % CHANNELS, cycle % 4 != 3);
       end
@@ -345,35 +345,35 @@ module logic_case #(
     end else if (SCRIPT == INPUT_OUT_OF_RANGE) begin
       calibrate();
       select(2, 1'b1);
-      if (dut.range_warnings != 0) fail($sformatf("%0d range warnings in range", dut.range_warnings));
+      if (dut.model.range_warnings != 0) fail($sformatf("%0d range warnings in range", dut.model.range_warnings));
 
       // an off channel out of range gives no warning
       inputs[6] = 2.5;
       repeat (3) @(negedge clk);
-      if (dut.range_warnings != 0) fail($sformatf("%0d range warnings from an off channel", dut.range_warnings));
+      if (dut.model.range_warnings != 0) fail($sformatf("%0d range warnings from an off channel", dut.model.range_warnings));
 
       // each entry of the selected input out of range counts once
       inputs[2] = 0.05;
       repeat (5) @(negedge clk);
-      if (dut.range_warnings != 1) fail($sformatf("%0d range warnings at 0.05 V, expected 1", dut.range_warnings));
+      if (dut.model.range_warnings != 1) fail($sformatf("%0d range warnings at 0.05 V, expected 1", dut.model.range_warnings));
       inputs[2] = 0.4;
       repeat (3) @(negedge clk);
       inputs[2] = 0.85;
       repeat (5) @(negedge clk);
-      if (dut.range_warnings != 2) fail($sformatf("%0d range warnings at 0.85 V, expected 2", dut.range_warnings));
+      if (dut.model.range_warnings != 2) fail($sformatf("%0d range warnings at 0.85 V, expected 2", dut.model.range_warnings));
       select(6, 1'b1);
       repeat (5) @(negedge clk);
-      if (dut.range_warnings != 3) fail($sformatf("%0d range warnings at 2.5 V, expected 3", dut.range_warnings));
+      if (dut.model.range_warnings != 3) fail($sformatf("%0d range warnings at 2.5 V, expected 3", dut.model.range_warnings));
       inputs[6] = -0.3;
       repeat (5) @(negedge clk);
-      if (dut.range_warnings != 3) fail($sformatf("%0d range warnings held out of range, expected 3", dut.range_warnings));
+      if (dut.model.range_warnings != 3) fail($sformatf("%0d range warnings held out of range, expected 3", dut.model.range_warnings));
       select(1, 1'b1);
       repeat (3) @(negedge clk);
-      if (dut.range_warnings != 3) fail($sformatf("%0d range warnings back in range, expected 3", dut.range_warnings));
+      if (dut.model.range_warnings != 3) fail($sformatf("%0d range warnings back in range, expected 3", dut.model.range_warnings));
 
     end else fail($sformatf("unknown script %0d", SCRIPT));
 
-    if (dut.overlaps != 0) fail($sformatf("%0d model steps with two channels closed", dut.overlaps));
+    if (dut.model.overlaps != 0) fail($sformatf("%0d model steps with two channels closed", dut.model.overlaps));
     done = 1'b1;
   end
 

@@ -57,13 +57,13 @@ module model_tb;
   realtime dead_ns = -1.0;
   logic [CHANNELS-1:0] was_closed = '0;
 
-  always @(dut.closed) begin
-    if ((was_closed & ~dut.closed) != '0) opened_at = $realtime;
-    if ((dut.closed & ~was_closed) != '0 && opened_at >= 0.0) begin
+  always @(dut.model.closed) begin
+    if ((was_closed & ~dut.model.closed) != '0) opened_at = $realtime;
+    if ((dut.model.closed & ~was_closed) != '0 && opened_at >= 0.0) begin
       if (dead_ns < 0.0 || $realtime - opened_at < dead_ns) dead_ns = $realtime - opened_at;
       opened_at = -1.0;
     end
-    was_closed = dut.closed;
+    was_closed = dut.model.closed;
   end
 
   initial begin
@@ -75,7 +75,7 @@ module model_tb;
     #(RELEASE_NS);
     rst_n = 1'b1;
     wait (cal_done === 1'b1);
-    $display("code = %0d", dut.trim);
+    $display("code = %0d", dut.model.trim);
 
     // SWEEP OF CHANNEL 0
     // The other inputs sit at 0.4 V, and each step is small enough to settle in its dwell.
@@ -104,7 +104,7 @@ module model_tb;
     if (dead_ns >= 0.0) $display("dead_ns = %.6f", dead_ns);
     foreach (fitted_levels[l])
       $display("model_leak_%0dc_%03d = %.9e", $rtoi(LEAK_CHECK_C), $rtoi(fitted_levels[l] * 1000.0 + 0.5),
-               dut.leak_a(fitted_levels[l], LEAK_CHECK_C));
+               dut.model.leak_a(fitted_levels[l], LEAK_CHECK_C));
     $finish;
   end
 

@@ -53,13 +53,13 @@ module reset_tb;
   endtask
 
   task automatic check_outputs;
-    note(0, "ctrl.on", $isunknown(dut.ctrl.on));
-    note(1, "ctrl.cal", $isunknown(dut.ctrl.cal));
-    note(2, "ctrl.sp", $isunknown(dut.ctrl.sp));
-    note(3, "ctrl.eq", $isunknown(dut.ctrl.eq));
-    note(4, "ctrl.bypass", $isunknown(dut.ctrl.bypass));
-    note(5, "ctrl.trim", $isunknown(dut.ctrl.trim));
-    note(6, "ctrl.cal_done", $isunknown(dut.ctrl.cal_done));
+    note(0, "ctrl.on", $isunknown(dut.model.ctrl.on));
+    note(1, "ctrl.cal", $isunknown(dut.model.ctrl.cal));
+    note(2, "ctrl.sp", $isunknown(dut.model.ctrl.sp));
+    note(3, "ctrl.eq", $isunknown(dut.model.ctrl.eq));
+    note(4, "ctrl.bypass", $isunknown(dut.model.ctrl.bypass));
+    note(5, "ctrl.trim", $isunknown(dut.model.ctrl.trim));
+    note(6, "ctrl.cal_done", $isunknown(dut.model.ctrl.cal_done));
     note(7, "cal_done", $isunknown(cal_done));
     note(8, "out", !(out >= -1.0e30 && out <= 1.0e30));
   endtask

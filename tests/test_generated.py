@@ -33,18 +33,28 @@ class GeneratedCells(unittest.TestCase):
 
 
 class ModelDefaults(unittest.TestCase):
-    """The model's defaults are the typical corner's committed parameters."""
+    """The defaults of both model tops are the typical corner's committed parameters."""
 
     def test_defaults_equal_the_typical_corner(self):
         corner = (ROOT / "model" / "corners" / "tt.svh").read_text()
-        model = (ROOT / "model" / "bamchanmux.sv").read_text()
         values = re.findall(r"^\.(\w+)\((\S+?)\),?$", corner, re.M)
         self.assertGreater(len(values), 20)
-        for name, value in values:
-            with self.subTest(name=name):
-                default = re.search(rf"^\s*parameter real {name}\s*=\s*([^,\s]+)", model, re.M)
-                self.assertIsNotNone(default)
-                self.assertAlmostEqual(float(default.group(1)) / float(value), 1.0, places=9)
+        for top in ("bamchanmux", "bamchanmux16"):
+            model = (ROOT / "model" / f"{top}.sv").read_text()
+            for name, value in values:
+                with self.subTest(top=top, name=name):
+                    default = re.search(rf"^\s*parameter real {name}\s*=\s*([^,\s]+)", model, re.M)
+                    self.assertIsNotNone(default)
+                    self.assertAlmostEqual(float(default.group(1)) / float(value), 1.0, places=9)
+
+    def test_tops_share_their_defaults(self):
+        # The ranges and the time step are in no corner file.
+        defaults = []
+        for top in ("bamchanmux", "bamchanmux16"):
+            text = (ROOT / "model" / f"{top}.sv").read_text()
+            defaults.append(re.findall(r"^\s*parameter real (\w+)\s*=\s*([^,\s]+)", text, re.M))
+        self.assertGreater(len(defaults[0]), 30)
+        self.assertEqual(defaults[0], defaults[1])
 
 
 if __name__ == "__main__":

@@ -143,7 +143,7 @@ class ResetTestRun(unittest.TestCase):
             if patch:
                 subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(root / patch)], check=True)
             saved = logic_bench.DESIGN
-            logic_bench.DESIGN = [copy / "model" / "bamchanmux.sv", copy / "rtl" / "bamchanmux_ctrl.sv"]
+            logic_bench.DESIGN = [copy / path.relative_to(logic_bench.ROOT) for path in saved]
             try:
                 return logic_bench.icarus(Path(work), copy / "bench" / "reset_tb.sv", "reset_tb")
             finally:

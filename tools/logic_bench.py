@@ -6,7 +6,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = [ROOT / "model" / "bamchanmux.sv", ROOT / "rtl" / "bamchanmux_ctrl.sv"]
+DESIGN = [
+    ROOT / "model" / "bamchanmux.sv",
+    ROOT / "model" / "bamchanmux16.sv",
+    ROOT / "model" / "bamchanmux_model.sv",
+    ROOT / "rtl" / "bamchanmux_ctrl.sv",
+]
 LOGIC_BENCH = ROOT / "bench" / "logic_tb.sv"
 RESET_BENCH = ROOT / "bench" / "reset_tb.sv"
 SIMULATORS = ("icarus", "verilator")

@@ -646,7 +646,7 @@ def simulate_model(include_dir, supply_v, root, work, *plusargs):
     work = Path(work).resolve()
     image = work / "model_tb.vvp"
     sources = [root / "bench" / "model_tb.sv", root / "model" / "bamchanmux.sv",
-               root / "rtl" / "bamchanmux_ctrl.sv"]
+               root / "model" / "bamchanmux_model.sv", root / "rtl" / "bamchanmux_ctrl.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(include_dir), "-s", "model_tb",
                             "-o", str(image)] + [str(source) for source in sources],
                            capture_output=True, text=True)
