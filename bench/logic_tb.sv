@@ -10,10 +10,12 @@ typedef enum int {
   INPUT_OUT_OF_RANGE
 } script_t;
 
-module logic_tb;
+module logic_tb #(
+    parameter int CHANNELS = 8                  // 8 or 16, the top under test
+);
 
   localparam int CASES = 8;
-  localparam int WATCHDOG_CYCLES = 400;
+  localparam int WATCHDOG_CYCLES = 50 * CHANNELS;
 
   logic clk;
   int case_failures[CASES];
@@ -26,22 +28,25 @@ module logic_tb;
   // CASES
   // The positive offset ends at code 42 and the negative one at code 25,
   // each half a step from a decision boundary.
-  logic_case #(.NAME("positive_offset"), .OFFSET_V(2.31e-3)) positive_offset (
-      .clk(clk), .failures(case_failures[0]), .done(case_done[0]));
-  logic_case #(.NAME("negative_offset"), .OFFSET_V(-1.43e-3)) negative_offset (
-      .clk(clk), .failures(case_failures[1]), .done(case_done[1]));
-  logic_case #(.NAME("comparator_stuck_high"), .OFFSET_V(2.31e-3), .STUCK_CMP(1)) comparator_stuck_high (
-      .clk(clk), .failures(case_failures[2]), .done(case_done[2]));
-  logic_case #(.NAME("comparator_stuck_low"), .OFFSET_V(-1.43e-3), .STUCK_CMP(0)) comparator_stuck_low (
-      .clk(clk), .failures(case_failures[3]), .done(case_done[3]));
-  logic_case #(.NAME("reset_in_calibration"), .SCRIPT(RESET_IN_CALIBRATION), .OFFSET_V(0.75e-3)) reset_in_calibration (
-      .clk(clk), .failures(case_failures[4]), .done(case_done[4]));
-  logic_case #(.NAME("select_in_calibration"), .SCRIPT(SELECT_IN_CALIBRATION), .OFFSET_V(-0.35e-3)) select_in_calibration (
-      .clk(clk), .failures(case_failures[5]), .done(case_done[5]));
-  logic_case #(.NAME("channel_walk"), .SCRIPT(CHANNEL_WALK), .OFFSET_V(0.1e-3)) channel_walk (
-      .clk(clk), .failures(case_failures[6]), .done(case_done[6]));
-  logic_case #(.NAME("input_out_of_range"), .SCRIPT(INPUT_OUT_OF_RANGE), .OFFSET_V(1.21e-3)) input_out_of_range (
-      .clk(clk), .failures(case_failures[7]), .done(case_done[7]));
+  logic_case #(.NAME("positive_offset"), .OFFSET_V(2.31e-3), .CHANNELS(CHANNELS))
+      positive_offset (.clk(clk), .failures(case_failures[0]), .done(case_done[0]));
+  logic_case #(.NAME("negative_offset"), .OFFSET_V(-1.43e-3), .CHANNELS(CHANNELS))
+      negative_offset (.clk(clk), .failures(case_failures[1]), .done(case_done[1]));
+  logic_case #(.NAME("comparator_stuck_high"), .OFFSET_V(2.31e-3), .STUCK_CMP(1), .CHANNELS(CHANNELS))
+      comparator_stuck_high (.clk(clk), .failures(case_failures[2]), .done(case_done[2]));
+  logic_case #(.NAME("comparator_stuck_low"), .OFFSET_V(-1.43e-3), .STUCK_CMP(0), .CHANNELS(CHANNELS))
+      comparator_stuck_low (.clk(clk), .failures(case_failures[3]), .done(case_done[3]));
+  logic_case #(.NAME("reset_in_calibration"), .SCRIPT(RESET_IN_CALIBRATION), .OFFSET_V(0.75e-3),
+               .CHANNELS(CHANNELS))
+      reset_in_calibration (.clk(clk), .failures(case_failures[4]), .done(case_done[4]));
+  logic_case #(.NAME("select_in_calibration"), .SCRIPT(SELECT_IN_CALIBRATION), .OFFSET_V(-0.35e-3),
+               .CHANNELS(CHANNELS))
+      select_in_calibration (.clk(clk), .failures(case_failures[5]), .done(case_done[5]));
+  logic_case #(.NAME("channel_walk"), .SCRIPT(CHANNEL_WALK), .OFFSET_V(0.1e-3), .CHANNELS(CHANNELS))
+      channel_walk (.clk(clk), .failures(case_failures[6]), .done(case_done[6]));
+  logic_case #(.NAME("input_out_of_range"), .SCRIPT(INPUT_OUT_OF_RANGE), .OFFSET_V(1.21e-3),
+               .CHANNELS(CHANNELS))
+      input_out_of_range (.clk(clk), .failures(case_failures[7]), .done(case_done[7]));
 
   // TOTAL
   initial begin
@@ -66,6 +71,7 @@ endmodule
 // The case module shares the bench's file, so its name is not the file's.
 /* verilator lint_off DECLFILENAME */
 module logic_case #(
+    parameter int  CHANNELS     = 8,
     parameter string NAME       = "case",
     parameter script_t SCRIPT   = CALIBRATE,
     parameter real OFFSET_V     = 0.0,          // comparator offset at the middle code
@@ -76,12 +82,16 @@ module logic_case #(
     output logic done
 );
 
-  localparam int CHANNELS = 8;
+  localparam int SELECT_BITS = $clog2(CHANNELS);
   localparam int TRIM_BITS = 6;
   localparam int MID_CODE = 32;
   localparam real STEP_V = -0.22e-3;
   localparam real SUPPLY_V = 1.8;
   localparam real VREF_V = 0.4;
+  localparam real INPUT_STEP_V = 0.56 / CHANNELS; // inputs from 0.15 V, all below 0.7 V
+  localparam int HIGH_CHANNEL = CHANNELS - 2;      // the off input taken out of range
+  localparam real FOLLOW_LIMIT_V = 2.0e-3;         // out against the selected input, well inside one input step
+  localparam int SETTLE_CYCLES = 3;
   localparam int PRINT_LIMIT = 8;
 
   // RTL EDGE COUNTS AFTER RELEASE
@@ -96,40 +106,81 @@ module logic_case #(
   real inputs[CHANNELS];
   real out;
   logic rst_n;
-  logic [2:0] sel;
+  logic [SELECT_BITS-1:0] sel;
   logic en;
   logic cal_done;
 
-  bamchanmux #(
-      .CAL_OFFSET_V(OFFSET_V),
-      .CAL_STEP_V  (STEP_V)
-  ) dut (
-      .vdd(SUPPLY_V),
-      .vss(0.0),
-      .in0(inputs[0]),
-      .in1(inputs[1]),
-      .in2(inputs[2]),
-      .in3(inputs[3]),
-      .in4(inputs[4]),
-      .in5(inputs[5]),
-      .in6(inputs[6]),
-      .in7(inputs[7]),
-      .vref(VREF_V),
-      .out(out),
-      .clk(clk),
-      .rst_n(rst_n),
-      .sel0(sel[0]),
-      .sel1(sel[1]),
-      .sel2(sel[2]),
-      .en(en),
-      .cal_done(cal_done)
-  );
+  // TOP UNDER TEST
+  // Both branches carry the same labels, so one path reaches the model's
+  // internals at either channel count.
+`define MODEL g_top.dut.model
+
+  if (CHANNELS == 16) begin : g_top
+    bamchanmux16 #(
+        .CAL_OFFSET_V(OFFSET_V),
+        .CAL_STEP_V  (STEP_V)
+    ) dut (
+        .vdd(SUPPLY_V),
+        .vss(0.0),
+        .in0(inputs[0]),
+        .in1(inputs[1]),
+        .in2(inputs[2]),
+        .in3(inputs[3]),
+        .in4(inputs[4]),
+        .in5(inputs[5]),
+        .in6(inputs[6]),
+        .in7(inputs[7]),
+        .in8(inputs[8]),
+        .in9(inputs[9]),
+        .in10(inputs[10]),
+        .in11(inputs[11]),
+        .in12(inputs[12]),
+        .in13(inputs[13]),
+        .in14(inputs[14]),
+        .in15(inputs[15]),
+        .vref(VREF_V),
+        .out(out),
+        .clk(clk),
+        .rst_n(rst_n),
+        .sel0(sel[0]),
+        .sel1(sel[1]),
+        .sel2(sel[2]),
+        .sel3(sel[3]),
+        .en(en),
+        .cal_done(cal_done)
+    );
+  end else begin : g_top
+    bamchanmux #(
+        .CAL_OFFSET_V(OFFSET_V),
+        .CAL_STEP_V  (STEP_V)
+    ) dut (
+        .vdd(SUPPLY_V),
+        .vss(0.0),
+        .in0(inputs[0]),
+        .in1(inputs[1]),
+        .in2(inputs[2]),
+        .in3(inputs[3]),
+        .in4(inputs[4]),
+        .in5(inputs[5]),
+        .in6(inputs[6]),
+        .in7(inputs[7]),
+        .vref(VREF_V),
+        .out(out),
+        .clk(clk),
+        .rst_n(rst_n),
+        .sel0(sel[0]),
+        .sel1(sel[1]),
+        .sel2(sel[2]),
+        .en(en),
+        .cal_done(cal_done)
+    );
+  end
 
   // Icarus rejects a force on cmp from inside a generate block, so the level
   // is chosen in the initial block.
   initial begin
-    if (STUCK_CMP == 0) force dut.model.cmp = 1'b0;
-    else if (STUCK_CMP == 1) force dut.model.cmp = 1'b1;
+    if (STUCK_CMP == 0) force `MODEL.cmp = 1'b0;
+    else if (STUCK_CMP == 1) force `MODEL.cmp = 1'b1;
   end
 
   initial begin
@@ -195,29 +246,29 @@ module logic_case #(
     wait (rst_n === 1'b0);
     forever begin
       @(negedge clk);
-      if (dut.model.cal !== (edges >= CAL_RISE_EDGE && edges < CAL_FALL_EDGE))
-        fail($sformatf("cal %b after edge %0d", dut.model.cal, edges));
-      if (dut.model.sp !== (edges < FIRST_CHANNEL_EDGE)) fail($sformatf("sp %b after edge %0d", dut.model.sp, edges));
-      if (dut.model.bypass !== (edges < CAL_RISE_EDGE)) fail($sformatf("bypass %b after edge %0d", dut.model.bypass, edges));
-      if (dut.model.eq !== (edges >= FIRST_TRIAL_EDGE && edges < CAL_FALL_EDGE
+      if (`MODEL.cal !== (edges >= CAL_RISE_EDGE && edges < CAL_FALL_EDGE))
+        fail($sformatf("cal %b after edge %0d", `MODEL.cal, edges));
+      if (`MODEL.sp !== (edges < FIRST_CHANNEL_EDGE)) fail($sformatf("sp %b after edge %0d", `MODEL.sp, edges));
+      if (`MODEL.bypass !== (edges < CAL_RISE_EDGE)) fail($sformatf("bypass %b after edge %0d", `MODEL.bypass, edges));
+      if (`MODEL.eq !== (edges >= FIRST_TRIAL_EDGE && edges < CAL_FALL_EDGE
                       && (edges - FIRST_TRIAL_EDGE) % BIT_CYCLES == 0))
-        fail($sformatf("eq %b after edge %0d", dut.model.eq, edges));
-      if (dut.model.trim !== trial_code(bits_decided(edges)))
-        fail($sformatf("trim %b after edge %0d, expected %b", dut.model.trim, edges, trial_code(bits_decided(edges))));
-      if (dut.model.on !== expected_on) fail($sformatf("on %b after edge %0d, expected %b", dut.model.on, edges, expected_on));
-      if (dut.model.closed !== expected_on) fail($sformatf("closed %b after edge %0d, expected %b", dut.model.closed, edges, expected_on));
-      if (dut.model.ctrl.cal_done !== (edges >= DONE_EDGE)) fail($sformatf("ctrl cal_done %b after edge %0d", dut.model.ctrl.cal_done, edges));
-      if (cal_done !== dut.model.ctrl.cal_done) fail($sformatf("model cal_done %b against ctrl %b", cal_done, dut.model.ctrl.cal_done));
+        fail($sformatf("eq %b after edge %0d", `MODEL.eq, edges));
+      if (`MODEL.trim !== trial_code(bits_decided(edges)))
+        fail($sformatf("trim %b after edge %0d, expected %b", `MODEL.trim, edges, trial_code(bits_decided(edges))));
+      if (`MODEL.on !== expected_on) fail($sformatf("on %b after edge %0d, expected %b", `MODEL.on, edges, expected_on));
+      if (`MODEL.closed !== expected_on) fail($sformatf("closed %b after edge %0d, expected %b", `MODEL.closed, edges, expected_on));
+      if (`MODEL.ctrl.cal_done !== (edges >= DONE_EDGE)) fail($sformatf("ctrl cal_done %b after edge %0d", `MODEL.ctrl.cal_done, edges));
+      if (cal_done !== `MODEL.ctrl.cal_done) fail($sformatf("model cal_done %b against ctrl %b", cal_done, `MODEL.ctrl.cal_done));
     end
   end
 
   // CONTINUOUS CHECKS
-  always @(dut.model.on) if (!$onehot0(dut.model.on)) fail($sformatf("on %b is not one-hot", dut.model.on));
+  always @(`MODEL.on) if (!$onehot0(`MODEL.on)) fail($sformatf("on %b is not one-hot", `MODEL.on));
 
-  always @(dut.model.closed) begin
-    if ($countones(dut.model.closed) > 1) fail($sformatf("channels %b closed together", dut.model.closed));
-    if (dut.model.closed != '0 && edges < FIRST_CHANNEL_EDGE)
-      fail($sformatf("channels %b closed during calibration", dut.model.closed));
+  always @(`MODEL.closed) begin
+    if ($countones(`MODEL.closed) > 1) fail($sformatf("channels %b closed together", `MODEL.closed));
+    if (`MODEL.closed != '0 && edges < FIRST_CHANNEL_EDGE)
+      fail($sformatf("channels %b closed during calibration", `MODEL.closed));
   end
 
   always @(out) if (!rails(out)) fail($sformatf("out %g V outside the rails", out));
@@ -225,7 +276,7 @@ module logic_case #(
   // Only a reset may raise bypass, even for less than a cycle. A loop, as
   // above, because an always block would make rst_n a synchronous input.
   initial forever begin
-    @(posedge dut.model.bypass);
+    @(posedge `MODEL.bypass);
     if (rst_n !== 1'b0) fail("bypass rose out of reset");
   end
 
@@ -238,9 +289,9 @@ module logic_case #(
     last_channel = -1;
   end
 
-  always @(dut.model.closed) begin
+  always @(`MODEL.closed) begin
     for (int k = 0; k < CHANNELS; k++) begin
-      if (dut.model.closed === CHANNELS'(1) << k) begin
+      if (`MODEL.closed === CHANNELS'(1) << k) begin
         if (last_channel >= 0 && last_channel != k) changes[last_channel*CHANNELS+k] = 1'b1;
         last_channel = k;
       end
@@ -257,8 +308,8 @@ module logic_case #(
   endtask
 
   task automatic check_code(input string when);
-    if (dut.model.trim !== trial_code(TRIM_BITS))
-      fail($sformatf("code %0d %s, expected %0d", dut.model.trim, when, trial_code(TRIM_BITS)));
+    if (`MODEL.trim !== trial_code(TRIM_BITS))
+      fail($sformatf("code %0d %s, expected %0d", `MODEL.trim, when, trial_code(TRIM_BITS)));
   endtask
 
   task automatic calibrate;
@@ -269,31 +320,33 @@ module logic_case #(
     #1;
     if (cal_done !== 1'b1) fail("cal_done low after edge 69");
     check_code("at cal_done");
-    $display("logic_tb: %s: code %0d at cal_done, expected %0d", NAME, dut.model.trim, trial_code(TRIM_BITS));
+    $display("logic_tb: %s: code %0d at cal_done, expected %0d", NAME, `MODEL.trim, trial_code(TRIM_BITS));
     @(negedge clk);
   endtask
 
   task automatic select(input int channel, input logic enable);
-    sel = 3'(channel % CHANNELS);
+    sel = SELECT_BITS'(channel % CHANNELS);
     en = enable;
     @(negedge clk);
   endtask
 
   task automatic check_reset_state;
-    if (dut.model.on !== '0) fail($sformatf("on %b in reset", dut.model.on));
-    if (dut.model.cal !== 1'b0) fail("cal high in reset");
-    if (dut.model.sp !== 1'b1) fail("sp low in reset");
-    if (dut.model.eq !== 1'b0) fail("eq high in reset");
-    if (dut.model.bypass !== 1'b1) fail("bypass low in reset");
-    if (dut.model.trim !== 6'b100000) fail($sformatf("trim %b in reset", dut.model.trim));
-    if (dut.model.ctrl.cal_done !== 1'b0 || cal_done !== 1'b0) fail("cal_done high in reset");
+    if (`MODEL.on !== '0) fail($sformatf("on %b in reset", `MODEL.on));
+    if (`MODEL.cal !== 1'b0) fail("cal high in reset");
+    if (`MODEL.sp !== 1'b1) fail("sp low in reset");
+    if (`MODEL.eq !== 1'b0) fail("eq high in reset");
+    if (`MODEL.bypass !== 1'b1) fail("bypass low in reset");
+    if (`MODEL.trim !== 6'b100000) fail($sformatf("trim %b in reset", `MODEL.trim));
+    if (`MODEL.ctrl.cal_done !== 1'b0 || cal_done !== 1'b0) fail("cal_done high in reset");
   endtask
 
   initial begin
-    for (int k = 0; k < CHANNELS; k++) inputs[k] = 0.15 + 0.07 * k;
-    sel = 3'd2;
+    for (int k = 0; k < CHANNELS; k++) inputs[k] = 0.15 + INPUT_STEP_V * k;
+    sel = SELECT_BITS'(2);
     en = 1'b1;
     reset_and_release();
+    if ($bits(`MODEL.ctrl.sel) != SELECT_BITS || $bits(`MODEL.ctrl.on) != CHANNELS)
+      fail($sformatf("ctrl with %0d select bits and %0d channels", $bits(`MODEL.ctrl.sel), $bits(`MODEL.ctrl.on)));
 
     if (SCRIPT == CALIBRATE) begin
       calibrate();
@@ -306,19 +359,19 @@ module logic_case #(
       repeat (4) @(posedge clk);
       #1 check_reset_state();
       @(negedge clk);
-      if (dut.model.closed !== '0) fail($sformatf("closed %b in reset", dut.model.closed));
+      if (`MODEL.closed !== '0) fail($sformatf("closed %b in reset", `MODEL.closed));
       rst_n = 1'b1;
       calibrate();
       repeat (4) @(negedge clk);
-      if (dut.model.closed !== CHANNELS'(1) << 2) fail($sformatf("closed %b after calibration, expected channel 2", dut.model.closed));
+      if (`MODEL.closed !== CHANNELS'(1) << 2) fail($sformatf("closed %b after calibration, expected channel 2", `MODEL.closed));
 
     end else if (SCRIPT == SELECT_IN_CALIBRATION) begin
       // sel and en move at every falling edge, and the values taken on the
       // edge that ends calibration (edge 66) set the first channel.
       for (int cycle = 0; cycle < FIRST_CHANNEL_EDGE + 8; cycle++) begin
         if (cycle == FIRST_CHANNEL_EDGE) begin
-          if (dut.model.on !== CHANNELS'(1) << 4) fail($sformatf("first channel on %b, expected channel 4", dut.model.on));
-          if (dut.model.closed !== CHANNELS'(1) << 4) fail($sformatf("first channel closed %b, expected channel 4", dut.model.closed));
+          if (`MODEL.on !== CHANNELS'(1) << 4) fail($sformatf("first channel on %b, expected channel 4", `MODEL.on));
+          if (`MODEL.closed !== CHANNELS'(1) << 4) fail($sformatf("first channel closed %b, expected channel 4", `MODEL.closed));
         end
         select((3 * cycle + 1) % CHANNELS, cycle % 4 != 3);
       end
@@ -338,42 +391,50 @@ module logic_case #(
         for (int to = 0; to < CHANNELS; to++)
           if (from != to && !changes[from*CHANNELS+to]) fail($sformatf("change from %0d to %0d not seen", from, to));
 
+      // each input at out, which catches inputs wired to the wrong channel
+      for (int channel = 0; channel < CHANNELS; channel++) begin
+        select(channel, 1'b1);
+        repeat (SETTLE_CYCLES) @(negedge clk);
+        if (out - inputs[channel] > FOLLOW_LIMIT_V || inputs[channel] - out > FOLLOW_LIMIT_V)
+          fail($sformatf("out %.4f V with channel %0d at %.4f V", out, channel, inputs[channel]));
+      end
+
       // en low with sel moving, then en toggling
       for (int cycle = 0; cycle < 6; cycle++) select(cycle, 1'b0);
-      for (int cycle = 0; cycle < 8; cycle++) select(7 - cycle, cycle % 2 == 1);
+      for (int cycle = 0; cycle < 8; cycle++) select(CHANNELS - 1 - cycle, cycle % 2 == 1);
 
     end else if (SCRIPT == INPUT_OUT_OF_RANGE) begin
       calibrate();
       select(2, 1'b1);
-      if (dut.model.range_warnings != 0) fail($sformatf("%0d range warnings in range", dut.model.range_warnings));
+      if (`MODEL.range_warnings != 0) fail($sformatf("%0d range warnings in range", `MODEL.range_warnings));
 
       // an off channel out of range gives no warning
-      inputs[6] = 2.5;
+      inputs[HIGH_CHANNEL] = 2.5;
       repeat (3) @(negedge clk);
-      if (dut.model.range_warnings != 0) fail($sformatf("%0d range warnings from an off channel", dut.model.range_warnings));
+      if (`MODEL.range_warnings != 0) fail($sformatf("%0d range warnings from an off channel", `MODEL.range_warnings));
 
       // each entry of the selected input out of range counts once
       inputs[2] = 0.05;
       repeat (5) @(negedge clk);
-      if (dut.model.range_warnings != 1) fail($sformatf("%0d range warnings at 0.05 V, expected 1", dut.model.range_warnings));
+      if (`MODEL.range_warnings != 1) fail($sformatf("%0d range warnings at 0.05 V, expected 1", `MODEL.range_warnings));
       inputs[2] = 0.4;
       repeat (3) @(negedge clk);
       inputs[2] = 0.85;
       repeat (5) @(negedge clk);
-      if (dut.model.range_warnings != 2) fail($sformatf("%0d range warnings at 0.85 V, expected 2", dut.model.range_warnings));
-      select(6, 1'b1);
+      if (`MODEL.range_warnings != 2) fail($sformatf("%0d range warnings at 0.85 V, expected 2", `MODEL.range_warnings));
+      select(HIGH_CHANNEL, 1'b1);
       repeat (5) @(negedge clk);
-      if (dut.model.range_warnings != 3) fail($sformatf("%0d range warnings at 2.5 V, expected 3", dut.model.range_warnings));
-      inputs[6] = -0.3;
+      if (`MODEL.range_warnings != 3) fail($sformatf("%0d range warnings at 2.5 V, expected 3", `MODEL.range_warnings));
+      inputs[HIGH_CHANNEL] = -0.3;
       repeat (5) @(negedge clk);
-      if (dut.model.range_warnings != 3) fail($sformatf("%0d range warnings held out of range, expected 3", dut.model.range_warnings));
+      if (`MODEL.range_warnings != 3) fail($sformatf("%0d range warnings held out of range, expected 3", `MODEL.range_warnings));
       select(1, 1'b1);
       repeat (3) @(negedge clk);
-      if (dut.model.range_warnings != 3) fail($sformatf("%0d range warnings back in range, expected 3", dut.model.range_warnings));
+      if (`MODEL.range_warnings != 3) fail($sformatf("%0d range warnings back in range, expected 3", `MODEL.range_warnings));
 
     end else fail($sformatf("unknown script %0d", SCRIPT));
 
-    if (dut.model.overlaps != 0) fail($sformatf("%0d model steps with two channels closed", dut.model.overlaps));
+    if (`MODEL.overlaps != 0) fail($sformatf("%0d model steps with two channels closed", `MODEL.overlaps));
     done = 1'b1;
   end
 
@@ -383,3 +444,5 @@ module logic_case #(
 
 endmodule
 /* verilator lint_on DECLFILENAME */
+
+`undef MODEL

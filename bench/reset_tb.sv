@@ -2,9 +2,12 @@
 
 `timescale 1ns / 1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter int CHANNELS = 8                   // 8 or 16, the top under test
+);
 
-  localparam int CHANNELS = 8;
+  localparam int SELECT_BITS = $clog2(CHANNELS);
+  localparam real INPUT_STEP_V = 0.56 / CHANNELS;
   localparam int OUTPUTS = 9;
   localparam int RESET_CYCLES = 3;
   localparam int RUN_CYCLES = 90;                // past cal_done on edge 69
@@ -13,34 +16,68 @@ module reset_tb;
   real out;
   logic clk;
   logic rst_n;
-  logic [2:0] sel;
+  logic [SELECT_BITS-1:0] sel;
   logic en;
   logic cal_done;
   logic [OUTPUTS-1:0] unknown;                   // one bit an output, set once seen unknown
   int x_outputs;
   int failures;
 
-  bamchanmux dut (
-      .vdd(1.8),
-      .vss(0.0),
-      .in0(inputs[0]),
-      .in1(inputs[1]),
-      .in2(inputs[2]),
-      .in3(inputs[3]),
-      .in4(inputs[4]),
-      .in5(inputs[5]),
-      .in6(inputs[6]),
-      .in7(inputs[7]),
-      .vref(0.4),
-      .out(out),
-      .clk(clk),
-      .rst_n(rst_n),
-      .sel0(sel[0]),
-      .sel1(sel[1]),
-      .sel2(sel[2]),
-      .en(en),
-      .cal_done(cal_done)
-  );
+  // TOP UNDER TEST
+  if (CHANNELS == 16) begin : g_top
+    bamchanmux16 dut (
+        .vdd(1.8),
+        .vss(0.0),
+        .in0(inputs[0]),
+        .in1(inputs[1]),
+        .in2(inputs[2]),
+        .in3(inputs[3]),
+        .in4(inputs[4]),
+        .in5(inputs[5]),
+        .in6(inputs[6]),
+        .in7(inputs[7]),
+        .in8(inputs[8]),
+        .in9(inputs[9]),
+        .in10(inputs[10]),
+        .in11(inputs[11]),
+        .in12(inputs[12]),
+        .in13(inputs[13]),
+        .in14(inputs[14]),
+        .in15(inputs[15]),
+        .vref(0.4),
+        .out(out),
+        .clk(clk),
+        .rst_n(rst_n),
+        .sel0(sel[0]),
+        .sel1(sel[1]),
+        .sel2(sel[2]),
+        .sel3(sel[3]),
+        .en(en),
+        .cal_done(cal_done)
+    );
+  end else begin : g_top
+    bamchanmux dut (
+        .vdd(1.8),
+        .vss(0.0),
+        .in0(inputs[0]),
+        .in1(inputs[1]),
+        .in2(inputs[2]),
+        .in3(inputs[3]),
+        .in4(inputs[4]),
+        .in5(inputs[5]),
+        .in6(inputs[6]),
+        .in7(inputs[7]),
+        .vref(0.4),
+        .out(out),
+        .clk(clk),
+        .rst_n(rst_n),
+        .sel0(sel[0]),
+        .sel1(sel[1]),
+        .sel2(sel[2]),
+        .en(en),
+        .cal_done(cal_done)
+    );
+  end
 
   initial clk = 1'b0;
   always #500 clk = ~clk;
@@ -53,21 +90,21 @@ module reset_tb;
   endtask
 
   task automatic check_outputs;
-    note(0, "ctrl.on", $isunknown(dut.model.ctrl.on));
-    note(1, "ctrl.cal", $isunknown(dut.model.ctrl.cal));
-    note(2, "ctrl.sp", $isunknown(dut.model.ctrl.sp));
-    note(3, "ctrl.eq", $isunknown(dut.model.ctrl.eq));
-    note(4, "ctrl.bypass", $isunknown(dut.model.ctrl.bypass));
-    note(5, "ctrl.trim", $isunknown(dut.model.ctrl.trim));
-    note(6, "ctrl.cal_done", $isunknown(dut.model.ctrl.cal_done));
+    note(0, "ctrl.on", $isunknown(g_top.dut.model.ctrl.on));
+    note(1, "ctrl.cal", $isunknown(g_top.dut.model.ctrl.cal));
+    note(2, "ctrl.sp", $isunknown(g_top.dut.model.ctrl.sp));
+    note(3, "ctrl.eq", $isunknown(g_top.dut.model.ctrl.eq));
+    note(4, "ctrl.bypass", $isunknown(g_top.dut.model.ctrl.bypass));
+    note(5, "ctrl.trim", $isunknown(g_top.dut.model.ctrl.trim));
+    note(6, "ctrl.cal_done", $isunknown(g_top.dut.model.ctrl.cal_done));
     note(7, "cal_done", $isunknown(cal_done));
     note(8, "out", !(out >= -1.0e30 && out <= 1.0e30));
   endtask
 
   initial begin
     unknown = '0;
-    for (int k = 0; k < CHANNELS; k++) inputs[k] = 0.15 + 0.07 * k;
-    sel = 3'd5;
+    for (int k = 0; k < CHANNELS; k++) inputs[k] = 0.15 + INPUT_STEP_V * k;
+    sel = SELECT_BITS'(5);
     en = 1'b1;
 
     // RESET
@@ -87,7 +124,7 @@ module reset_tb;
       #1 check_outputs();
       @(negedge clk);
       check_outputs();
-      if (cycle % 4 == 3) sel = sel + 3'd3;
+      if (cycle % 4 == 3) sel = sel + SELECT_BITS'(3);
     end
     failures = 0;
     if (cal_done !== 1'b1) begin

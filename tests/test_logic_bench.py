@@ -1,8 +1,12 @@
+import contextlib
+import io
+import os
 import shutil
 import subprocess
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -132,9 +136,47 @@ class ResetFailures(unittest.TestCase):
                     logic_bench.parse_reset_failures(text)
 
 
+class ChannelOption(unittest.TestCase):
+    def test_eight_by_default(self):
+        self.assertEqual(logic_bench.parse_arguments(["work"]).channels, 8)
+
+    def test_sixteen(self):
+        for argv in (["--channels", "16", "work"], ["work", "--channels", "16"], ["--channels=16", "work"]):
+            with self.subTest(argv=argv):
+                arguments = logic_bench.parse_arguments(argv)
+                self.assertEqual(arguments.channels, 16)
+                self.assertEqual(arguments.work, Path("work"))
+
+    def test_other_counts_fail(self):
+        for value in ("4", "12", "32", "0", "sixteen", ""):
+            with self.subTest(value=value):
+                with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                    logic_bench.parse_arguments(["--channels", value, "work"])
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            logic_bench.parse_arguments(["work", "--channels"])
+
+    def test_work_folder_from_signoff(self):
+        with unittest.mock.patch.dict(os.environ, {"SIGNOFF_DIR": "/tmp/run"}):
+            arguments = logic_bench.parse_arguments(["--channels", "16"])
+        self.assertEqual(arguments.work, Path("/tmp/run"))
+        self.assertEqual(arguments.channels, 16)
+
+    def test_no_work_folder_fails(self):
+        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+        with unittest.mock.patch.dict(os.environ, environment, clear=True):
+            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                logic_bench.parse_arguments([])
+
+    def test_two_folders_fail(self):
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            logic_bench.parse_arguments(["first", "second"])
+
+
 # The reset test on a copy of the logic with a planted bug, in Icarus
 class ResetTestRun(unittest.TestCase):
-    def reset_text(self, patch=None):
+    def reset_text(self, patch=None, channels=8):
         root = Path(__file__).resolve().parents[1]
         with tempfile.TemporaryDirectory() as work:
             copy = Path(work) / "copy"
@@ -145,18 +187,30 @@ class ResetTestRun(unittest.TestCase):
             saved = logic_bench.DESIGN
             logic_bench.DESIGN = [copy / path.relative_to(logic_bench.ROOT) for path in saved]
             try:
-                return logic_bench.icarus(Path(work), copy / "bench" / "reset_tb.sv", "reset_tb")
+                return logic_bench.icarus(Path(work), copy / "bench" / "reset_tb.sv", "reset_tb", channels)
             finally:
                 logic_bench.DESIGN = saved
 
     def test_clean_logic_passes(self):
-        text = self.reset_text()
-        self.assertEqual(logic_bench.parse_reset_failures(text), 0)
-        self.assertEqual(logic_bench.parse_x_outputs(text), 0)
+        for channels in logic_bench.CHANNEL_COUNTS:
+            with self.subTest(channels=channels):
+                text = self.reset_text(channels=channels)
+                self.assertEqual(logic_bench.parse_reset_failures(text), 0)
+                self.assertEqual(logic_bench.parse_x_outputs(text), 0)
 
     def test_cal_done_held_low_fails(self):
         text = self.reset_text("tests/faults/cal_done_held_low.patch")
         self.assertEqual(logic_bench.parse_reset_failures(text), 1)
+
+
+# The full run at sixteen channels takes about a minute, so only its lint
+# stage runs here, on the same sources and options as the Verilator build.
+class SixteenChannelLint(unittest.TestCase):
+    def test_logic_bench_lints_clean(self):
+        result = subprocess.run(["verilator", "--lint-only", "--timing", "-Wall", "--top-module", "logic_tb",
+                                 "-GCHANNELS=16"] + logic_bench.sources(logic_bench.LOGIC_BENCH),
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
 
 
 class ToolRuns(unittest.TestCase):

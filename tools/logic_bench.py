@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ DESIGN = [
 LOGIC_BENCH = ROOT / "bench" / "logic_tb.sv"
 RESET_BENCH = ROOT / "bench" / "reset_tb.sv"
 SIMULATORS = ("icarus", "verilator")
+CHANNEL_COUNTS = (8, 16)                        # bamchanmux and bamchanmux16
 CASES = (
     "positive_offset",
     "negative_offset",
@@ -116,43 +118,49 @@ def sources(bench):
     return [str(bench)] + [str(path) for path in DESIGN]
 
 
-def icarus(work, bench, top):
+def icarus(work, bench, top, channels=8):
     image = f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image] + sources(bench), work,
-        f"{top}_iverilog.log")
+    run(["iverilog", "-g2012", "-Wall", "-s", top, "-P", f"{top}.CHANNELS={channels}", "-o", image]
+        + sources(bench), work, f"{top}_iverilog.log")
     return run(["vvp", "-n", image], work, f"{top}_icarus.log")
 
 
-def verilator(work, bench, top):
+def verilator(work, bench, top, channels=8):
     # -Wall makes every lint warning stop the build, so the bench, model and
     # RTL stay lint clean. One job, because signoff runs benches side by side.
     folder = work / "verilator"
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", top,
-         "--Mdir", str(folder), "-o", top] + sources(bench), work,
+         f"-GCHANNELS={channels}", "--Mdir", str(folder), "-o", top] + sources(bench), work,
         f"{top}_verilator_build.log")
     return run([str(folder / top)], work, f"{top}_verilator.log")
 
 
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="logic_bench.py",
+                                     description="Logic bench of the real-number model and its control logic")
+    parser.add_argument("work", nargs="?", type=Path, help="work folder, signoff's run folder by default")
+    parser.add_argument("--channels", type=int, choices=CHANNEL_COUNTS, default=8,
+                        help="channel count of the top under test (default 8)")
+    arguments = parser.parse_args(argv)
+    if arguments.work is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            parser.error("give a work folder or set SIGNOFF_DIR")
+        arguments.work = Path(os.environ["SIGNOFF_DIR"])
+    return arguments
+
+
 def main(argv):
-    if len(argv) > 2:
-        sys.stderr.write("usage: logic_bench.py [WORK_FOLDER]\n")
-        return 2
-    if len(argv) == 2:
-        work = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        sys.stderr.write("logic_bench.py: give a work folder or set SIGNOFF_DIR\n")
-        return 2
-    work = work.resolve()
+    arguments = parse_arguments(argv[1:])
+    work = arguments.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
+    channels = arguments.channels
 
     try:
         counts = {
-            "icarus": parse_failures(icarus(work, LOGIC_BENCH, "logic_tb")),
-            "verilator": parse_failures(verilator(work, LOGIC_BENCH, "logic_tb")),
+            "icarus": parse_failures(icarus(work, LOGIC_BENCH, "logic_tb", channels)),
+            "verilator": parse_failures(verilator(work, LOGIC_BENCH, "logic_tb", channels)),
         }
-        reset_text = icarus(work, RESET_BENCH, "reset_tb")
+        reset_text = icarus(work, RESET_BENCH, "reset_tb", channels)
         counts["reset"] = parse_reset_failures(reset_text)
         failures = total_failures(counts) + counts["reset"]
         x_outputs = parse_x_outputs(reset_text)
@@ -160,6 +168,7 @@ def main(argv):
         sys.stderr.write(f"logic_bench.py: {error}\n")
         return 1
 
+    sys.stderr.write(f"logic_bench.py: {channels} channels\n")
     for name in SIMULATORS:
         sys.stderr.write(f"logic_bench.py: {name} reports {counts[name]} failures\n")
     sys.stderr.write(f"logic_bench.py: reset_tb reports {counts['reset']} failures\n")
