@@ -126,7 +126,7 @@ The switch array tarray is the drawn block, because its parasitics set leak_shif
 |---|---|
 | cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
 | rtl/ | the control logic in SystemVerilog |
-| model/ | the real-number timed model of the whole IP in SystemVerilog, its parameters at the three CI corners (corners/, typed out by tools/model_bench.py) and the configuration that types them out |
+| model/ | the real-number timed model of the whole IP in SystemVerilog (the eight- and sixteen-channel tops over one module of equations), its parameters at the three CI corners (corners/, typed out by tools/model_bench.py) and the configuration that types them out |
 | bench/ | one ngspice deck a row of the specification, the logic bench and the reset test in SystemVerilog, and the model's bench |
 | layout/ | the Magic script that draws tarray |
 | flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |

@@ -1,6 +1,8 @@
 # Real-number model
 
-model/bamchanmux.sv is a timed SystemVerilog model of the whole IP for chip-level simulation. Its ports are those of the top (cells/bamchanmux.spice) in the same order, with the supplies, inputs, vref and out as `real` and the logic as `logic`. It instantiates rtl/bamchanmux_ctrl.sv, so calibration, channel selection and cal_done follow the logic's own cycles. The model steps every TIME_STEP_NS (2 ns), 0.5 ns off the whole nanoseconds (STEP_PHASE_NS), so a step never falls on a clock edge of a whole-nanosecond grid. It works in Icarus Verilog (-g2012) and Verilator (--timing).
+model/bamchanmux.sv is a timed SystemVerilog model of the whole IP for chip-level simulation, and model/bamchanmux16.sv is its sixteen-channel top. The ports of each are those of its netlist (cells/bamchanmux.spice, cells/bamchanmux16.spice) in the same order, with the supplies, inputs, vref and out as `real` and the logic as `logic`.
+
+Both tops hold only the parameter defaults and the wiring. The equations are in one module, bamchanmux_model (model/bamchanmux_model.sv), which takes the channel count and is placed in either top as `model`, so its internal signals (closed, range_warnings, overlaps) are found under that instance. It instantiates rtl/bamchanmux_ctrl.sv at the same channel count, so calibration, channel selection and cal_done follow the logic's own cycles. A chip simulation compiles the top it uses, model/bamchanmux_model.sv and rtl/bamchanmux_ctrl.sv. The model steps every TIME_STEP_NS (2 ns), 0.5 ns off the whole nanoseconds (STEP_PHASE_NS), so a step never falls on a clock edge of a whole-nanosecond grid. It works in Icarus Verilog (-g2012) and Verilator (--timing).
 
 A chip simulation takes the parameters of one corner from model/corners/ and sets its own source resistance and temperature:
 
@@ -19,9 +21,11 @@ bamchanmux #(
 );
 ```
 
+The sixteen-channel top uses the eight-channel parameters as they stand, corner files included. Its leakage is therefore that of the eight-channel array with seven channels off, not fifteen.
+
 ## Corners
 
-model/corners/tt.svh, ss_cold.svh and ff_hot.svh hold the parameters that the model bench measures at each CI corner, typed out by tools/model_bench.py to five significant digits. `make model-corners` types them out afresh into build/model/corners/ (the blocks and switching runs of the bench alone, through `signoff sim model/corners.toml corner_file`, 82 s on 3 cores). `make signoff` runs it first, and signoff's rebuilt check then fails when a committed file differs from the one just built, so a change to a block that moves a parameter must come with the renewed files (copy them over from build/model/corners/). The model bench in the sign-off runs the model on the files just built, so the characterisation runs once. The model's defaults are the tt file's, and a unit test holds them equal.
+model/corners/tt.svh, ss_cold.svh and ff_hot.svh hold the parameters that the model bench measures at each CI corner, typed out by tools/model_bench.py to five significant digits. `make model-corners` types them out afresh into build/model/corners/ (the blocks and switching runs of the bench alone, through `signoff sim model/corners.toml corner_file`, 82 s on 3 cores). `make signoff` runs it first, and signoff's rebuilt check then fails when a committed file differs from the one just built, so a change to a block that moves a parameter must come with the renewed files (copy them over from build/model/corners/). The model bench in the sign-off runs the model on the files just built, so the characterisation runs once. The defaults of both tops are the tt file's, and a unit test holds them equal.
 
 The files leave out SOURCE_OHMS and TEMPERATURE_C, which belong to the chip. TEMPERATURE_C moves only the leakage, and every other parameter is the corner's own (tt at 27 C, ss_cold at -40 C, ff_hot at 105 C). The leakage of each file is characterised at 27, 85 and 105 C at that corner's process and supply.
 
@@ -80,5 +84,7 @@ The leakage at 95 C in the same run (pA, transistors against model):
 | tt | 83.7, 83.1 | 96.3, 96.0 | 100.3, 100.0 |
 | ss_cold | 63.3, 63.1 | 71.7, 71.6 | 74.2, 74.0 |
 | ff_hot | 112.5, 110.9 | 133.5, 132.9 | 140.3, 140.1 |
+
+The equations moved into bamchanmux_model on commit 907e667. `signoff sim signoff/bamchanmux.toml model --corner tt --samples 0 -j 3` on commit d71ec2e, after `make model-corners` on the same commit, printed codes 31 and 31, error_mv = 0.00898, dead_ns = 18.446 and leak_error_pct = 0.75, as in the tt row above, and its model output was identical line for line to the same model step on commit 69e2dfd. That step (bench/model_tb.sv in Icarus on the committed corner files, with and without +sweep) gave identical output on both commits at all three corners.
 
 The comparator's offset comes from an operating point of the blocks in the calibration configuration, in which a servo holds the NAND2 read-out at its threshold. The time of each step at each corner is in the design notes.
