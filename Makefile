@@ -4,7 +4,7 @@ LAYOUT := build/layout/tarray.gds build/layout/tarray16.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-png main flow logic test unit signoff model-corners crossings headroom scan-mismatch datasheet clean
+.PHONY: all rtl layout layout-png main flow logic logic16 test unit signoff model-corners crossings headroom scan-mismatch datasheet clean
 
 all: rtl layout
 
@@ -48,6 +48,10 @@ logic:
 	rm -rf build/logic
 	python3 tools/logic_bench.py build/logic
 
+logic16:
+	rm -rf build/logic16
+	python3 tools/logic_bench.py --channels 16 build/logic16
+
 unit:
 	python3 -m unittest discover -s tests -v
 
@@ -59,10 +63,19 @@ model-corners: rtl layout
 	signoff sim model/corners.toml corner_file --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model/runs
 	test -s build/model/corners/tt.svh -a -s build/model/corners/ss_cold.svh -a -s build/model/corners/ff_hot.svh
 
-# The array alone first (drawn, DRC, LVS, its own row), then the whole circuit
+# Each array alone first (drawn, DRC, LVS, its own row), then the two whole
+# configurations side by side. The sixteen-channel run fills the cores that
+# the eight-channel run leaves idle, and its log follows the other's.
+CONFIG16 := signoff/bamchanmux16.toml
+
 signoff: rtl layout model-corners
 	signoff run signoff/tarray.toml
-	signoff run $(CONFIG)
+	signoff run signoff/tarray16.toml
+	rm -f build/signoff-16.log build/signoff-16.status
+	{ signoff run $(CONFIG16) > build/signoff-16.log 2>&1; echo $$? > build/signoff-16.status; } & \
+	signoff run $(CONFIG); status=$$?; wait; \
+	echo "== $(CONFIG16)"; cat build/signoff-16.log; \
+	test $$status = 0 -a "$$(cat build/signoff-16.status)" = 0
 
 test: unit signoff
 
@@ -74,15 +87,21 @@ CROSSINGS := ss_hot,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_pas
 CROSSING_BENCHES := scan stability psrr startup leak settle xtalk follower noise
 CROSSING_CORES ?= 4
 
+CROSSING_BENCHES16 := scan leak settle xtalk
+
 crossings: rtl layout
 	mkdir -p build
 	{ signoff sim crossings/bamchanmux.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 -j $(CROSSING_CORES) --out build/crossings; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log
 	{ signoff sim crossings/bamchanmux.toml cal --corner $(CROSSINGS) \
 		--samples 2 -j $(CROSSING_CORES) --out build/crossings-cal; echo $$? >> build/crossings.status; } 2>&1 | tee -a build/crossings.log
+	{ signoff sim crossings/bamchanmux16.toml $(CROSSING_BENCHES16) --corner $(CROSSINGS) \
+		--samples 0 -j $(CROSSING_CORES) --out build/crossings16; echo $$? >> build/crossings.status; } 2>&1 | tee -a build/crossings.log
 	python3 tools/crossings_table.py build/crossings/spec > build/crossings-table.md
 	echo >> build/crossings-table.md
 	python3 tools/crossings_table.py build/crossings-cal/spec >> build/crossings-table.md
+	echo >> build/crossings-table.md
+	python3 tools/crossings_table.py build/crossings16/spec crossings/bamchanmux16.toml >> build/crossings-table.md
 	! grep -qv '^0$$' build/crossings.status
 
 # Saturation margins of the buffer's first stage and the poles of its bias

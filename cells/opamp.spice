@@ -92,6 +92,18 @@ xrsn sn vss vss sky130_fd_pr__res_high_po w=1.41 l=16.7 $ 4 kohm
 xcasp o1 vcasn fp vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 xcasn mir vcasn fn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 
+* slew clamp
+* The sinks carry less than the tail, so in a large step the side that takes
+* the whole tail cuts its cascode off, and its fold node rises until that
+* input device sits in triode. Its gate channel then couples the tail's fall
+* onto mx, which a 100 kohm source with 1 pF takes over 1 us to restore. Each
+* clamp carries the excess to ground once its fold node is a threshold up,
+* and draws a few nA at the 0.18 to 0.25 V where the node sits in follower
+* operation. A pair across fp and fn did the same, but left ngspice without
+* a DC solution at ss_cold.
+xclampp fp fp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard threshold, 7 nA at ff_hot
+xclampn fn fn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard threshold, 7 nA at ff_hot
+
 * load mirror
 * A low-voltage cascode holds both mirror devices at the same drain voltage,
 * so the 0.4 to 0.8 V between o1 and mir at tt and ff_hot leaves little

@@ -6,8 +6,8 @@
 module bamchanmux #(
     // SOURCES AND CHANNELS
     parameter real SOURCE_OHMS        = 10.0e3,
-    parameter real CHANNEL_OHMS       = 2.0342e3,
-    parameter real MX_FARADS          = 898.31e-15,
+    parameter real CHANNEL_OHMS       = 2.0343e3,
+    parameter real MX_FARADS          = 898.25e-15,
     parameter real TURN_ON_NS         = 19.079,
     parameter real TURN_OFF_NS        = 0.6326,
 
@@ -25,26 +25,26 @@ module bamchanmux #(
     parameter real TEMPERATURE_C      = 27.0,
 
     // STATIC ERROR OF THE FOLLOWER, STIFF SOURCE
-    parameter real OFFSET_V           = -321.26e-6,
-    parameter real GAIN_ERROR         = -30.076e-6,
-    parameter real BOW_PER_V          = -7.6799e-6,
+    parameter real OFFSET_V           = -321.29e-6,
+    parameter real GAIN_ERROR         = -30.077e-6,
+    parameter real BOW_PER_V          = -7.6785e-6,
     parameter real TRIM_STEP_V        = -268.18e-6,
     parameter real OUT_FLOOR_V        = 1.0576e-3,
     parameter real OUT_CEILING_V      = 1.8,
 
     // OPEN-LOOP COMPARATOR IN CALIBRATION
-    parameter real CAL_OFFSET_V       = -190.42e-6,
+    parameter real CAL_OFFSET_V       = -190.45e-6,
     parameter real CAL_STEP_V         = -267.65e-6,
-    parameter real FIRST_GAIN         = 3.4339e3,
-    parameter real FIRST_POLE_HZ      = 1.9428e3,
+    parameter real FIRST_GAIN         = 3.433e3,
+    parameter real FIRST_POLE_HZ      = 1.9432e3,
     parameter real SECOND_GAIN        = 60.167,
     parameter real SECOND_POLE_HZ     = 399.28e3,
     parameter real READ_THRESHOLD_V   = 0.79826,
     parameter real EQ_OUT_V           = 0.59292,
 
     // DYNAMICS
-    parameter real SLEW_V_PER_US      = 0.81129,
-    parameter real BUFFER_POLE_HZ     = 4.2749e6,
+    parameter real SLEW_V_PER_US      = 1.2211,
+    parameter real BUFFER_POLE_HZ     = 4.2798e6,
     parameter real TIME_STEP_NS       = 2.0,
     parameter real STEP_PHASE_NS      = 0.5,
 

@@ -52,6 +52,12 @@ class CrossingsTable(unittest.TestCase):
         self.assertEqual(lines[0], "| Row | Unit | Limit | ff_cold | ss_hot | Signoff's status |")
         self.assertIn("| psrr | dB | at least 36 | 48.5 | 51.04 | met on the schematic |", lines)
 
+    def test_sixteen_channel_rows(self):
+        rows = crossings_table.read_rows("crossings/bamchanmux16.toml", ROOT)
+        self.assertIn("settle", rows)
+        self.assertIn("tarray16", rows["settle"]["about"] + rows["settle"]["cell"])
+        self.assertNotIn("model_agreement", rows)
+
     def test_garbled_value_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, values=VALUES.replace("51.04", "51,04"))

@@ -11,8 +11,9 @@ def read_rows(config_path, root):
     """Rows of a configuration and its includes, keyed by name, in file order."""
     config = tomllib.loads((root / config_path).read_text())
     rows = {}
-    if "include" in config:
-        rows.update(read_rows(config["include"], root))
+    included = config.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows.update(read_rows(path, root))
     for spec in config.get("spec", []):
         rows[spec["name"]] = spec
     return rows
@@ -83,13 +84,14 @@ def table(figures, corners, rows, status):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        sys.exit("usage: crossings_table.py SPEC_FOLDER (signoff's spec/ with values.csv and table.md)")
+    if len(arguments) not in (1, 2):
+        sys.exit("usage: crossings_table.py SPEC_FOLDER [CONFIG] (signoff's spec/ with values.csv and table.md)")
     folder = Path(arguments[0])
+    config = arguments[1] if len(arguments) == 2 else CONFIG
     root = Path(__file__).resolve().parent.parent
     figures, corners = read_values(folder / "values.csv")
     status = read_status(folder / "table.md")
-    sys.stdout.write(table(figures, corners, read_rows(CONFIG, root), status))
+    sys.stdout.write(table(figures, corners, read_rows(config, root), status))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 // Model parameters at ss_cold (ss, 1.62 V, -40 C), typed out by tools/model_bench.py from its block runs
 .CHANNEL_OHMS(2.2002e+03),
-.MX_FARADS(9.2695e-13),
+.MX_FARADS(9.2692e-13),
 .TURN_ON_NS(2.8730e+01),
 .TURN_OFF_NS(9.3000e-01),
 .LEAK_LOW_27C_A(2.4158e-13),
@@ -26,5 +26,5 @@
 .SECOND_POLE_HZ(3.5159e+05),
 .READ_THRESHOLD_V(6.6972e-01),
 .EQ_OUT_V(6.4263e-01),
-.SLEW_V_PER_US(6.3767e-01),
-.BUFFER_POLE_HZ(3.1354e+06)
+.SLEW_V_PER_US(8.7856e-01),
+.BUFFER_POLE_HZ(3.1399e+06)
