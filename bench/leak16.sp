@@ -92,8 +92,11 @@ save v(out) v(check)
 * TOLERANCES
 * A reset drops every option set in this block, so they are set again after
 * each one. gmin is 1e-15 S, because the default 1e-12 S across each junction
-* adds as much current as the leakage.
+* adds as much current as the leakage. At ss, 105 C and 1.62 V one operating
+* point or another falls through to a transient, which the check RC rejects,
+* so a failed point is solved again at 1e-14 S with more Newton iterations.
 set leak_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 itl1=500 )
+set retry_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-14 gmin=1e-14 itl1=1000 )
 
 * EACH CLASS, EACH END OF THE RANGE, STIFF AND OWN SOURCE
 * The operating points come in pairs, stiff then own source, in the order
@@ -120,6 +123,11 @@ foreach channel 1 6 13
       reset
       option $leak_options
       op
+      if v(check) < 0.999
+        reset
+        option $retry_options
+        op
+      end
       let vout = v(out)
       let valid = v(check) gt 0.999
       set opplots = ( $opplots $curplot )
