@@ -64,15 +64,16 @@ model-corners: rtl layout
 	test -s build/model/corners/tt.svh -a -s build/model/corners/ss_cold.svh -a -s build/model/corners/ff_hot.svh
 
 # Each array alone first (drawn, DRC, LVS, its own row), then the two whole
-# configurations side by side. The sixteen-channel run fills the cores that
-# the eight-channel run leaves idle, and its log follows the other's.
+# configurations side by side. The sixteen-channel run is niced, so it takes
+# the cores that the eight-channel run leaves idle (its fault reruns are one
+# long chain) rather than slowing its calibration draws. Its log follows.
 CONFIG16 := signoff/bamchanmux16.toml
 
 signoff: rtl layout model-corners
 	signoff run signoff/tarray.toml
 	signoff run signoff/tarray16.toml
 	rm -f build/signoff-16.log build/signoff-16.status
-	{ signoff run $(CONFIG16) > build/signoff-16.log 2>&1; echo $$? > build/signoff-16.status; } & \
+	{ nice -n 10 signoff run $(CONFIG16) > build/signoff-16.log 2>&1; echo $$? > build/signoff-16.status; } & \
 	signoff run $(CONFIG); status=$$?; wait; \
 	echo "== $(CONFIG16)"; cat build/signoff-16.log; \
 	test $$status = 0 -a "$$(cat build/signoff-16.status)" = 0

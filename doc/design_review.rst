@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20, and the fourth a reading of the reworked buffer at its weakest corners, B1 to B5.
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case against the requirements, recomputed by hand from the kit's model cards, and fixed in the plan before design work began. The second table holds three cases from a later reading of the plan, each checked against the built circuit by the shortest simulation that shows it. The third holds the review of the buffer before it is drawn, R17 to R20, the fourth a reading of the reworked buffer at its weakest corners, B1 to B5, and the fifth the review of the sixteen-channel plan, R21 to R24.
 
 First review
 ------------
@@ -213,3 +213,39 @@ The reworked buffer was read again at its weakest corners with operating points 
      - Serious
      - The eq level from a sixteenth of the whole output stage, so o1 at vg2 balances source and driver.
      - model_agreement at every CI corner: codes 31, 31 and 30 on both sides, error 0.00898, 0.0108 and 0.01505 mV (design notes, buffer mended), and the CI run in the README.
+
+Review of the sixteen-channel plan
+----------------------------------
+
+The plan for the sixteen-channel top was checked on the eight-channel deck with sixteen channels emulated, before tarray16 was built. What covers each finding was then run on the built top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At 105 C with the selected channel at 0.7 V, the fifteen off S2 devices carry 94 % of the leakage onto a high source (583 pA at sf, 58 uV on 100 kohm), and a narrow shunt saves 4 pA. A fault planted on the shunt would have passed the leakage row.
+     - Serious
+     - The shunt is sized for isolation and for the charge its own channel draws. The leakage lever is the off S2 devices, and the planted fault types the standard class's S2 at L = 0.15 um.
+     - The own row leak_shift of signoff/bamchanmux16.toml, one channel of each class at both ends of the range, 105 C and both supplies. On tarray16 at ff_hot the off S2 devices draw 433.4 of the 462.7 pA from the high source, and its shunt 7.0 pA (design notes, sixteen-channel configuration). The planted fault standard_s2_short reads 133.95 uV at ff_hot against 70 uV.
+   * - R22
+     - At ss_cold on the eight-channel top, 100 kohm with 1 pF on the source settled in 2.27 us. mx holds about 0.9 pF and shares it with the pin.
+     - Serious
+     - The high class's row carries 1 pF on the pin, both directions. Of the three recorded attempts, narrower high-class switches and a precharge of mx did not reach the row. The cause was the buffer's fold node rising into the tail in a large step, so that the input device's gate channel kicked mx 33 mV past the source. A diode clamp on each fold node, on both tops, removed it.
+     - The own row settle of signoff/bamchanmux16.toml on the extracted tarray16: 1.62, 1.75 and 1.535 us at tt, ss_cold and ff_hot (settle16 deck on the tree of commit f0d3151). The eight-channel settle row fell to 1.095 us at ss_cold with the same clamp.
+   * - R23
+     - At ff_hot a 100 kohm victim lost only 4 to 6 dB at 10 MHz, not 20 dB, because the 0.9 pF on mx caps its impedance. 0.1 fF from an input to mx gave -92 dB at 10 MHz but -80 dB near 3 MHz.
+     - Serious
+     - The row takes the peak of a sweep from 1 kHz to 100 MHz, and the 0.03 fF budget from each input to mx stands.
+     - The own rows xtalk and xtalk_stretch of signoff/bamchanmux16.toml, each stiff channel in turn off from 50 ohm into high channel 13 at 0.1, 0.4 and 0.7 V: -148.0 dB at ff_hot, at the top of the sweep (`signoff sim`, commit f0d3151's tree). The extraction of tarray16 holds no coupling capacitor from any input to mx, against the 0.03 fF budget (design notes, switch array layout).
+   * - R24
+     - CI took 28 min 21 s on 8 cores with 1 min 39 s to spare, and the second configuration adds about 25 core-minutes.
+     - Moderate
+     - The two configurations are signed off side by side, so the sixteen-channel run uses the cores that the eight-channel run leaves idle.
+     - The timed CI run recorded in the design notes with its CPU time.
+

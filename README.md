@@ -4,6 +4,8 @@ bamchanmux is an eight-channel input multiplexer with a unity-gain buffer for th
 
 Each channel is a T switch (two series transmission gates with a grounded shunt between them), so an off channel has a grounded node between its input and the shared node. The buffer is a two-stage Miller op-amp with an lvt PMOS input pair folded into NMOS cascodes, and it follows inputs from 0.1 to 0.7 V into the 2 pF sampler of the ADC. After reset the buffer calibrates its own offset. A six-bit current DAC at the fold is set by a successive-approximation search in SystemVerilog, with the op-amp used as a comparator. The buffer's three filtered bias lines are bypassed from reset until calibration starts, so the search runs on settled bias. A timed real-number model of the whole IP is provided for chip-level simulation ([Real-number model](doc/model.md)).
 
+A sixteen-channel version, bamchanmux16, reads the monitors of a four-lane module on one ADC. It has the same buffer, trim DAC, bias, calibration switches and control logic (with CHANNELS = 16), and a sixteen-channel array whose shunts are sized for three classes of source: stiff (in0 to in3, 1 kohm), standard (in4 to in11, 10 kohm) and high (in12 to in15, 100 kohm with 1 pF on the pin). Its ports are in0 to in15 and sel0 to sel3, the others as below.
+
 ```
  in0 ---[S1]--+--[S2]---+
               |         |
@@ -70,7 +72,7 @@ Two commands do the whole set-up on a fresh machine:
     make main     # builds the logic and the array's layout, calibrates and scans at tt, prints scan.error_mv and scan.idd_ua
     .ci/run       # installs what is missing, prints signoff/pending, runs make test and prints its time
 
-`.ci/run` installs the missing Debian packages (make, python3, patch, Icarus Verilog, Verilator, netgen and KLayout) and stops if another tool is missing. It prints the open items of signoff/pending, or "(no open items)", and then calls `make test`. `make test` runs the unit tests of the project's scripts and builds the logic, the layout and the model's corner files (`make model-corners`). It then runs `signoff run signoff/tarray.toml` on the drawn array alone (Magic and KLayout DRC, netgen LVS and its series resistance row) and `signoff run signoff/bamchanmux.toml` on the whole circuit. Its run times are kept in the [design notes](doc/design_notes.md#run-times).
+`.ci/run` installs the missing Debian packages (make, python3, patch, Icarus Verilog, Verilator, netgen and KLayout) and stops if another tool is missing. It prints the open items of signoff/pending, or "(no open items)", and then calls `make test`. `make test` runs the unit tests of the project's scripts and builds the logic, the layout and the model's corner files (`make model-corners`). It then runs `signoff run signoff/tarray.toml` and `signoff run signoff/tarray16.toml` on the drawn arrays alone (Magic and KLayout DRC, netgen LVS and the series resistance row), and `signoff run signoff/bamchanmux.toml` and `signoff run signoff/bamchanmux16.toml` on the two whole circuits side by side, the second one niced and its log printed after the first. Its run times are kept in the [design notes](doc/design_notes.md#run-times).
 
 `make main` on a fresh clone of commit 5e1786f with an empty HOME (2026-12-26, schematic with the extracted array) ended with status 0 after 108 s and printed scan.error_mv = 0.0565 at tt, as in CI.
 
@@ -83,7 +85,8 @@ Other targets:
 | `make model-corners` | types out the model's parameters at the three CI corners into build/model/corners, which `make signoff` compares with model/corners ([Real-number model](doc/model.md)) |
 | `make flow` | runs the stock OpenROAD flow on the control logic into build/flow and prints the flow bench's figures ([Control logic layout](doc/flow.md)) |
 | `make logic` | runs the logic bench in Icarus and Verilator and the reset test in Icarus into build/logic, and prints their figures ([Logic bench](doc/logic_bench.md)) |
-| `make crossings` | runs every short bench at nine crossings of process, supply, temperature and passives, outside CI ([Crossings](doc/crossings.md)) |
+| `make logic16` | the same at sixteen channels into build/logic16 |
+| `make crossings` | runs every short bench of both tops at nine crossings of process, supply, temperature and passives, outside CI ([Crossings](doc/crossings.md)) |
 | `make headroom` | reads the saturation margins of the buffer's first stage and the poles of its bias lines, outside CI ([Verification](doc/verification.md)) |
 | `make scan-mismatch` | runs the scan on five fixed-seed mismatch draws at ss_cold and ff_hot, outside CI ([Verification](doc/verification.md)) |
 | `make datasheet` | runs the datasheet's sweeps outside CI and redraws its plots ([Datasheet](doc/datasheet.md)) |
@@ -124,15 +127,15 @@ The switch array tarray is the drawn block, because its parasitics set leak_shif
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: tarray, opamp, trimdac, bias, calsw, and the top (bamchanmux.spice) |
+| cells/ | one SPICE subcircuit a block: tarray and tarray16 (typed out by tools/tarray.py from the table of switch sizes, tarray_sizes.txt), opamp, trimdac, bias, calsw, and the two tops (bamchanmux.spice, bamchanmux16.spice) |
 | rtl/ | the control logic in SystemVerilog |
 | model/ | the real-number timed model of the whole IP in SystemVerilog (the eight- and sixteen-channel tops over one module of equations), its parameters at the three CI corners (corners/, typed out by tools/model_bench.py) and the configuration that types them out |
 | bench/ | one ngspice deck a row of the specification, the logic bench and the reset test in SystemVerilog, and the model's bench |
-| layout/ | the Magic script that draws tarray |
+| layout/ | the Magic script that draws tarray and tarray16 |
 | flow/ | the OpenROAD flow's design files for the control logic: config.mk, the SDC and the two hook scripts |
 | tools/ | the flow script, the logic bench, the model bench, the drift command bench, the scripts that type out the regular netlists (tarray, trimdac), the coupling table of the extraction, the layout picture, the crossings and headroom tables and the datasheet's sweeps and plots |
 | tests/ | unit tests of the scripts, and the planted faults |
-| signoff/ | the locked limits, the sign-off configurations of the whole circuit and of the drawn array, and the pending list |
-| crossings/ | the configuration of the crossings, which adds nine corners to the sign-off configuration, and the headroom deck with its own configuration on top of it |
+| signoff/ | the locked limits, the sign-off configurations of the two whole circuits and of the two drawn arrays, and the pending list |
+| crossings/ | the nine crossing corners and the two configurations that add them to the sign-off configurations, and the headroom deck with its own configuration on top of it |
 | datasheet/ | the configuration and decks of the datasheet's sweeps, which add four process corners to the sign-off configuration |
 | doc/ | the manuals (control logic layout, real-number model, logic bench, verification), the datasheet and its plots, the design review table, the design notes, the crossings record and the layout picture |

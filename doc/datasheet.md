@@ -85,6 +85,8 @@ The runs are:
 - MB: the model bench, `signoff sim signoff/bamchanmux.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 36589bb on 2026-12-25, with the blocks as schematics and the extracted array; the model manual gives its figures by corner.
 - RTL: cal_done rises on the 69th rising edge after reset is released (rtl/bamchanmux_ctrl.sv). The CI benches release rst_n 0.3 us before an edge and read 68.3 us.
 
+The buffer gained a clamp on each fold node after these runs (design notes, settling of the high class). It draws a few nA in follower operation and acts only in a large step, so the DC and small-signal figures above stand, but the slew rate and the settling figures of the DS and MB runs are those of the buffer without it. In `signoff sim` on the tree of commit f0d3151 the settle row reads 0.825, 1.095 and 0.65 us at tt, ss_cold and ff_hot, against 1.00, 1.30 and 0.85 us before, and `make model-corners` on that tree types out a slew rate of 1.22, 0.88 and 1.75 V/us for the model.
+
 The follower rows over 0.05 to 0.75 V, the trim rows and the noise row are the project's own rows, met at the three corners in CI and at the nine crossings (crossings record). The output noise without the source's share is the IP's figure and meets half an LSB of 12 bits on 0.6 V (70 uV). A 10 kohm source adds its own thermal noise through the follower, and at ff_hot the sum reaches 73.4 uV. All noise figures are .noise of the continuous-time follower, so they leave out the sampler's kT/C and any aliasing of the ADC.
 
 ## Power-up and reference

@@ -246,3 +246,35 @@ bench/logic_tb.sv and bench/reset_tb.sv check the control logic inside the real-
 Scratch copies of the RTL and the model, each with one slip, all failed logic_tb in Icarus (failed checks in brackets): the decision inverted (962), the LSB trial skipped (700), cal_done one edge late (15), en ignored (24), a second channel on with channel 3 (52), trim left out of the reset (1117), the channel set on the last trial edge instead of the next (24), TURN_OFF_NS of 40 ns so that channels overlap (76), no count of range entries (5), and a wait of 15 cycles (212). With cal_done left out of the reset, the reset test found 2 unknown outputs (cal_done of ctrl and of the model) and logic_tb 621 failed checks.
 
 Scratch copies of the RTL of commit 122884d with a slip in bypass failed logic_tb in Icarus as well: bypass never falling (1036), low in reset (166), falling one edge late (9), and set again on the edge after cal rises (1036, the rise check failing once in each of the 8 cases). With bypass left out of the reset, the reset test found 1 unknown output (bypass of ctrl) and logic_tb 166 failed checks.
+
+## Sixteen-channel configuration
+
+bamchanmux16 is a second top of the same IP: cells/bamchanmux16.spice places tarray16 with the eight-channel buffer, trim DAC, bias and calibration switches, and ctrl runs with CHANNELS = 16 (build/rtl/bamchanmux_ctrl16.vvp, built by `make rtl` with `-P bamchanmux_ctrl.CHANNELS=16`). Its rows are the project's own in signoff/bamchanmux16.toml, at the specification's limits. The benches are bench/scan16.sp (calibration, then one 4 us dwell on each channel in sel order, each on its class's source, the high class with 1 pF on its pin, every change into and out of the high class 0.6 V), bench/leak16.sp, bench/settle16.sp and bench/xtalk16.sp.
+
+### Shunt sizes and the leakage split
+
+The table cells/tarray_sizes.txt gives each class its shunt. The stiff class has the widest one (4/0.5), because a 1 kohm source is the likeliest aggressor and its off middle node should sit hardest on ground. Its junction loads only a stiff source. The high class has the smallest (0.42/1), which leaks least onto a 100 kohm source and adds the least junction to charge. The standard class keeps the eight-channel 1/0.5. S1 and S2 are the eight-channel sizes in every class.
+
+The leak deck with the currents read at each S2's mx terminal and at the shunt's source (a copy of the leak16 run folder with zero-volt sources added to the schematic of tarray16, ff_hot, 105 C, 1.98 V, high channel 13 selected at 0.7 V on 100 kohm, the other fifteen at 0.1 V, on commit f0d3151's tree) gives 462.7 pA drawn from the selected source. The fifteen off S2 devices draw 433.4 pA of it from mx (93.7 %), the channel's own shunt 7.0 pA (1.5 %), and the rest (22 pA) goes to the channel's own junctions and the other loads on mx. The shunt therefore sets neither the leakage nor its fault, and the leak row's lever is the off S2 devices. The same run put 46.4 uV on 100 kohm, as the review estimated from the eight-channel deck.
+
+### Settling of the high class
+
+On the schematic of tarray16 at ss_cold (settle16 deck, `signoff sim --schematic` on the tree of commit 0a66530), the high class missed the 2 us row: 1.61 us rising onto it and 2.165 us falling onto it, against 1.215 and 1.30 us on the standard class. We recorded three attempts, each on a copy of that run's deck.
+
+1. **Array.** The high class's S1 and S2 at half width (1.5/0.5 NMOS, 0.5/0.5 PMOS) gave 1.64 and 2.16 us. Their junctions are a few fF against the 0.9 pF on mx and the 1 pF on the pin, so the array is not the lever.
+2. **Precharge of mx.** An ideal 2 kohm switch from mx to 0.4 V, closed for 10.5 ns in each dead time, stands for the most that a precharge through SP could give. It took the rise to 1.305 us and left the fall at 2.175 us, so it was not built.
+3. **Buffer.** The waveforms of the falling step showed the cause. mx and the pin shared their charge within 30 ns as expected, but while out slewed down, mx fell on to 0.067 V, 33 mV under the source, and then recovered through 100 kohm on 1.9 pF for another 1.2 us. The fold sinks carry 15 uA and the tail 20 uA, so the input device that takes the whole tail cuts its fold cascode off, and fp rose from 0.18 to 1.25 V, up to the tail node. That device then sits in triode, and its gate channel couples the tail's fall back onto mx. A clamp on each fold node now carries the excess to ground.
+
+A pair of lvt NMOS diodes across fp and fn gave 1.84 us (5/0.5), 1.865 us (1/0.5) and 1.83 us (20/0.5), but with it the follower, noise, supply rejection, crosstalk and stability decks found no DC solution at ss_cold (ngspice fell through gmin and source stepping to a transient operating point, which the check RC rejects). More Newton iterations, more gmin and source steps, rshunt and a 20 kohm resistor in series with each diode did not help. A standard-threshold NMOS diode (5/0.5) from each fold node to ground converges in every deck. It gave 1.62 us rising and 1.365 us falling on the schematic at ss_cold, and on the extracted tarray16 1.62, 1.75 and 1.535 us at tt, ss_cold and ff_hot (settle16 deck on the tree of commit f0d3151). The rising step onto the high class is now the slowest, set by the charge shared between mx and the pin and the slew up.
+
+At ff_hot, 105 C and 1.98 V each clamp draws 6.4 and 7.0 nA with fp and fn at 0.242 and 0.247 V (the split run above), against 15 uA in each sink. A tenth of that as mismatch would move the offset by a few uV at 105 C.
+
+The clamp changes the buffer of both tops, so the eight-channel configuration was run again. Every short bench of signoff/bamchanmux.toml at the three CI corners (`signoff sim` with no mismatch on the tree of commit f0d3151) met its row. Against the CI run on commit 06d87ed, settling fell from 1.00, 1.30 and 0.85 us to 0.825, 1.095 and 0.65 us at tt, ss_cold and ff_hot, the scan error moved from 0.056, 0.044 and 0.143 mV to 0.0572, 0.0430 and 0.1376 mV, the bias start-up at ss_cold from 14.2 to 13.98 us, and the other figures by less than 1 %. The model's corner files were typed out again by `make model-corners`, and its slew rate rose from 0.811, 0.638 and 1.077 V/us to 1.221, 0.879 and 1.747 V/us at tt, ss_cold and ff_hot. The clamps draw a few nA at the first stage's operating point, so `make headroom` was not run again.
+
+### Leakage operating points at ss, 105 C and 1.62 V
+
+With sixteen channels one operating point or another of the leak16 deck fell through to a transient at ss, 105 C and 1.62 V, a different one in different runs (one point of twelve in each of two runs). The deck now solves a rejected point again at gmin 1e-14 S with 1000 Newton iterations. Both failing runs then gave every figure (25.8 uV for the high class unpatched, 30.2 uV with the planted fault). The gmin of 1e-14 S adds about 7 fA at each node of the selected path, some nanovolts on 100 kohm.
+
+### Planted fault
+
+tests/faults/standard_s2_short.patch types the standard class's S2 at 3/0.15 and 1/0.15 in the table, and its build types out the schematics and draws the layout again. On a patched copy of commit f0d3151 (`signoff sim signoff/bamchanmux16.toml leak` at each corner, 105 C, both supplies) the high class reads 58.01 uV at tt, 29.97 uV at ss_cold (1.98 V; the 1.62 V point was lost before the retry above, and 30.2 uV with it), and 133.8 and 133.95 uV at ff_hot (1.62 and 1.98 V), against 70 uV. The row fails at ff_hot, where the eight short S2 devices leak most.

@@ -1,6 +1,6 @@
 # Verification
 
-bamchanmux is signed off by `signoff run` at three corners (tt, ss_cold and ff_hot) on two configurations: signoff/bamchanmux.toml for the whole circuit and signoff/tarray.toml for the drawn array. `make test`, which `.ci/run` calls, runs both after the unit tests of the scripts. The rows and their figures are in the [README](../README.md#results), and the run times of CI are in the [design notes](design_notes.md#run-times).
+bamchanmux is signed off by `signoff run` at three corners (tt, ss_cold and ff_hot) on four configurations: signoff/bamchanmux.toml for the whole eight-channel circuit, signoff/bamchanmux16.toml for the sixteen-channel one, and signoff/tarray.toml and signoff/tarray16.toml for the two drawn arrays. `make test`, which `.ci/run` calls, runs the arrays' configurations after the unit tests of the scripts, and then the two whole circuits side by side. The rows and their figures are in the [README](../README.md#results), and the run times of CI are in the [design notes](design_notes.md#run-times).
 
 ## Planted faults
 
