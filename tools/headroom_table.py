@@ -28,7 +28,10 @@ def expected_names():
 def read_corners(config_path, root):
     """Corner names of a configuration and its includes, in file order."""
     config = tomllib.loads((root / config_path).read_text())
-    corners = read_corners(config["include"], root) if "include" in config else []
+    included = config.get("include", [])
+    corners = []
+    for path in [included] if isinstance(included, str) else included:
+        corners += read_corners(path, root)
     return corners + [corner["name"] for corner in config.get("corner", [])]
 
 
