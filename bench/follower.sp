@@ -2,13 +2,7 @@ bamchanmux buffer as a follower over 0.05 to 0.75 V, static error and trim at co
 
 .include cells/bamchanmux.spice
 
-.param vselected=0.4 code=32
-.param bit0={code - 2 * floor(code / 2)}
-.param bit1={floor(code / 2) - 2 * floor(code / 4)}
-.param bit2={floor(code / 4) - 2 * floor(code / 8)}
-.param bit3={floor(code / 8) - 2 * floor(code / 16)}
-.param bit4={floor(code / 16) - 2 * floor(code / 32)}
-.param bit5={floor(code / 32)}
+.csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -23,7 +17,7 @@ cvref vref 0 10p
 vsource0 source0 0 0.4
 vsource1 source1 0 0.4
 vsource2 source2 0 0.4
-vsource3 source3 0 {vselected}
+vsource3 source3 0 0.4
 vsource4 source4 0 0.4
 vsource5 source5 0 0.4
 vsource6 source6 0 0.4
@@ -38,13 +32,14 @@ rin6 source6 in6 10k
 rin7 source7 in7 10k
 
 * TRIM CODE
-* Held as the logic's output cells would hold it.
-vt0 d_t0 0 {vdd * bit0}
-vt1 d_t1 0 {vdd * bit1}
-vt2 d_t2 0 {vdd * bit2}
-vt3 d_t3 0 {vdd * bit3}
-vt4 d_t4 0 {vdd * bit4}
-vt5 d_t5 0 {vdd * bit5}
+* Held as the logic's output cells would hold it, and set by the control
+* block with alter.
+vt0 d_t0 0 0
+vt1 d_t1 0 0
+vt2 d_t2 0 0
+vt3 d_t3 0 0
+vt4 d_t4 0 0
+vt5 d_t5 0 {vdd}
 
 * DEVICE
 * Normal operation: channel 3 on, SP, cal, eq and bypass low.
@@ -70,19 +65,24 @@ save v(out) v(in3) v(check)
 
 * SWEEP
 * Code 32 at 0.05, 0.1, 0.4, 0.7 and 0.75 V, then codes 0 and 63 at 0.1,
-* 0.4 and 0.7 V. The options follow each reset, which drops those set in
-* this block. At ss, 105 C and 1.62 V Newton did not settle to 1 nV and
-* 1 fA at 0.05, 0.1 and 0.75 V and fell back to a transient operating point,
-* so the tolerances are 10 nV and 0.1 pA with 500 iterations. At the CI
-* corners both settings give the same figures.
+* 0.4 and 0.7 V, set with alter, so the circuit is read in once. At ss,
+* 105 C and 1.62 V Newton did not settle to 1 nV and 1 fA at 0.05, 0.1 and
+* 0.75 V and fell back to a transient operating point, so the tolerances are
+* 10 nV and 0.1 pA with 500 iterations. At the CI corners both settings give
+* the same figures.
+option reltol=1e-6 vntol=1e-8 abstol=1e-13 itl1=500
 set codes = ( 32 32 32 32 32 0 0 0 63 63 63 )
 set levels = ( 0.05 0.1 0.4 0.7 0.75 0.1 0.4 0.7 0.1 0.4 0.7 )
 set opplots = ( )
 foreach point 1 2 3 4 5 6 7 8 9 10 11
-  alterparam code=$codes[$point]
-  alterparam vselected=$levels[$point]
-  reset
-  option reltol=1e-6 vntol=1e-8 abstol=1e-13 itl1=500
+  let rest = $codes[$point]
+  foreach bit 0 1 2 3 4 5
+    let half = floor(rest / 2)
+    let level = supply * (rest - 2 * half)
+    alter vt$bit dc=$&level
+    let rest = half
+  end
+  alter vsource3 dc=$levels[$point]
   op
   let follow = v(out) - v(in3)
   let valid = v(check) gt 0.999

@@ -2,9 +2,10 @@ bamchanmux16 leakage, output shift between a stiff and its own class's source on
 
 .include cells/bamchanmux16.spice
 
-* The selected channel (1, 6 or 13) sits at vselected behind rselected, and
-* the fifteen off channels at vother behind their own class's resistance.
-.param vselected=0.1 vother=0.7 rselected=1m selected=1
+* The control block selects channel 1, 6 or 13 in turn and sets the levels
+* and the selected channel's source with alter, so the circuit is read in
+* once. The fifteen off channels sit behind their own class's resistance.
+.csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -15,56 +16,56 @@ rvref vref_source vref 1k
 cvref vref 0 10p
 
 * CHANNEL SOURCES
-vsource0 source0 0 {selected == 0 ? vselected : vother}
-vsource1 source1 0 {selected == 1 ? vselected : vother}
-vsource2 source2 0 {selected == 2 ? vselected : vother}
-vsource3 source3 0 {selected == 3 ? vselected : vother}
-vsource4 source4 0 {selected == 4 ? vselected : vother}
-vsource5 source5 0 {selected == 5 ? vselected : vother}
-vsource6 source6 0 {selected == 6 ? vselected : vother}
-vsource7 source7 0 {selected == 7 ? vselected : vother}
-vsource8 source8 0 {selected == 8 ? vselected : vother}
-vsource9 source9 0 {selected == 9 ? vselected : vother}
-vsource10 source10 0 {selected == 10 ? vselected : vother}
-vsource11 source11 0 {selected == 11 ? vselected : vother}
-vsource12 source12 0 {selected == 12 ? vselected : vother}
-vsource13 source13 0 {selected == 13 ? vselected : vother}
-vsource14 source14 0 {selected == 14 ? vselected : vother}
-vsource15 source15 0 {selected == 15 ? vselected : vother}
-rin0 source0 in0 {selected == 0 ? rselected : 1k}
-rin1 source1 in1 {selected == 1 ? rselected : 1k}
-rin2 source2 in2 {selected == 2 ? rselected : 1k}
-rin3 source3 in3 {selected == 3 ? rselected : 1k}
-rin4 source4 in4 {selected == 4 ? rselected : 10k}
-rin5 source5 in5 {selected == 5 ? rselected : 10k}
-rin6 source6 in6 {selected == 6 ? rselected : 10k}
-rin7 source7 in7 {selected == 7 ? rselected : 10k}
-rin8 source8 in8 {selected == 8 ? rselected : 10k}
-rin9 source9 in9 {selected == 9 ? rselected : 10k}
-rin10 source10 in10 {selected == 10 ? rselected : 10k}
-rin11 source11 in11 {selected == 11 ? rselected : 10k}
-rin12 source12 in12 {selected == 12 ? rselected : 100k}
-rin13 source13 in13 {selected == 13 ? rselected : 100k}
-rin14 source14 in14 {selected == 14 ? rselected : 100k}
-rin15 source15 in15 {selected == 15 ? rselected : 100k}
+vsource0 source0 0 0.7
+vsource1 source1 0 0.7
+vsource2 source2 0 0.7
+vsource3 source3 0 0.7
+vsource4 source4 0 0.7
+vsource5 source5 0 0.7
+vsource6 source6 0 0.7
+vsource7 source7 0 0.7
+vsource8 source8 0 0.7
+vsource9 source9 0 0.7
+vsource10 source10 0 0.7
+vsource11 source11 0 0.7
+vsource12 source12 0 0.7
+vsource13 source13 0 0.7
+vsource14 source14 0 0.7
+vsource15 source15 0 0.7
+rin0 source0 in0 1k
+rin1 source1 in1 1k
+rin2 source2 in2 1k
+rin3 source3 in3 1k
+rin4 source4 in4 10k
+rin5 source5 in5 10k
+rin6 source6 in6 10k
+rin7 source7 in7 10k
+rin8 source8 in8 10k
+rin9 source9 in9 10k
+rin10 source10 in10 10k
+rin11 source11 in11 10k
+rin12 source12 in12 100k
+rin13 source13 in13 100k
+rin14 source14 in14 100k
+rin15 source15 in15 100k
 
 * CHANNEL REGISTER
-von0 d_on0 0 {selected == 0 ? vdd : 0}
-von1 d_on1 0 {selected == 1 ? vdd : 0}
-von2 d_on2 0 {selected == 2 ? vdd : 0}
-von3 d_on3 0 {selected == 3 ? vdd : 0}
-von4 d_on4 0 {selected == 4 ? vdd : 0}
-von5 d_on5 0 {selected == 5 ? vdd : 0}
-von6 d_on6 0 {selected == 6 ? vdd : 0}
-von7 d_on7 0 {selected == 7 ? vdd : 0}
-von8 d_on8 0 {selected == 8 ? vdd : 0}
-von9 d_on9 0 {selected == 9 ? vdd : 0}
-von10 d_on10 0 {selected == 10 ? vdd : 0}
-von11 d_on11 0 {selected == 11 ? vdd : 0}
-von12 d_on12 0 {selected == 12 ? vdd : 0}
-von13 d_on13 0 {selected == 13 ? vdd : 0}
-von14 d_on14 0 {selected == 14 ? vdd : 0}
-von15 d_on15 0 {selected == 15 ? vdd : 0}
+von0 d_on0 0 0
+von1 d_on1 0 0
+von2 d_on2 0 0
+von3 d_on3 0 0
+von4 d_on4 0 0
+von5 d_on5 0 0
+von6 d_on6 0 0
+von7 d_on7 0 0
+von8 d_on8 0 0
+von9 d_on9 0 0
+von10 d_on10 0 0
+von11 d_on11 0 0
+von12 d_on12 0 0
+von13 d_on13 0 0
+von14 d_on14 0 0
+von15 d_on15 0 0
 
 * DEVICE
 * Normal operation: SP, cal, eq and bypass low, trim code 32.
@@ -90,13 +91,13 @@ set num_threads=1
 save v(out) v(check)
 
 * TOLERANCES
-* A reset drops every option set in this block, so they are set again after
-* each one. gmin is 1e-15 S, because the default 1e-12 S across each junction
-* adds as much current as the leakage. At ss, 105 C and 1.62 V one operating
-* point or another falls through to a transient, which the check RC rejects,
-* so a failed point is solved again at 1e-14 S with more Newton iterations.
+* gmin is 1e-15 S, because the default 1e-12 S across each junction adds as
+* much current as the leakage. At ss, 105 C and 1.62 V one operating point or
+* another falls through to a transient, which the check RC rejects, so a
+* failed point is solved again at 1e-14 S with more Newton iterations.
 set leak_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 itl1=500 )
 set retry_options = ( reltol=1e-6 vntol=1e-9 abstol=1e-14 gmin=1e-14 itl1=1000 )
+option $leak_options
 
 * EACH CLASS, EACH END OF THE RANGE, STIFF AND OWN SOURCE
 * The operating points come in pairs, stiff then own source, in the order
@@ -110,29 +111,30 @@ foreach channel 1 6 13
   if $channel = 13
     set source = 100k
   end
-  alterparam selected=$channel
+  alter von$channel dc=$&supply
   foreach level 0.1 0.7
     set other = 0.7
     if $level > 0.4
       set other = 0.1
     end
-    alterparam vselected=$level
-    alterparam vother=$other
+    foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      alter vsource$index dc=$other
+    end
+    alter vsource$channel dc=$level
     foreach resistance 1m $source
-      alterparam rselected=$resistance
-      reset
-      option $leak_options
+      alter rin$channel $resistance
       op
       if v(check) < 0.999
-        reset
         option $retry_options
         op
+        option $leak_options
       end
       let vout = v(out)
       let valid = v(check) gt 0.999
       set opplots = ( $opplots $curplot )
     end
   end
+  alter von$channel dc=0
 end
 
 * SHIFTS

@@ -61,9 +61,8 @@ let worst = 180
 let invalid = 0
 foreach level 0.1 0.4 0.7
   foreach source 10k 1m
-    alterparam vin=$level
-    alterparam rsource=$source
-    reset
+    alter vsel dc=$level
+    alter rin5 $source
     op
     let invalid = invalid + (v(check) lt 0.999)
     ac dec 40 10k 1g

@@ -2,9 +2,9 @@ bamchanmux crosstalk from an off channel at 10 MHz
 
 .include cells/bamchanmux.spice
 
-* Channel 3 is selected. The aggressor is the off channel whose index is
-* given, driven from 50 ohm with unit AC. The others sit at 0.4 V on 10 kohm.
-.param vselected=0.1 aggressor=0
+* Channel 3 is selected. The control block makes each off channel in turn
+* the aggressor, driven from 50 ohm with unit AC, with alter, so the circuit
+* is read in once. The others sit at 0.4 V on 10 kohm.
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -15,22 +15,22 @@ rvref vref_source vref 1k
 cvref vref 0 10p
 
 * CHANNEL SOURCES
-vsource0 source0 0 dc 0.4 ac {aggressor == 0 ? 1 : 0}
-vsource1 source1 0 dc 0.4 ac {aggressor == 1 ? 1 : 0}
-vsource2 source2 0 dc 0.4 ac {aggressor == 2 ? 1 : 0}
-vsource3 source3 0 dc {vselected} ac 0
-vsource4 source4 0 dc 0.4 ac {aggressor == 4 ? 1 : 0}
-vsource5 source5 0 dc 0.4 ac {aggressor == 5 ? 1 : 0}
-vsource6 source6 0 dc 0.4 ac {aggressor == 6 ? 1 : 0}
-vsource7 source7 0 dc 0.4 ac {aggressor == 7 ? 1 : 0}
-rin0 source0 in0 {aggressor == 0 ? 50 : 10k}
-rin1 source1 in1 {aggressor == 1 ? 50 : 10k}
-rin2 source2 in2 {aggressor == 2 ? 50 : 10k}
+vsource0 source0 0 dc 0.4 ac 0
+vsource1 source1 0 dc 0.4 ac 0
+vsource2 source2 0 dc 0.4 ac 0
+vsource3 source3 0 dc 0.1 ac 0
+vsource4 source4 0 dc 0.4 ac 0
+vsource5 source5 0 dc 0.4 ac 0
+vsource6 source6 0 dc 0.4 ac 0
+vsource7 source7 0 dc 0.4 ac 0
+rin0 source0 in0 10k
+rin1 source1 in1 10k
+rin2 source2 in2 10k
 rin3 source3 in3 10k
-rin4 source4 in4 {aggressor == 4 ? 50 : 10k}
-rin5 source5 in5 {aggressor == 5 ? 50 : 10k}
-rin6 source6 in6 {aggressor == 6 ? 50 : 10k}
-rin7 source7 in7 {aggressor == 7 ? 50 : 10k}
+rin4 source4 in4 10k
+rin5 source5 in5 10k
+rin6 source6 in6 10k
+rin7 source7 in7 10k
 
 * DEVICE
 * Normal operation: channel 3 on, SP, cal, eq and bypass low, trim code 32.
@@ -58,10 +58,10 @@ save v(out) v(check)
 * SELECTED LEVELS AND AGGRESSORS
 set acplots = ( )
 foreach level 0.1 0.4 0.7
-  alterparam vselected=$level
+  alter vsource3 dc=$level
   foreach index 0 1 2 4 5 6 7
-    alterparam aggressor=$index
-    reset
+    alter vsource$index ac=1
+    alter rin$index 50
     op
     let valid = v(check) gt 0.999
     set opplot = $curplot
@@ -69,6 +69,8 @@ foreach level 0.1 0.4 0.7
     let gain_db = db(v(out))
     let valid = {$opplot}.valid
     set acplots = ( $acplots $curplot )
+    alter vsource$index ac=0
+    alter rin$index 10k
   end
 end
 

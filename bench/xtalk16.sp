@@ -2,10 +2,10 @@ bamchanmux16 crosstalk from an off stiff channel into a selected high channel, 1
 
 .include cells/bamchanmux16.spice
 
-* Channel 13 (high) is selected. The aggressor is the stiff channel whose
-* index is given, driven from 50 ohm with unit AC. The others sit at 0.4 V
-* on their own class's source.
-.param vselected=0.1 aggressor=0
+* Channel 13 (high) is selected. The control block makes each stiff channel
+* in turn the aggressor, driven from 50 ohm with unit AC, with alter, so the
+* circuit is read in once. The others sit at 0.4 V on their own class's
+* source.
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -16,10 +16,10 @@ rvref vref_source vref 1k
 cvref vref 0 10p
 
 * CHANNEL SOURCES
-vsource0 source0 0 dc 0.4 ac {aggressor == 0 ? 1 : 0}
-vsource1 source1 0 dc 0.4 ac {aggressor == 1 ? 1 : 0}
-vsource2 source2 0 dc 0.4 ac {aggressor == 2 ? 1 : 0}
-vsource3 source3 0 dc 0.4 ac {aggressor == 3 ? 1 : 0}
+vsource0 source0 0 dc 0.4 ac 0
+vsource1 source1 0 dc 0.4 ac 0
+vsource2 source2 0 dc 0.4 ac 0
+vsource3 source3 0 dc 0.4 ac 0
 vsource4 source4 0 dc 0.4 ac 0
 vsource5 source5 0 dc 0.4 ac 0
 vsource6 source6 0 dc 0.4 ac 0
@@ -29,13 +29,13 @@ vsource9 source9 0 dc 0.4 ac 0
 vsource10 source10 0 dc 0.4 ac 0
 vsource11 source11 0 dc 0.4 ac 0
 vsource12 source12 0 dc 0.4 ac 0
-vsource13 source13 0 dc {vselected} ac 0
+vsource13 source13 0 dc 0.1 ac 0
 vsource14 source14 0 dc 0.4 ac 0
 vsource15 source15 0 dc 0.4 ac 0
-rin0 source0 in0 {aggressor == 0 ? 50 : 1k}
-rin1 source1 in1 {aggressor == 1 ? 50 : 1k}
-rin2 source2 in2 {aggressor == 2 ? 50 : 1k}
-rin3 source3 in3 {aggressor == 3 ? 50 : 1k}
+rin0 source0 in0 1k
+rin1 source1 in1 1k
+rin2 source2 in2 1k
+rin3 source3 in3 1k
 rin4 source4 in4 10k
 rin5 source5 in5 10k
 rin6 source6 in6 10k
@@ -82,10 +82,10 @@ save v(out) v(check)
 * passes what reaches mx, above it the coupling grows.
 set acplots = ( )
 foreach level 0.1 0.4 0.7
-  alterparam vselected=$level
+  alter vsource13 dc=$level
   foreach index 0 1 2 3
-    alterparam aggressor=$index
-    reset
+    alter vsource$index ac=1
+    alter rin$index 50
     op
     let valid = v(check) gt 0.999
     set opplot = $curplot
@@ -95,6 +95,8 @@ foreach level 0.1 0.4 0.7
     let peak_hz = vecmax(real(frequency) * (mag_db ge gain_db))
     let valid = {$opplot}.valid
     set acplots = ( $acplots $curplot )
+    alter vsource$index ac=0
+    alter rin$index 1k
   end
 end
 
