@@ -46,8 +46,9 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) v(xdut.xcore.mx) v(done)
-* steps of up to 25 ns, read on the 10 ns grid of linearize
-tran 10n 80u 0 25n
+* Steps of up to 100 ns, read on the 10 ns grid of linearize. The run ends
+* 0.5 us after the window that reads the offset after calibration.
+tran 10n 77u 0 100n
 linearize v(out) v(xdut.xcore.mx) v(done)
 
 * windows are time averages on the uniform grid
