@@ -72,8 +72,8 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) i(vsupply) v(done)
-* steps of up to 25 ns, read on the 10 ns grid of linearize
-tran 10n 132.5u 0 25n
+* steps of up to 100 ns, read on the 10 ns grid of linearize
+tran 10n 132.5u 0 100n
 linearize v(out) i(vsupply) v(done)
 
 let levels = vector(8)
