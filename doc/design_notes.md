@@ -278,3 +278,10 @@ With sixteen channels one operating point or another of the leak16 deck fell thr
 ### Planted fault
 
 tests/faults/standard_s2_short.patch types the standard class's S2 at 3/0.15 and 1/0.15 in the table, and its build types out the schematics and draws the layout again. On a patched copy of commit f0d3151 (`signoff sim signoff/bamchanmux16.toml leak` at each corner, 105 C, both supplies) the high class reads 58.01 uV at tt, 29.97 uV at ss_cold (1.98 V; the 1.62 V point was lost before the retry above, and 30.2 uV with it), and 133.8 and 133.95 uV at ff_hot (1.62 and 1.98 V), against 70 uV. The row fails at ff_hot, where the eight short S2 devices leak most.
+
+### CI time
+
+The first CI run with the second configuration (`.ci/run` on a clean clone of commit 0ff34f9 with an empty HOME, beside the shared folder and with nothing else running, 2026-12-26) ended in SIGNOFF PASS on all four configurations, but took 32 min 17 s on 8 cores and 204.6 core-minutes of CPU (user 12114.1 s, system 164.0 s), over both limits. `make test` took 1937 s. The eight-channel spec check took 1254 s and its five fault reruns 436 s, the sixteen-channel spec check 1639 s and its fault rerun 214 s, the two side by side. Time was then taken from the decks, with every check, draw and corner kept:
+
+- **Circuit read in once.** Each `reset` reads the whole deck and the kit's models in again, about 5 s a time. The leak16 deck took 95 s for twelve operating points of 2 to 4 s each. The leak16, xtalk16, xtalk, follower and stability decks now set their sources, resistors and trim code with `alter` and read the circuit in once. leak16 took 54 s on the same run folder. At the three CI corners every figure of these decks is the one of the CI run on commit 0ff34f9 to the digits signoff prints (`signoff sim` of each deck on the tree of commit 1fa4dc7).
+- **Longer steps in the calibration and scan decks.** The calibration deck now steps at up to 100 ns instead of 25 ns, and ends at 77 us, 0.5 us after its last window. On all 60 draws of the three corners (`signoff sim signoff/bamchanmux.toml cal --samples 20 -j 8`) the offset after calibration moved by at most 8.2 nV and the offset before trim by at most 3 pV against the CI run on commit 0ff34f9, and the 60 draws took 3187 s of CPU, 53 s a draw, where one draw of the previous deck took 60 to 79 s of CPU on this machine. Both scan decks step at up to 100 ns as well, and their errors moved by at most 30 nV at the three corners.
