@@ -232,20 +232,20 @@ The plan for the sixteen-channel top was checked on the eight-channel deck with 
      - At 105 C with the selected channel at 0.7 V, the fifteen off S2 devices carry 94 % of the leakage onto a high source (583 pA at sf, 58 uV on 100 kohm), and a narrow shunt saves 4 pA. A fault planted on the shunt would have passed the leakage row.
      - Serious
      - The shunt is sized for isolation and for the charge its own channel draws. The leakage lever is the off S2 devices, and the planted fault types the standard class's S2 at L = 0.15 um.
-     - The own row leak_shift of signoff/bamchanmux16.toml, one channel of each class at both ends of the range, 105 C and both supplies. On tarray16 at ff_hot the off S2 devices draw 433.4 of the 462.7 pA from the high source, and its shunt 7.0 pA (design notes, sixteen-channel configuration). The planted fault standard_s2_short reads 133.95 uV at ff_hot against 70 uV.
+     - The own row leak_shift of signoff/bamchanmux16.toml, one channel of each class at both ends of the range, 105 C and both supplies. On tarray16 at ff_hot the off S2 devices draw 433.4 of the 462.7 pA from the high source, and its shunt 7.0 pA (design notes, sixteen-channel configuration). In the CI run on commit ae1e548 the row reads 33.9, 25.7 and 46.4 uV at tt, ss_cold and ff_hot, and the planted fault standard_s2_short 133.95 uV at ff_hot against 70 uV.
    * - R22
      - At ss_cold on the eight-channel top, 100 kohm with 1 pF on the source settled in 2.27 us. mx holds about 0.9 pF and shares it with the pin.
      - Serious
      - The high class's row carries 1 pF on the pin, both directions. Of the three recorded attempts, narrower high-class switches and a precharge of mx did not reach the row. The cause was the buffer's fold node rising into the tail in a large step, so that the input device's gate channel kicked mx 33 mV past the source. A diode clamp on each fold node, on both tops, removed it.
-     - The own row settle of signoff/bamchanmux16.toml on the extracted tarray16: 1.62, 1.75 and 1.535 us at tt, ss_cold and ff_hot (settle16 deck on the tree of commit f0d3151). The eight-channel settle row fell to 1.095 us at ss_cold with the same clamp.
+     - The own row settle of signoff/bamchanmux16.toml on the extracted tarray16: 1.62, 1.75 and 1.535 us at tt, ss_cold and ff_hot (the CI run on commit ae1e548), and at most 1.795 us at the crossings (fs_hot). The eight-channel settle row fell to 1.095 us at ss_cold with the same clamp. Three recorded attempts (design notes, sixteen-channel configuration).
    * - R23
      - At ff_hot a 100 kohm victim lost only 4 to 6 dB at 10 MHz, not 20 dB, because the 0.9 pF on mx caps its impedance. 0.1 fF from an input to mx gave -92 dB at 10 MHz but -80 dB near 3 MHz.
      - Serious
      - The row takes the peak of a sweep from 1 kHz to 100 MHz, and the 0.03 fF budget from each input to mx stands.
-     - The own rows xtalk and xtalk_stretch of signoff/bamchanmux16.toml, each stiff channel in turn off from 50 ohm into high channel 13 at 0.1, 0.4 and 0.7 V: -148.0 dB at ff_hot, at the top of the sweep (`signoff sim`, commit f0d3151's tree). The extraction of tarray16 holds no coupling capacitor from any input to mx, against the 0.03 fF budget (design notes, switch array layout).
+     - The own rows xtalk and xtalk_stretch of signoff/bamchanmux16.toml, each stiff channel in turn off from 50 ohm into high channel 13 at 0.1, 0.4 and 0.7 V: -149.2, -150.2 and -148.0 dB at tt, ss_cold and ff_hot (the CI run on commit ae1e548), and at most -147.3 dB at the crossings, where three crossings peak near 6.3 MHz and the others at the top of the sweep. The extraction of tarray16 holds no coupling capacitor from any input to mx, against the 0.03 fF budget (design notes, switch array layout).
    * - R24
      - CI took 28 min 21 s on 8 cores with 1 min 39 s to spare, and the second configuration adds about 25 core-minutes.
      - Moderate
-     - The two configurations are signed off side by side, so the sixteen-channel run uses the cores that the eight-channel run leaves idle.
-     - The timed CI run recorded in the design notes with its CPU time.
+     - The two configurations are signed off side by side, the sixteen-channel run niced, so it uses the cores that the eight-channel run leaves idle, and time is taken from the decks.
+     - The first CI run with the second configuration took 32 min 17 s and 204.6 core-minutes. Reading each deck's circuit in once and longer steps in the calibration and scan decks, with every check, draw and corner kept, brought `.ci/run` on commit ae1e548 to 26 min 12 s and 171.7 core-minutes on 8 cores (design notes, run times).
 

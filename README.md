@@ -29,21 +29,21 @@ A sixteen-channel version, bamchanmux16, reads the monitors of a four-lane modul
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical, scan error (mV) | at most 0.67 | 0.056 | | | schematic, extracted array | met |
-| function_corners, scan error (mV) | at most 0.67 | 0.056 | 0.044 | 0.143 | schematic, extracted array | met |
-| offset_cal, offset after calibration (mV) | at most 0.6 | 0.157 | 0.111 | 0.183 | schematic, extracted array | met |
-| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.50 | 2.36 | 2.66 | schematic, extracted array | reported |
+| function_typical, scan error (mV) | at most 0.67 | 0.057 | | | schematic, extracted array | met |
+| function_corners, scan error (mV) | at most 0.67 | 0.057 | 0.043 | 0.138 | schematic, extracted array | met |
+| offset_cal, offset after calibration (mV) | at most 0.6 | 0.140 | 0.112 | 0.174 | schematic, extracted array | met |
+| offset_untrimmed, offset before trim (mV) | stretch, no limit | 2.48 | 2.32 | 2.67 | schematic, extracted array | reported |
 | cal_time, reset release to cal_done (us) | at most 100 | 68.3 | 68.3 | 68.3 | schematic, extracted array | met |
-| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 3.47 | | | schematic, extracted array | met |
+| offset_drift, 20 draws (uV/C) | stretch, at most 5 | 3.21 | | | schematic, extracted array | met |
 | leak_shift, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 1.76 | 1.36 | 2.38 | extracted array | met |
-| settle, 0.6 V channel change (us) | at most 2 | 1.00 | 1.30 | 0.85 | extracted array | met |
+| settle, 0.6 V channel change (us) | at most 2 | 0.825 | 1.095 | 0.65 | extracted array | met |
 | xtalk, 10 MHz (dB) | at most -80 | -151.8 | -153.0 | -148.2 | extracted array | met |
 | xtalk_stretch (dB) | stretch, at most -90 | -151.8 | -153.0 | -148.2 | extracted array | met |
 | psrr, 100 kHz (dB) | at least 36 | 46.5 | 45.8 | 47.0 | schematic, extracted array | met |
-| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 66.5 | 70.4 | 60.6 | schematic, extracted array | met |
-| bias_startup, every bias current and filtered line within 1 % (us) | at most 20 | 12.7 | 14.2 | 12.3 | schematic | met |
-| supply_current while scanning (uA) | at most 360 | 195.3 | | | schematic, extracted array | met |
-| model_agreement, settled output at 0.1, 0.25, 0.4, 0.55 and 0.7 V, model against transistors (mV) | at most 0.1 | 0.0090 | 0.0106 | 0.0150 | model; schematic, extracted array | met, both sides at codes 31, 31 and 30 |
+| phase_margin, worst of 0.1, 0.4, 0.7 V and two sources (deg) | at least 55 | 66.4 | 70.3 | 60.6 | schematic, extracted array | met |
+| bias_startup, every bias current and filtered line within 1 % (us) | at most 20 | 12.6 | 14.0 | 12.2 | schematic | met |
+| supply_current while scanning (uA) | at most 360 | 195.6 | | | schematic, extracted array | met |
+| model_agreement, settled output at 0.1, 0.25, 0.4, 0.55 and 0.7 V, model against transistors (mV) | at most 0.1 | 0.0090 | 0.0106 | 0.0151 | model; schematic, extracted array | met, both sides at codes 31, 31 and 30 |
 | logic_bench, failed checks in Icarus and Verilator | at most 0 | 0 | | | model and RTL | met |
 | logic_reset, unknown outputs after reset in Icarus | at most 0 | 0 | | | model and RTL | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 9.1384, 0.5926 | | | routed logic, the flow's extraction | met |
@@ -57,11 +57,29 @@ A sixteen-channel version, bamchanmux16, reads the monitors of a four-lane modul
 | dead_time, own, shortest time from one channel opening to the next closing (ns) | at least 5 | 18.4 | 27.8 | 14.3 | model on the switching times of the extracted array | met |
 | model_leakage, own, model's leakage at 95 C against the transistors' at 0.1, 0.4 and 0.7 V (%) | at most 10 | 0.75 | 0.43 | 1.46 | model; schematic, extracted array | met |
 
-From `signoff run` in `.ci/run` on a clean clone of commit 06d87ed with an empty HOME, 2026-12-25. Extracted array means tarray as its Magic extraction (capacitance only), and schematic means the other blocks as schematics with kit device models and junction areas.
+From `signoff run` in `.ci/run` on a clean clone of commit ae1e548 with an empty HOME, 2026-12-26. Extracted array means the array as its Magic extraction (capacitance only), and schematic means the other blocks as schematics with kit device models and junction areas.
 
 The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. Rows marked own are the project's own, beyond the specification, and they gate like its rows. The logic and flow rows have no analog corner, and signoff prints them at tt.
 
-Both configurations ended in SIGNOFF PASS with signoff/pending empty. Since that run signoff/pending holds one row of the project's own, a finding for the drawing of the trim DAC (its reference capacitor is one MIM larger than the kit's generator draws), which no check reads. The drawn array's own configuration (signoff/tarray.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Its series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted array). The density and antenna rules were not run on the array, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
+All four configurations ended in SIGNOFF PASS. signoff/pending holds one row of the project's own, a finding for the drawing of the trim DAC (its reference capacitor is one MIM larger than the kit's generator draws), which no check reads. The drawn arrays' own configurations (signoff/tarray.toml and signoff/tarray16.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Their series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V, in tarray16 one channel of each class) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted arrays). The density and antenna rules were not run on the arrays, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
+
+### Sixteen channels
+
+The rows of signoff/bamchanmux16.toml are the project's own, at the specification's limits, from the same CI run. The function scan calibrates, then dwells once on each channel on its class's source (1 kohm, 10 kohm, or 100 kohm with 1 pF on the pin), into 2 pF.
+
+| Row | Limit | tt | ss_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|
+| function_typical, scan error (mV) | at most 0.67 | 0.057 | | | schematic, extracted array | met |
+| function_corners, scan error (mV) | at most 0.67 | 0.057 | 0.043 | 0.139 | schematic, extracted array | met |
+| supply_current over the sixteen dwells (uA) | at most 360 | 195.4 | | | schematic, extracted array | met |
+| leak_shift, one channel of each class, fifteen off at the other end, 105 C, worse of 1.62 and 1.98 V (uV) | at most 70 | 33.9 | 25.7 | 46.4 | extracted array | met, the high class in each case |
+| settle, 0.6 V onto a high channel with 1 pF and onto a standard channel, both directions (us) | at most 2 | 1.62 | 1.75 | 1.535 | extracted array | met, the high class in each case |
+| xtalk, stiff channel off from 50 ohm into a selected high channel, peak over 1 kHz to 100 MHz (dB) | at most -80 | -149.2 | -150.2 | -148.0 | extracted array | met |
+| xtalk_stretch (dB) | stretch, at most -90 | -149.2 | -150.2 | -148.0 | extracted array | met |
+| logic_bench, CHANNELS = 16, Icarus and Verilator | at most 0 | 0 | | | model and RTL | met |
+| logic_reset, CHANNELS = 16 | at most 0 | 0 | | | model and RTL | met |
+
+The leakage onto a high source is almost all the fifteen off S2 devices (434 of 463 pA at ff_hot on the schematic array, design notes), so the number of off channels, not the class, sets it. The sixteen-channel flow, the model's agreement at sixteen channels and a datasheet section are not built yet, and stand in signoff/pending.
 
 ## Use
 

@@ -55,6 +55,8 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - A second run the same way on commit 7252c17 (documents, a comment in the model and one own row in signoff/pending since 06d87ed) took 22 min 20 s on 8 cores and 125.0 core-minutes of CPU (user 7395.1 s, system 107.3 s), with `make test` 1341 s, spec check 872 s and fault reruns 372 s. It ended in SIGNOFF PASS on both configurations and printed the same figures. The two runs differ by 3 min 9 s, most of it in the fault reruns, and the cause was not looked into.
 - A third run the same way on commit 1ae937f (two clean-ups of the model bench's and the datasheet's scripts since 7252c17) took 28 min 18 s on 8 cores and 150.6 core-minutes of CPU (user 8915.0 s, system 120.9 s), with `make test` 1698 s, spec check 1074 s and fault reruns 489 s, and ended in SIGNOFF PASS on both configurations with the same figures. The same work took 22 min 20 s and 125.0 core-minutes on commit 7252c17, so the CPU time itself moved by a fifth between runs on this machine, and the margin to the 30 minutes is under 2 minutes in the slowest run. On 2 cores that CPU time would take about 75 minutes.
 - The model bench in that run, at tt, ss_cold and ff_hot: `make model-corners` took 62, 91 and 54 s for the blocks and switching runs (38.4 + 23.7, 72.4 + 18.4 and 26.9 + 26.6 s), and the sign-off's model bench 208, 235 and 129 s (model run, calibration, settled points: 8.3 + 79.4 + 119.9, 7.8 + 76.2 + 150.5 and 7.9 + 76.5 + 44.1 s). The leakage at four temperatures lengthened the blocks run by 14, 13 and 9 s at tt, ss_cold and ff_hot on a quiet machine (35.3 against 21.0 s, 54.0 against 41.1 s, 23.5 against 15.0 s, `signoff sim` of the model bench on commit 919b226 and on the working tree that became commit 36589bb), against the 112 to 161 s that the last shortening took off each corner. The settled points at 0.25 and 0.55 V add four operating points a corner. In the fault check the model bench's corners run one after another, so the crossed trim outputs are its longest chain.
+- With the sixteen-channel configuration signed off beside the eight-channel one, `.ci/run` on a clean clone of commit ae1e548 with an empty HOME, beside the shared folder and with nothing else running, took 26 min 12 s on 8 cores and 171.7 core-minutes of CPU (user 10169.2 s, system 132.9 s) on 2026-12-26, and ended in SIGNOFF PASS on all four configurations. The first run of that configuration, on commit 0ff34f9, took 32 min 17 s and 204.6 core-minutes, and the time taken from the decks in between is in the sixteen-channel section below.
+- `make crossings CROSSING_CORES=5` on commit 00eb5cf, with the sixteen-channel benches, took 36 min 27 s and 164.7 min of CPU on 5 cores.
 - `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. `make crossings CROSSING_CORES=5` took 19 min on 5 cores on commit 43ff3af, with the noise bench. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
 ## Switch array layout
@@ -277,7 +279,7 @@ With sixteen channels one operating point or another of the leak16 deck fell thr
 
 ### Planted fault
 
-tests/faults/standard_s2_short.patch types the standard class's S2 at 3/0.15 and 1/0.15 in the table, and its build types out the schematics and draws the layout again. On a patched copy of commit f0d3151 (`signoff sim signoff/bamchanmux16.toml leak` at each corner, 105 C, both supplies) the high class reads 58.01 uV at tt, 29.97 uV at ss_cold (1.98 V; the 1.62 V point was lost before the retry above, and 30.2 uV with it), and 133.8 and 133.95 uV at ff_hot (1.62 and 1.98 V), against 70 uV. The row fails at ff_hot, where the eight short S2 devices leak most.
+tests/faults/standard_s2_short.patch types the standard class's S2 at 3/0.15 and 1/0.15 in the table, and its build types out the schematics and draws the layout again. In signoff's fault check of the CI run on commit ae1e548 the high class reads 58.01 and 58.01 uV at tt, 29.98 and 29.97 uV at ss_cold, and 133.81 and 133.95 uV at ff_hot (1.62 and 1.98 V each, 105 C), against 70 uV, so the row fails at ff_hot, where the eight short S2 devices leak most. The unpatched array reads 33.93, 25.73 and 46.44 uV at the same corners. A first look on a patched copy of commit f0d3151 gave the same figures, except that its point at ss_cold and 1.62 V was lost before the retry above.
 
 ### CI time
 
@@ -285,3 +287,6 @@ The first CI run with the second configuration (`.ci/run` on a clean clone of co
 
 - **Circuit read in once.** Each `reset` reads the whole deck and the kit's models in again, about 5 s a time. The leak16 deck took 95 s for twelve operating points of 2 to 4 s each. The leak16, xtalk16, xtalk, follower and stability decks now set their sources, resistors and trim code with `alter` and read the circuit in once. leak16 took 54 s on the same run folder. At the three CI corners every figure of these decks is the one of the CI run on commit 0ff34f9 to the digits signoff prints (`signoff sim` of each deck on the tree of commit 1fa4dc7).
 - **Longer steps in the calibration and scan decks.** The calibration deck now steps at up to 100 ns instead of 25 ns, and ends at 77 us, 0.5 us after its last window. On all 60 draws of the three corners (`signoff sim signoff/bamchanmux.toml cal --samples 20 -j 8`) the offset after calibration moved by at most 8.2 nV and the offset before trim by at most 3 pV against the CI run on commit 0ff34f9, and the 60 draws took 3187 s of CPU, 53 s a draw, where one draw of the previous deck took 60 to 79 s of CPU on this machine. Both scan decks step at up to 100 ns as well, and their errors moved by at most 30 nV at the three corners.
+
+A second run the same way on commit ae1e548, with these changes, took 26 min 12 s on 8 cores and 171.7 core-minutes of CPU (user 10169.2 s, system 132.9 s, `/usr/bin/time -v`) and ended in SIGNOFF PASS on tarray, tarray16, bamchanmux and bamchanmux16. `make test` took 1572 s. The eight-channel spec check took 851 s and its fault reruns 383 s, and the sixteen-channel spec check 1267 s and its fault rerun 214 s, niced beside the other. The decks changed since the first run give its figures as compared above, and its scan errors moved from 0.0572452 to 0.0572393 mV at tt and from 0.137621 to 0.13765 mV at ff_hot. On 2 cores the same CPU time would take about 86 minutes, within the 120 minutes of CI there.
+

@@ -4,15 +4,18 @@ bamchanmux is signed off by `signoff run` at three corners (tt, ss_cold and ff_h
 
 ## Planted faults
 
-Each patch in tests/faults/ must make its row fail. In the CI run on commit 06d87ed (`signoff run` in `.ci/run` on a clean clone, 2026-12-25), signoff's fault check applied each patch in turn and caught it at every corner where its row runs. The figures come from the same models as the row that caught the fault.
+Each patch in tests/faults/ must make its row fail. In the CI run on commit ae1e548 (`signoff run` in `.ci/run` on a clean clone, 2026-12-26), signoff's fault check applied each patch in turn and caught it. The figures come from the same models as the row that caught the fault.
 
-| Fault | Patch | Caught by | Worst figure |
-|---|---|---|---|
-| miller_quarter | each of the six Miller capacitor units at a quarter of its area | phase_margin | 12.0 deg at ff_hot |
-| input_beside_mx | the input of channel 0 in the metal3 track beside mx | xtalk | -54.4 dB at ff_hot |
-| trim_outputs_crossed | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
-| decision_inverted | the search clears the bit on trial where it should keep it | logic_bench | 1924 failed checks |
-| bypass_swapped | the gates of the bias-line bypass switches swapped, so they are open while the bias starts | bias_startup | 27.4 us at ss_cold, 23.5 us at best |
+| Fault | Configuration | Patch | Caught by | Worst figure |
+|---|---|---|---|---|
+| miller_quarter | bamchanmux | each of the six Miller capacitor units at a quarter of its area | phase_margin | 11.8 deg at ff_hot, all three corners outside |
+| input_beside_mx | bamchanmux | the input of channel 0 in the metal3 track beside mx | xtalk | -54.4 dB at ff_hot, all three corners outside |
+| trim_outputs_crossed | bamchanmux | fp and fn crossed at the trim DAC's instance in the top | model_agreement | 10.0 mV at ff_hot, the transistors' search runs to a rail |
+| decision_inverted | bamchanmux | the search clears the bit on trial where it should keep it | logic_bench | 2452 failed checks |
+| bypass_swapped | bamchanmux | the gates of the bias-line bypass switches swapped, so they are open while the bias starts | bias_startup | 27.4 us at ss_cold, 23.4 us at best |
+| standard_s2_short | bamchanmux16 | the standard class's S2 typed at L = 0.15 um in the table of switch sizes, the array typed out and drawn again | leak_shift | 133.95 uV at ff_hot and 1.98 V (58.0 uV at tt and 30.0 uV at ss_cold, inside the row) |
+
+The decision_inverted count rose from 1924 in earlier runs, because the logic bench's channel walk now also checks out against each input (logic bench manual). The standard_s2_short fault fails the row at ff_hot only, where the short devices leak most, and the design notes give its figure at each corner and supply.
 
 One more patch, tests/faults/cal_done_held_low.patch, writes cal_done low where it should rise. It is not a fault of the sign-off, because logic_tb fails on it as well (595 failed checks in Icarus on a patched copy of commit 06d87ed). A unit test applies it to a copy of the logic and runs the reset test alone in Icarus, which must count the missing cal_done as a failure ([Logic bench](logic_bench.md)).
 
