@@ -92,7 +92,7 @@ Two commands do the whole set-up on a fresh machine:
 
 `.ci/run` installs the missing Debian packages (make, python3, patch, Icarus Verilog, Verilator, netgen and KLayout) and stops if another tool is missing. It prints the open items of signoff/pending, or "(no open items)", and then calls `make test`. `make test` runs the unit tests of the project's scripts and builds the logic, the layout and the model's corner files (`make model-corners`). It then runs `signoff run signoff/tarray.toml` and `signoff run signoff/tarray16.toml` on the drawn arrays alone (Magic and KLayout DRC, netgen LVS and the series resistance row), and `signoff run signoff/bamchanmux.toml` and `signoff run signoff/bamchanmux16.toml` on the two whole circuits side by side, the second one niced and its log printed after the first. Its run times are kept in the [design notes](doc/design_notes.md#run-times).
 
-`make main` on a fresh clone of commit 5e1786f with an empty HOME (2026-12-26, schematic with the extracted array) ended with status 0 after 108 s and printed scan.error_mv = 0.0565 at tt, as in CI.
+`make main` on a fresh clone of commit e1afe50 with an empty HOME (2026-12-26, schematic with the extracted array) ended with status 0 after 93 s and printed scan.error_mv = 0.0572 at tt, as in CI.
 
 Other targets:
 
