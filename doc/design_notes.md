@@ -255,7 +255,7 @@ bamchanmux16 is a second top of the same IP: cells/bamchanmux16.spice places tar
 
 ### Shunt sizes and the leakage split
 
-The table cells/tarray_sizes.txt gives each class its shunt. The stiff class has the widest one (4/0.5), because a 1 kohm source is the likeliest aggressor and its off middle node should sit hardest on ground. Its junction loads only a stiff source. The high class has the smallest (0.42/1), which leaks least onto a 100 kohm source and adds the least junction to charge. The standard class keeps the eight-channel 1/0.5. S1 and S2 are the eight-channel sizes in every class. Within our benches the stiff class's width buys no isolation: the crosstalk deck on the schematic at ff_hot read -150.68 dB from a stiff aggressor into the high channel both with the stiff shunt at 4/0.5 and with it at 1/0.5 (`signoff sim --schematic` on commit 65300b7 and on a copy with the one size changed), because the T's grounded middle node already sits far below the row with either. The wide shunt is kept as margin against coupling that the benches leave out (substrate and package), since its junction loads only a 1 kohm source and its leakage is not what sets the row.
+The table cells/tarray_sizes.txt gives each class its shunt. The stiff class has the widest one (4/0.5), because a 1 kohm source is the likeliest aggressor and its off middle node should sit hardest on ground. Its junction loads only a stiff source. The high class has the smallest (0.42/1), which leaks least onto a 100 kohm source and adds the least junction to charge. The standard class keeps the eight-channel 1/0.5. S1 and S2 are the eight-channel sizes in every class. Within our benches the stiff class's width buys no isolation: the crosstalk deck on the schematic at ff_hot read -150.68 dB from a stiff aggressor into the high channel both with the stiff shunt at 4/0.5 and with it at 1/0.5 (`signoff sim --schematic` on commit 65300b7 and on a copy with the one size changed), because with either size the T holds the crosstalk some 70 dB inside the row. The wide shunt is kept as margin against coupling that the benches leave out (substrate and package), since its junction loads only a 1 kohm source and its leakage is not what sets the row.
 
 The leak deck with the currents read at each S2's mx terminal and at the shunt's source (a copy of the leak16 run folder with zero-volt sources added to the schematic of tarray16, ff_hot, 105 C, 1.98 V, high channel 13 selected at 0.7 V on 100 kohm, the other fifteen at 0.1 V, on commit f0d3151's tree) gives 462.7 pA drawn from the selected source. The fifteen off S2 devices draw 433.4 pA of it from mx (93.7 %), the channel's own shunt 7.0 pA (1.5 %), and the rest (22 pA) goes to the channel's own junctions and the other loads on mx. The shunt therefore sets neither the leakage nor its fault, and the leak row's lever is the off S2 devices. The same run put 46.4 uV on 100 kohm, as the review estimated from the eight-channel deck.
 
