@@ -7,12 +7,17 @@ from pathlib import Path
 CONFIG = "crossings/bamchanmux.toml"
 
 
+def included(config):
+    """Paths that a configuration includes, one or a list."""
+    paths = config.get("include", [])
+    return [paths] if isinstance(paths, str) else paths
+
+
 def read_rows(config_path, root):
     """Rows of a configuration and its includes, keyed by name, in file order."""
     config = tomllib.loads((root / config_path).read_text())
     rows = {}
-    included = config.get("include", [])
-    for path in [included] if isinstance(included, str) else included:
+    for path in included(config):
         rows.update(read_rows(path, root))
     for spec in config.get("spec", []):
         rows[spec["name"]] = spec

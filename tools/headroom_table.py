@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from crossings_table import included
+
 CONFIG = "crossings/headroom.toml"
 BENCH = "headroom"
 LIMIT_MV = 30.0
@@ -28,9 +30,8 @@ def expected_names():
 def read_corners(config_path, root):
     """Corner names of a configuration and its includes, in file order."""
     config = tomllib.loads((root / config_path).read_text())
-    included = config.get("include", [])
     corners = []
-    for path in [included] if isinstance(included, str) else included:
+    for path in included(config):
         corners += read_corners(path, root)
     return corners + [corner["name"] for corner in config.get("corner", [])]
 
