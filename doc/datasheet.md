@@ -57,7 +57,7 @@ Min and max are the extremes over the corners that the conditions name, and typ 
 | Latency from sel to out | clock edge that takes sel to out within 70 uV of its final value, 0.6 V channel change from 10 kohm into 2 pF, three corners | 0.85 | 1.00 | 1.30 | us | extracted array, CI |
 | Crosstalk at 10 MHz | off channel from 50 ohm, selected channel on 10 kohm at 0.1, 0.4 and 0.7 V, ideal ground, three corners | | below -151 | below -148 | dB | extracted array, CI |
 | Crosstalk, array ground on 3 kohm | the same, the array's vss and substrate on 3 kohm to ground, peak over 10 kHz to 100 MHz, three corners | | -102.6 | -100.0 | dB | extracted array, DS |
-| Supply rejection at out | 100 kHz, three corners | 45.8 | 46.5 | 47.0 | dB | extracted array, CI |
+| Supply rejection at out | 100 kHz, channel at 0.4 V on 10 kohm, three corners; lower toward 0.7 V | 45.8 | 46.5 | 47.0 | dB | extracted array, CI |
 | Phase margin | into 2 pF, at 0.1, 0.4 and 0.7 V and two sources, three corners | 60.6 | 66.5 | 70.4 | deg | extracted array, CI |
 | Loop crossing (GBW) | follower into 2 pF at 0.4 V, three corners | 2.00 | 2.51 | 3.35 | MHz | schematic, DS |
 | Slew rate | the slower edge, three corners | 0.767 | 1.20 | 1.70 | V/us | schematic, DS |
