@@ -61,7 +61,7 @@ From `signoff run` in `.ci/run` on a clean clone of commit ae1e548 with an empty
 
 The calibration rows and the drift row are the worst of 20 fixed-seed mismatch draws at each corner. Rows marked own are the project's own, beyond the specification, and they gate like its rows. The logic and flow rows have no analog corner, and signoff prints them at tt.
 
-All four configurations ended in SIGNOFF PASS. signoff/pending holds four rows: the trim DAC's reference capacitor, for its drawing (it is one MIM larger than the kit's generator draws), the sixteen-channel flow and model agreement, which are not built yet, and the CI time, over the project's 30 minutes and 200 core-minutes in the two runs of 2026-12-26 (design notes, run times). The drawn arrays' own configurations (signoff/tarray.toml and signoff/tarray16.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Their series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V, in tarray16 one channel of each class) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted arrays). The density and antenna rules were not run on the arrays, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
+All four configurations ended in SIGNOFF PASS. signoff/pending holds four rows: the trim DAC's reference capacitor, for its drawing (it is one MIM larger than the kit's generator draws), the sixteen-channel flow and model agreement, which are not built yet, and the CI time, over the project's 30 minutes and 200 core-minutes in the three runs of 2026-12-26 (design notes, run times). The drawn arrays' own configurations (signoff/tarray.toml and signoff/tarray16.toml) found no error in Magic's full rules or the kit's KLayout deck and an LVS match in netgen. Their series resistance from a selected input to mx (worst of 0.1, 0.4 and 0.7 V, in tarray16 one channel of each class) is 4.08, 11.2 and 3.29 kohm at tt, ss_cold and ff_hot against 20 kohm (extracted arrays). The density and antenna rules were not run on the arrays, because signoff runs density only on finished tiles and runs no antenna rules. The planted faults, the crossings and the other checks outside CI are described in [Verification](doc/verification.md).
 
 ### Sixteen channels
 

@@ -56,7 +56,7 @@ These notes keep each design failure met while building bamchanmux, with its cau
 - A third run the same way on commit 1ae937f (two clean-ups of the model bench's and the datasheet's scripts since 7252c17) took 28 min 18 s on 8 cores and 150.6 core-minutes of CPU (user 8915.0 s, system 120.9 s), with `make test` 1698 s, spec check 1074 s and fault reruns 489 s, and ended in SIGNOFF PASS on both configurations with the same figures. The same work took 22 min 20 s and 125.0 core-minutes on commit 7252c17, so the CPU time itself moved by a fifth between runs on this machine, and the margin to the 30 minutes is under 2 minutes in the slowest run. On 2 cores that CPU time would take about 75 minutes.
 - The model bench in that run, at tt, ss_cold and ff_hot: `make model-corners` took 62, 91 and 54 s for the blocks and switching runs (38.4 + 23.7, 72.4 + 18.4 and 26.9 + 26.6 s), and the sign-off's model bench 208, 235 and 129 s (model run, calibration, settled points: 8.3 + 79.4 + 119.9, 7.8 + 76.2 + 150.5 and 7.9 + 76.5 + 44.1 s). The leakage at four temperatures lengthened the blocks run by 14, 13 and 9 s at tt, ss_cold and ff_hot on a quiet machine (35.3 against 21.0 s, 54.0 against 41.1 s, 23.5 against 15.0 s, `signoff sim` of the model bench on commit 919b226 and on the working tree that became commit 36589bb), against the 112 to 161 s that the last shortening took off each corner. The settled points at 0.25 and 0.55 V add four operating points a corner. In the fault check the model bench's corners run one after another, so the crossed trim outputs are its longest chain.
 - With the sixteen-channel configuration signed off beside the eight-channel one, `.ci/run` on a clean clone of commit ae1e548 with an empty HOME, beside the shared folder and with nothing else running, took 26 min 12 s on 8 cores and 171.7 core-minutes of CPU (user 10169.2 s, system 132.9 s) on 2026-12-26, and ended in SIGNOFF PASS on all four configurations. The first run of that configuration, on commit 0ff34f9, took 32 min 17 s and 204.6 core-minutes, and the time taken from the decks in between is in the sixteen-channel section below.
-- Two runs the same way on 2026-12-26, with documents alone changed since ae1e548, ended in SIGNOFF PASS on all four configurations with the same figures, but over both the 30 minutes and the 200 core-minutes. On commit b0349b9 `.ci/run` took 35 min 36 s and 234.6 core-minutes (user 13912.9 s, system 163.3 s), with `make test` 2136 s (eight-channel spec check 1160 s and fault reruns 643 s, sixteen-channel spec check 1720 s and fault 268 s). On commit 1db1740 it took 34 min 4 s and 223.0 core-minutes (user 13232.1 s, system 146.4 s, 654 % of one core), with `make test` 2044 s (1118 and 515 s, 1670 and 208 s). The same work took 30 % to 37 % more CPU time than on commit ae1e548, so the machine ran slower per unit of work; the system's steal counter read 12 s. On 2 cores that CPU time is 112 to 117 minutes, at the edge of the 120 minutes there. By the run folder's file times on commit 1db1740, the 60 calibration draws ran for 4565 s of the eight-channel spec check's 6669 s of deck time, a third of the whole CPU time, and the sixteen-channel fault ran alone for the last 208 s. The overrun stands in signoff/pending (ci_time).
+- Three runs the same way on 2026-12-26, with documents alone changed since ae1e548, ended in SIGNOFF PASS on all four configurations with the same figures, but over both the 30 minutes and the 200 core-minutes. On commit b0349b9 `.ci/run` took 35 min 36 s and 234.6 core-minutes (user 13912.9 s, system 163.3 s), with `make test` 2136 s (eight-channel spec check 1160 s and fault reruns 643 s, sixteen-channel spec check 1720 s and fault 268 s). On commit 1db1740 it took 34 min 4 s and 223.0 core-minutes (user 13232.1 s, system 146.4 s, 654 % of one core), with `make test` 2044 s (1118 and 515 s, 1670 and 208 s). The same work took 30 % to 37 % more CPU time than on commit ae1e548 in these two runs and 18 % more in the third below, so the machine ran slower per unit of work; the system's steal counter read 12 s after the first. On 2 cores that CPU time is 101 to 117 minutes, at the edge of the 120 minutes there. By the run folder's file times on commit 1db1740, the 60 calibration draws ran for 4565 s of the eight-channel spec check's 6669 s of deck time, a third of the whole CPU time, and the sixteen-channel fault ran alone for the last 208 s. A third run, on commit 39f4027 (the ci_time row of signoff/pending and documents), took 30 min 19 s and 202.7 core-minutes (user 12024.3 s, system 139.7 s, 668 % of one core), with `make test` 1820 s (1014 and 508 s, 1468 and 228 s), still over both, and ended in SIGNOFF PASS on all four configurations with the same figures. The overrun stands in signoff/pending (ci_time).
 - `make crossings CROSSING_CORES=5` on commit 00eb5cf, with the sixteen-channel benches, took 36 min 27 s and 164.7 min of CPU on 5 cores.
 - `make crossings CROSSING_CORES=7` took 16 min on 7 cores on commit 8c1c895. `make crossings CROSSING_CORES=5` took 19 min on 5 cores on commit 43ff3af, with the noise bench. The first crossings run took 58 min on 4 cores, 32 min of which were mismatch draws of benches that have no mismatch rows.
 
